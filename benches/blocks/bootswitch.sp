@@ -1,0 +1,356 @@
+* blk_bootswitch: block bench of the bootstrapped NMOS sampling switch, a differential pair
+*
+* Measures (schematic; one corner a run; figures printed as "name = number"):
+*   ron_ohm_025/_150/_275  switch resistance IN -> VG at IN = 0.025 / 0.15 / 0.275 V, by a small
+*                          transient: a third instance xr, IN a DC level stepped during hold, VG held
+*                          5 mV above IN by a source; R = 5 mV / current, 1.5 ns into the track of
+*                          periods 2, 3 and 4 (the gate is boosted as in operation)
+*   sfdr_db, hd2_dbc, hd3_dbc  128-point DFT (in this .control block) of the held differential VG at
+*                          5 ns, 38.125 MHz full scale (61 cycles in 128 samples at 80 MS/s); the
+*                          record is written to held.txt, one value (V) a line
+*   sfdr_trk_db, hd3_trk_dbc   the same on VG at 2.1 ns, still tracking (the switch's tracking alone)
+*   afund_mv               amplitude of the held differential fundamental
+*   ped_p_mv_mean/_sd, ped_d_mv_mean/_sd  pedestal: held VG at 5 ns minus the IN pin at the sampling
+*                          instant (TRK at half swing, 2.225 ns), side p and differential
+*   vgate_max_v            peak of the boosted gate (both sides)
+*   worst_pair_v           largest voltage between two terminals of any device (and CB) over the
+*                          record, the bulk included where it is an n-well; worst_pair_over_vdd_mv is
+*                          that minus VDD; worst_sub_v: NMOS terminals to the p-substrate (VSS)
+*   jfwd_max_v             largest forward bias of a source/drain-to-bulk junction
+*   ton_ps, toff_ps        TRK half-rise to Vgs(MS) at 90 % of its track value; TRK half-fall to
+*                          Vgs(MS) below 0.3 V (period 10, side p)
+*   vcb_loss_mv            VDD minus the boost cap voltage at the end of the last hold (recharge)
+*   i_tail_na              the pair's supply current in the last 0.5 ns of the last hold (recharge tail)
+*   p_uw                   the pair's supply power over the record
+*   i_pd_na, pd_leak_na, pd_g_mv  powered-down instance (TRK low, IN at 0 V through 50 ohm, VG held at
+*                          VDD): its supply current, the switch leakage into IN, its gate voltage
+* Conditions: IN+/IN- 0.15 V +- 0.125 V antiphase through 50 ohm; TRK/TRKB pulses with 50 ps edges
+* through 200 ohm (phasegen's output stage), T = 12.5 ns, TRK high 0.3 .. 2.2 ns; each VG loaded by a
+* 0.5 pF cap_cmim (VG on PLUS) whose MINUS goes to ground through 25 ohm (SPD2), plus 80 fF (follower
+* gates and wiring). 4 lead-in periods, then 128 periods sampled at 5 ns after each period start.
+* VDD, temperature and models come from the signoff header (.param vdd).
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../../build/xschem/bootswitch.spice
+
+.param tper=12.5n
+vdd  VDD  0 {vdd}
+vddr VDDR 0 {vdd}
+vddpd VDDPD 0 {vdd}
+vss  VSS  0 0
+
+* phase generator stand-in: TRK high 0.3 .. 2.2 ns (50 % points 0.325 and 2.225 ns)
+vtrk  TRKS  0 pulse(0 {vdd} 0.3n 50p 50p 1.85n {tper})
+vtrkb TRKBS 0 pulse({vdd} 0 0.3n 50p 50p 1.85n {tper})
+rtrk  TRKS  TRK  200
+rtrkb TRKBS TRKB 200
+
+* differential input, 38.125 MHz, 0.15 V +- 0.125 V per side, 50 ohm each
+vinp INPS 0 sin(0.15 0.125 38.125meg 0 0 0)
+vinn INNS 0 sin(0.15 0.125 38.125meg 0 0 180)
+rinp INPS INP 50
+rinn INNS INN 50
+
+xp VDD VSS TRK TRKB INP VGP bootswitch
+xn VDD VSS TRK TRKB INN VGN bootswitch
+
+* loads: Cs (0.5 pF MIM, 18.26 um square at 1.5 fF/um^2) with SPD2 as 25 ohm, plus 80 fF
+xcsp VGP BPP cap_cmim w=18.26e-6 l=18.26e-6
+xcsn VGN BPN cap_cmim w=18.26e-6 l=18.26e-6
+rspdp BPP 0 25
+rspdn BPN 0 25
+cgp VGP 0 80f
+cgn VGN 0 80f
+* the held nodes have no DC path but the off switch's leakage: give the operating point a start
+.nodeset v(VGP)=0.15 v(VGN)=0.15
+
+* R_on instance: IN steps 0.025 -> 0.15 -> 0.275 V in hold; VG 5 mV above IN
+vrin RIN 0 pwl(0 0.025 20n 0.025 20.1n 0.15 32.5n 0.15 32.6n 0.275)
+vrvg RVG RIN 5m
+xr VDDR VSS TRK TRKB RIN RVG bootswitch
+cgr RVG 0 80f
+
+* powered-down instance: TRK low, IN at 0 V through 50 ohm, VG held at VDD (SPD1 in power-down)
+vpdin PDINS 0 0
+rpdin PDINS PDIN 50
+vpdtrk PDTRK 0 0
+vpdtrkb PDTRKB 0 {vdd}
+vpdvg PDVG 0 {vdd}
+xpd VDDPD VSS PDTRK PDTRKB PDIN PDVG bootswitch
+
+.control
+set num_threads=1
+let nrec = 128
+let tper = 12.5e-9
+let tstop = (4 + nrec) * tper
+save v(vgp) v(vgn) v(inp) v(inn) v(trk) v(trkb) v(vdd) v(xp.g) v(xp.top) v(xp.bot) v(xp.p) v(xp.x)
++ v(xn.g) v(xn.top) v(xn.bot) v(xn.p) v(xn.x) i(vdd) i(vrvg) i(vpdin) i(vddpd) v(xpd.g)
+tran 2p $&tstop 0 20p
+meas tran vdd0 find v(vdd) at=1n
+let vhalf = vdd0 / 2
+
+* ---- R_on from the instance xr (1.5 ns into the track of periods 2, 3, 4) ----
+meas tran ir1 find i(vrvg) at=14.0n
+meas tran ir2 find i(vrvg) at=26.5n
+meas tran ir3 find i(vrvg) at=39.0n
+let ron_ohm_025 = 5e-3 / abs(ir1)
+let ron_ohm_150 = 5e-3 / abs(ir2)
+let ron_ohm_275 = 5e-3 / abs(ir3)
+echo "ron_ohm_025 = $&ron_ohm_025"
+echo "ron_ohm_150 = $&ron_ohm_150"
+echo "ron_ohm_275 = $&ron_ohm_275"
+
+* ---- held samples (5 ns), tracking samples (2.1 ns), pedestal ----
+let vdif = v(vgp) - v(vgn)
+let vsdif = v(inp) - v(inn)
+let held = vector(nrec)
+let htrk = vector(nrec)
+let pedp = vector(nrec)
+let pedd = vector(nrec)
+let k = 0
+while k < nrec
+  let th = (4 + k) * tper + 5e-9
+  let tt = (4 + k) * tper + 2.1e-9
+  let ts = (4 + k) * tper + 2.225e-9
+  meas tran vh find vdif at=$&th
+  meas tran vt find vdif at=$&tt
+  meas tran vhp find v(vgp) at=$&th
+  meas tran vsd find vsdif at=$&ts
+  meas tran vsp find v(inp) at=$&ts
+  let held[k] = vh
+  let htrk[k] = vt
+  let pedp[k] = vhp - vsp
+  let pedd[k] = vh - vsd
+  if k = 0
+    echo "$&vh" > held.txt
+  else
+    echo "$&vh" >> held.txt
+  end
+  let k = k + 1
+end
+let ped_p_mv_mean = mean(pedp) * 1e3
+let ped_p_mv_sd = sqrt(mean((pedp - mean(pedp))^2)) * 1e3
+let ped_d_mv_mean = mean(pedd) * 1e3
+let ped_d_mv_sd = sqrt(mean((pedd - mean(pedd))^2)) * 1e3
+echo "ped_p_mv_mean = $&ped_p_mv_mean"
+echo "ped_p_mv_sd = $&ped_p_mv_sd"
+echo "ped_d_mv_mean = $&ped_d_mv_mean"
+echo "ped_d_mv_sd = $&ped_d_mv_sd"
+
+* ---- DFT of a record: bins 1 .. nrec/2, fundamental in bin 61, HD2 in bin 6, HD3 in bin 55 ----
+let nidx = vector(nrec)
+let r = 0
+while r < 2
+  if r = 0
+    let x = held - mean(held)
+  else
+    let x = htrk - mean(htrk)
+  end
+  let mag = vector(nrec / 2 + 1) * 0
+  let b = 1
+  while b <= nrec / 2
+    let ph = 2 * pi * b * nidx / nrec
+    let re = mean(x * cos(ph))
+    let im = mean(x * sin(ph))
+    let mag[b] = re * re + im * im
+    let b = b + 1
+  end
+  let pfund = mag[61]
+  let mag[61] = 0
+  let pspur = vecmax(mag)
+  if r = 0
+    let sfdr_db = 10 * log10(pfund / pspur)
+    let hd2_dbc = 10 * log10(mag[6] / pfund)
+    let hd3_dbc = 10 * log10(mag[55] / pfund)
+    let afund_mv = 2 * sqrt(pfund) * 1e3
+  else
+    let sfdr_trk_db = 10 * log10(pfund / pspur)
+    let hd3_trk_dbc = 10 * log10(mag[55] / pfund)
+  end
+  let r = r + 1
+end
+echo "afund_mv = $&afund_mv"
+echo "sfdr_db = $&sfdr_db"
+echo "hd2_dbc = $&hd2_dbc"
+echo "hd3_dbc = $&hd3_dbc"
+echo "sfdr_trk_db = $&sfdr_trk_db"
+echo "hd3_trk_dbc = $&hd3_trk_dbc"
+
+* ---- boosted gate, terminal pairs, junctions (both sides, whole record) ----
+* (x + y + |x - y|) / 2 is max(x, y). Devices: MS VG-G-IN, MPC VDD-TRK-G, MB BOT-G-IN,
+* MCB BOT-TRKB-VSS, MPD1 G-VDD-X, MPD2 X-TRKB-VSS, MPS P-TRK-BOT (bulk VSS); MCT TOP-G-VDD and
+* MG G-P-TOP (well TOP), MPU P-TRK-VDD (well VDD); CB TOP-BOT.
+let e = vecmax(v(xp.g))
+let e2 = vecmax(v(xn.g))
+let vgate_max_v = (e + e2 + abs(e - e2)) / 2
+echo "vgate_max_v = $&vgate_max_v"
+let wp = 0
+let ws = 0
+let jf = 0
+let side = 0
+while side < 2
+  if side = 0
+    let vg = v(vgp)
+    let vin = v(inp)
+    let g = v(xp.g)
+    let top = v(xp.top)
+    let bot = v(xp.bot)
+    let pp = v(xp.p)
+    let xx = v(xp.x)
+  else
+    let vg = v(vgn)
+    let vin = v(inn)
+    let g = v(xn.g)
+    let top = v(xn.top)
+    let bot = v(xn.bot)
+    let pp = v(xn.p)
+    let xx = v(xn.x)
+  end
+  let vd = v(vdd)
+  let tk = v(trk)
+  let tkb = v(trkb)
+  let e = vecmax(abs(g - vin))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(g - vg))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(vg - vin))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(tk - g))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(tk - vd))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(vd - g))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(g - bot))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(bot - vin))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(tkb))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(tkb - bot))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(bot))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(vd - xx))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(g - xx))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(tkb - xx))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(xx))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(g - vd))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(g - top))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(top - vd))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(pp - top))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(pp - g))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(tk - pp))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(pp - vd))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(tk - bot))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(pp - bot))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(top - bot))
+  let wp = (wp + e + abs(wp - e)) / 2
+  let e = vecmax(abs(vg))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(g))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(vin))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(vd))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(tk))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(bot))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(tkb))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(xx))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(abs(pp))
+  let ws = (ws + e + abs(ws - e)) / 2
+  let e = vecmax(-vg)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(-vin)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(-vd)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(-g)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(-bot)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(-xx)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(vd - top)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(g - top)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(pp - vd)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let e = vecmax(-pp)
+  let jf = (jf + e + abs(jf - e)) / 2
+  let side = side + 1
+end
+let worst_pair_v = wp
+let worst_pair_over_vdd_mv = (wp - vdd0) * 1e3
+let worst_sub_v = ws
+let jfwd_max_v = jf
+echo "worst_pair_v = $&worst_pair_v"
+echo "worst_pair_over_vdd_mv = $&worst_pair_over_vdd_mv"
+echo "worst_sub_v = $&worst_sub_v"
+echo "jfwd_max_v = $&jfwd_max_v"
+
+* ---- turn-on and turn-off of the boosted gate (period 10, side p) ----
+let t0 = 10 * tper
+let tm = t0 + 1.8e-9
+let vgsp = v(xp.g) - v(inp)
+meas tran vgs_trk find vgsp at=$&tm
+let vgs90 = 0.9 * vgs_trk
+meas tran ton trig v(trk) val=$&vhalf rise=1 td=$&t0 targ vgsp val=$&vgs90 rise=1 td=$&t0
+meas tran toff trig v(trk) val=$&vhalf fall=1 td=$&t0 targ vgsp val=0.3 fall=1 td=$&tm
+let vgs_trk_v = vgs_trk
+let ton_ps = ton * 1e12
+let toff_ps = toff * 1e12
+echo "vgs_trk_v = $&vgs_trk_v"
+echo "ton_ps = $&ton_ps"
+echo "toff_ps = $&toff_ps"
+
+* ---- boost cap recharge: VDD minus V(TOP,BOT) at the end of the last hold ----
+let tend = tstop - 0.1e-9
+let vcbp = v(xp.top) - v(xp.bot)
+meas tran vcbend find vcbp at=$&tend
+let vcb_loss_mv = (vdd0 - vcbend) * 1e3
+echo "vcb_loss_mv = $&vcb_loss_mv"
+
+* ---- supply of the pair: tail late in the last hold, power over the record ----
+let th0 = tstop - 0.6e-9
+let th1 = tstop - 0.1e-9
+let tr0 = 4 * tper
+meas tran itail avg i(vdd) from=$&th0 to=$&th1
+meas tran iavg avg i(vdd) from=$&tr0 to=$&tstop
+let i_tail_na = abs(itail) * 1e9
+let p_uw = -iavg * vdd0 * 1e6
+echo "i_tail_na = $&i_tail_na"
+echo "p_uw = $&p_uw"
+
+* ---- powered-down instance ----
+meas tran ipdv avg i(vddpd) from=$&th0 to=$&th1
+meas tran ipd avg i(vpdin) from=$&th0 to=$&th1
+meas tran vpdg max v(xpd.g) from=$&tr0 to=$&tstop
+let i_pd_na = abs(ipdv) * 1e9
+let pd_leak_na = abs(ipd) * 1e9
+let pd_g_mv = vpdg * 1e3
+echo "i_pd_na = $&i_pd_na"
+echo "pd_leak_na = $&pd_leak_na"
+echo "pd_g_mv = $&pd_g_mv"
+.endc
+.end

@@ -1,0 +1,126 @@
+phasegen block bench: phase timing at 80 MS/s and 20 MS/s, edges, idle current
+* Measures the non-overlapping phase generator alone (xschem/phasegen.sch) into estimated loads.
+* CLK: 0 to VDD through 50 ohm, 100 ps 10-90 % edges (125 ps linear ramps), high 6.25 ns between
+*   its 50 % points. 2 ns low, four cycles at 80 MS/s (period 12.5 ns, rises at 2, 14.5, 27, 39.5 ns),
+*   then one cycle at 20 MS/s (43.75 ns low, rise at 89.5 ns), then one long high window of 50 ns
+*   (rise at 139.5 ns, as in the settle bench), end at 200 ns.
+* Figures of the third 80 MS/s cycle (CLK rise at 27 ns) unless named ...20 (the 20 MS/s cycle) or
+*   ...50 (the 50 ns window). Times from the 50 % points of CLK at the cell pin (after the 50 ohm).
+* d0_ns: CLK rise to PON rise (the delay in the settling budget); d0a_ns: CLK rise to the first tap
+*   (CKB = NOT A falling). t_trk_ns: CLK rise to TRK fall (the sampling instant). t_gon_fall_ns: CLK
+*   fall to GON fall. trkb_skew_ps: TRKB rise minus TRK fall. trk_in_gon: 1 if TRK rises at or after
+*   GON, falls before it, and stays below 0.1 VDD from GON's fall to the next CLK rise and to the end
+*   of the 50 ns window. Edges: 10-90 % rise (_tr) and fall (_tf) into the loads below.
+* Loads (the next stages, estimates): PON four PMOS gates 30 fF + 20 fF wire; GON two NMOS gates
+*   40 fF + 20 fF wire; TRK and TRKB two bootstrapped switches each, 2 x 40 fF + 30 fF wire.
+* idle_ua: mean supply current from 60 to 88 ns, CLK low for 14 ns already (leakage only);
+*   high_ua: the same from 170 to 188 ns, late in the 50 ns window (CLK high: leakage only too).
+* Threshold gaps: PON above 0.7 VDD before GON above 0.3 VDD (rise), GON below 0.3 VDD before PON
+*   below 0.7 VDD (fall): SPD1 (PMOS, gate PON) and SPD2 (NMOS, gate GON) never conduct together.
+.lib cornerMOSlv.lib mos_tt
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+* CLK source: 50 ohm, 125 ps ramps (100 ps 10-90 %); 50 % width = 6.25 ns
+vclk CLKS 0 PWL(0 0 2n 0 2.125n {vdd} 8.25n {vdd} 8.375n 0
++ 14.5n 0 14.625n {vdd} 20.75n {vdd} 20.875n 0
++ 27n 0 27.125n {vdd} 33.25n {vdd} 33.375n 0
++ 39.5n 0 39.625n {vdd} 45.75n {vdd} 45.875n 0
++ 89.5n 0 89.625n {vdd} 95.75n {vdd} 95.875n 0
++ 139.5n 0 139.625n {vdd} 189.5n {vdd} 189.625n 0 200n 0)
+rclk CLKS CLK 50
+
+xdut VDD VSS CLK PON GON TRK TRKB phasegen
+
+* loads
+cpon PON 0 50f
+cgon GON 0 60f
+ctrk TRK 0 110f
+ctrkb TRKB 0 110f
+
+.control
+set num_threads=1
+save v(clk) v(pon) v(gon) v(trk) v(trkb) v(xdut.ckb) v(xdut.y) v(vdd) vdd#branch
+tran 1p 200n 0 5p
+
+meas tran vsup find v(vdd) at=1n
+let vh = 0.5*vsup
+let v1 = 0.1*vsup
+let v3 = 0.3*vsup
+let v7 = 0.7*vsup
+let v9 = 0.9*vsup
+
+* third cycle at 80 MS/s
+meas tran tclk_r when v(clk)=$&vh rise=1 td=26n
+meas tran tclk_f when v(clk)=$&vh fall=1 td=26n
+meas tran ta_r when v(xdut.ckb)=$&vh fall=1 td=26n
+meas tran tpon_r when v(pon)=$&vh rise=1 td=26n
+meas tran tpon_f when v(pon)=$&vh fall=1 td=26n
+meas tran tgon_r when v(gon)=$&vh rise=1 td=26n
+meas tran tgon_f when v(gon)=$&vh fall=1 td=26n
+meas tran ttrk_r when v(trk)=$&vh rise=1 td=26n
+meas tran ttrk_f when v(trk)=$&vh fall=1 td=26n
+meas tran ttrkb_r when v(trkb)=$&vh rise=1 td=26n
+meas tran tpon7_r when v(pon)=$&v7 rise=1 td=26n
+meas tran tgon3_r when v(gon)=$&v3 rise=1 td=26n
+meas tran tpon7_f when v(pon)=$&v7 fall=1 td=26n
+meas tran tgon3_f when v(gon)=$&v3 fall=1 td=26n
+* 10-90 % edges
+meas tran pon_tr trig v(pon) val=$&v1 rise=1 td=26n targ v(pon) val=$&v9 rise=1 td=26n
+meas tran pon_tf trig v(pon) val=$&v9 fall=1 td=26n targ v(pon) val=$&v1 fall=1 td=26n
+meas tran gon_tr trig v(gon) val=$&v1 rise=1 td=26n targ v(gon) val=$&v9 rise=1 td=26n
+meas tran gon_tf trig v(gon) val=$&v9 fall=1 td=26n targ v(gon) val=$&v1 fall=1 td=26n
+meas tran trk_tr trig v(trk) val=$&v1 rise=1 td=26n targ v(trk) val=$&v9 rise=1 td=26n
+meas tran trk_tf trig v(trk) val=$&v9 fall=1 td=26n targ v(trk) val=$&v1 fall=1 td=26n
+meas tran trkb_tr trig v(trkb) val=$&v1 rise=1 td=26n targ v(trkb) val=$&v9 rise=1 td=26n
+meas tran trkb_tf trig v(trkb) val=$&v9 fall=1 td=26n targ v(trkb) val=$&v1 fall=1 td=26n
+* TRK outside GON: its largest value from GON's fall to the next CLK rise (a glitch check)
+meas tran trk_out_max max v(trk) from=34n to=39.5n
+* the 20 MS/s cycle (after 43.75 ns low)
+meas tran tclk_r20 when v(clk)=$&vh rise=1 td=88n
+meas tran tclk_f20 when v(clk)=$&vh fall=1 td=88n
+meas tran tpon_r20 when v(pon)=$&vh rise=1 td=88n
+meas tran tpon_f20 when v(pon)=$&vh fall=1 td=88n
+meas tran ttrk_f20 when v(trk)=$&vh fall=1 td=88n
+* the 50 ns window: sampling instant and TRK held low to its end
+meas tran tclk_r50 when v(clk)=$&vh rise=1 td=138n
+meas tran ttrk_f50 when v(trk)=$&vh fall=1 td=138n
+meas tran trk_max50 max v(trk) from=143n to=189.5n
+* supply: idle (CLK low) and the mean over one 80 MS/s period
+meas tran iidle avg vdd#branch from=60n to=88n
+meas tran ihigh avg vdd#branch from=170n to=188n
+meas tran i80 avg vdd#branch from=26.9n to=39.4n
+
+let d0a_ns = (ta_r - tclk_r)*1e9
+let d0_ns = (tpon_r - tclk_r)*1e9
+let pon_width_err_ps = ((tpon_f - tpon_r) - (tclk_f - tclk_r))*1e12
+let pon_width_err20_ps = ((tpon_f20 - tpon_r20) - (tclk_f20 - tclk_r20))*1e12
+let gon_after_pon_ps = (tgon_r - tpon_r)*1e12
+let gon_before_pon_ps = (tpon_f - tgon_f)*1e12
+let thr_gap_rise_ps = (tgon3_r - tpon7_r)*1e12
+let thr_gap_fall_ps = (tpon7_f - tgon3_f)*1e12
+let t_trk_ns = (ttrk_f - tclk_r)*1e9
+let t_trk20_ns = (ttrk_f20 - tclk_r20)*1e9
+let t_trk50_ns = (ttrk_f50 - tclk_r50)*1e9
+let trk_after_gon_ps = (ttrk_r - tgon_r)*1e12
+let trk_before_gon_ns = (tgon_f - ttrk_f)*1e9
+let trkb_skew_ps = (ttrkb_r - ttrk_f)*1e12
+let trk_in_gon = (ttrk_r ge tgon_r) & (ttrk_f lt tgon_f) & (trk_out_max lt 0.1*vsup) & (trk_max50 lt 0.1*vsup)
+let t_gon_fall_ns = (tgon_f - tclk_f)*1e9
+let pon_tr_ps = pon_tr*1e12
+let pon_tf_ps = pon_tf*1e12
+let gon_tr_ps = gon_tr*1e12
+let gon_tf_ps = gon_tf*1e12
+let trk_tr_ps = trk_tr*1e12
+let trk_tf_ps = trk_tf*1e12
+let trkb_tr_ps = trkb_tr*1e12
+let trkb_tf_ps = trkb_tf*1e12
+let idle_ua = -iidle*1e6
+let high_ua = -ihigh*1e6
+let p80_uw = -i80*vsup*1e6
+print d0a_ns d0_ns pon_width_err_ps pon_width_err20_ps gon_after_pon_ps gon_before_pon_ps
+print thr_gap_rise_ps thr_gap_fall_ps t_trk_ns t_trk20_ns t_trk50_ns trk_after_gon_ps
+print trk_before_gon_ns trkb_skew_ps trk_in_gon t_gon_fall_ns idle_ua high_ua p80_uw
+print pon_tr_ps pon_tf_ps gon_tr_ps gon_tf_ps trk_tr_ps trk_tf_ps trkb_tr_ps trkb_tf_ps
+.endc
+.end

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Figures of the track-and-hold from the records that the benches write.
+
+Each bench deck samples the held differential output V(OUTP)-V(OUTN) at 5.0 ns after each CLK
+rising 50 % point and writes one record file in its run folder; this script turns that record
+into the row's figure and prints it as `name = number` for the sign-off tool.
+
+    measure.py sfdr     FILE   128 held values, one a line; 38.125 MHz at 80 MS/s is bin 61
+    measure.py supply   FILE   64 lines "held vdd"; input bin 29, supply tone bin 8
+    measure.py function FILE   16 lines "input held", in time order; line 9 is the first after the stop
+    measure.py settle   FILE   2 lines "direction held final" (directions up and down)
+    measure.py offset   FILE   lines "input held" with inputs of +0.1 V and -0.1 V; the last two used
+
+Any missing, short, long, non-numeric or non-finite record is an error (exit status 2), never a
+figure. Pure Python: a record of at most 128 points needs no FFT library.
+"""
+import cmath
+import math
+import sys
+
+SFDR_POINTS, SFDR_BIN = 128, 61                         # 38.125 MHz / 80 MS/s * 128 = 61
+SUPPLY_POINTS, SUPPLY_SIGNAL_BIN, SUPPLY_TONE_BIN = 64, 29, 8   # 36.25 MHz and 10 MHz in 64 points
+FUNCTION_POINTS, FUNCTION_FIRST_AFTER_STOP = 16, 8
+
+
+class RecordError(Exception):
+    """A record that can't give a figure."""
+
+
+def read_record(path, columns, points=None, min_points=1):
+    """Rows of `columns` finite floats from a text file; '#' lines are comments."""
+    try:
+        with open(path, encoding="ascii") as f:
+            lines = f.read().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise RecordError(f"{path}: can't read the record ({e})") from e
+    rows = []
+    for n, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if len(fields) != columns:
+            raise RecordError(f"{path}:{n}: {len(fields)} fields, {columns} expected: {text!r}")
+        try:
+            values = [float(x) for x in fields]
+        except ValueError as e:
+            raise RecordError(f"{path}:{n}: not a number: {text!r}") from e
+        if not all(math.isfinite(v) for v in values):
+            raise RecordError(f"{path}:{n}: not finite: {text!r}")
+        rows.append(values)
+    if points is not None and len(rows) != points:
+        raise RecordError(f"{path}: {len(rows)} points, {points} expected")
+    if len(rows) < min_points:
+        raise RecordError(f"{path}: {len(rows)} points, at least {min_points} expected")
+    return rows
+
+
+def amplitudes(record):
+    """Single-sided amplitude of each bin 0..N/2 of a real record (rectangular window).
+
+    A[k] = 2 |X[k]| / N for 0 < k < N/2, and |X[k]| / N at DC and at N/2, so a sine of
+    amplitude a that lands on bin k reads a.
+    """
+    n = len(record)
+    if n < 4 or n % 2:
+        raise RecordError(f"a record of {n} points: an even length of 4 or more is needed")
+    amps = []
+    for k in range(n // 2 + 1):
+        x = sum(v * cmath.exp(-2j * math.pi * k * i / n) for i, v in enumerate(record))
+        scale = 1.0 if k in (0, n // 2) else 2.0
+        amps.append(scale * abs(x) / n)
+    return amps
+
+
+def largest_other(amps, exclude):
+    """(bin, amplitude) of the largest bin outside DC and `exclude`."""
+    best_bin, best = None, -1.0
+    for k in range(1, len(amps)):
+        if k in exclude:
+            continue
+        if amps[k] > best:
+            best_bin, best = k, amps[k]
+    return best_bin, best
+
+
+def sfdr_db(record, signal_bin):
+    """Spurious-free dynamic range: the signal bin over the largest other bin (DC left out).
+
+    The signal must be the largest bin, or the record is not the coherent tone it claims to be.
+    """
+    amps = amplitudes(record)
+    if not 0 < signal_bin < len(amps):
+        raise RecordError(f"signal bin {signal_bin} outside 1..{len(amps) - 1}")
+    spur_bin, spur = largest_other(amps, {signal_bin})
+    if amps[signal_bin] <= spur:
+        raise RecordError(f"bin {spur_bin} ({spur:.4g}) is not below the signal bin "
+                          f"{signal_bin} ({amps[signal_bin]:.4g}): not a coherent record")
+    floor = 1e-15 * max(amps[signal_bin], 1e-30)     # an exact zero spur reads 300 dB, not inf
+    return 20 * math.log10(amps[signal_bin] / max(spur, floor)), spur_bin, amps[signal_bin]
+
+
+def rejection_db(held, vdd, tone_bin, signal_bin):
+    """Supply rejection: the tone's amplitude on VDD over its amplitude on the held output.
+
+    Both records are sampled at the same instants, so the tone lands on the same bin in each.
+    """
+    a_out = amplitudes(held)
+    a_vdd = amplitudes(vdd)
+    vdd_bin, _ = largest_other(a_vdd, set())
+    if vdd_bin != tone_bin:
+        raise RecordError(f"the supply record's largest bin is {vdd_bin}, not the tone's {tone_bin}")
+    out_bin, _ = largest_other(a_out, set())
+    if out_bin != signal_bin:
+        raise RecordError(f"the output record's largest bin is {out_bin}, not the input's {signal_bin}")
+    floor = 1e-15 * a_vdd[tone_bin]
+    return 20 * math.log10(a_vdd[tone_bin] / max(a_out[tone_bin], floor)), a_vdd[tone_bin], a_out[tone_bin]
+
+
+def function_errors(inputs, held):
+    """Largest |(held - mean held) - (input - mean input)|, the least-squares gain, and each error."""
+    n = len(inputs)
+    mi, mh = sum(inputs) / n, sum(held) / n
+    errors = [(h - mh) - (i - mi) for i, h in zip(inputs, held)]
+    sxx = sum((i - mi) ** 2 for i in inputs)
+    if sxx == 0:
+        raise RecordError("all inputs equal: no gain can be fitted")
+    gain = sum((i - mi) * (h - mh) for i, h in zip(inputs, held)) / sxx
+    worst = max(range(n), key=lambda k: abs(errors[k]))
+    return abs(errors[worst]), worst, gain, errors
+
+
+def settle_error(rows):
+    """The worse of |held - final| over the two step directions, and each."""
+    if len(rows) != 2:
+        raise RecordError(f"{len(rows)} windows, 2 expected (one per direction)")
+    errors = [abs(h - f) for _, h, f in rows]
+    return max(errors), errors
+
+
+def offset(rows):
+    """Input-referred offset from the last +0.1 V and -0.1 V samples: mean held over gain."""
+    plus = [h for i, h in rows if i > 0]
+    minus = [h for i, h in rows if i < 0]
+    if not plus or not minus:
+        raise RecordError("the record needs held samples at both a positive and a negative input")
+    ip = [i for i, _ in rows if i > 0][-1]
+    im = [i for i, _ in rows if i < 0][-1]
+    gain = (plus[-1] - minus[-1]) / (ip - im)
+    if gain <= 0:
+        raise RecordError(f"gain {gain:.4g} is not positive: the outputs are swapped or dead")
+    return ((plus[-1] + minus[-1]) / 2 - gain * (ip + im) / 2) / gain, gain
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    kind, path = argv[1], argv[2]
+    try:
+        if kind == "sfdr":
+            rec = [r[0] for r in read_record(path, 1, SFDR_POINTS)]
+            db, spur_bin, amp = sfdr_db(rec, SFDR_BIN)
+            print(f"sfdr_db = {db:.3f}")
+            print(f"sfdr_spur_bin = {spur_bin}")
+            print(f"signal_amplitude_mv = {amp * 1e3:.4f}")
+        elif kind == "supply":
+            rows = read_record(path, 2, SUPPLY_POINTS)
+            db, a_vdd, a_out = rejection_db([r[0] for r in rows], [r[1] for r in rows],
+                                            SUPPLY_TONE_BIN, SUPPLY_SIGNAL_BIN)
+            print(f"rejection_db = {db:.3f}")
+            print(f"tone_vdd_mv = {a_vdd * 1e3:.4f}")
+            print(f"tone_out_uv = {a_out * 1e6:.4f}")
+        elif kind == "function":
+            rows = read_record(path, 2, FUNCTION_POINTS)
+            worst, k, gain, errors = function_errors([r[0] for r in rows], [r[1] for r in rows])
+            print(f"max_error_mv = {worst * 1e3:.4f}")
+            print(f"worst_sample = {k}")
+            print(f"gain = {gain:.5f}")
+            print(f"first_after_stop_error_mv = {errors[FUNCTION_FIRST_AFTER_STOP] * 1e3:.4f}")
+        elif kind == "settle":
+            rows = read_record(path, 3, 2)
+            worst, (up, down) = settle_error(rows)
+            print(f"error_mv = {worst * 1e3:.6f}")
+            print(f"error_up_mv = {up * 1e3:.6f}")
+            print(f"error_down_mv = {down * 1e3:.6f}")
+        elif kind == "offset":
+            rows = read_record(path, 2, min_points=2)
+            off, gain = offset(rows)
+            print(f"offset_mv = {off * 1e3:.5f}")
+            print(f"offset_gain = {gain:.5f}")
+        else:
+            print(f"measure.py: unknown record kind {kind!r}", file=sys.stderr)
+            return 2
+    except RecordError as e:
+        print(f"measure.py {kind}: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

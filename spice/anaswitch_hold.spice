@@ -1,0 +1,31 @@
+* anaswitch_hold: power-switchable differential track-and-hold, IHP SG13G2, 1.2 V.
+* The top level, hand-written over the four xschem leaf cells (netlisted into build/xschem/).
+*
+*   CLK  80 MS/s clock, 0 to VDD; the power-on window is its high time. CLK low = powered down.
+*   INP, INN  differential input, 0.5 Vpp differential around 0.15 V common mode
+*   IREF  bias current sunk from this pin (50 uA nominal); VBP is made from it
+*   OUTP, OUTN  held outputs, valid from 5.0 ns after CLK rises until CLK falls; each drives 1 pF
+*
+* No ideal element inside or between the blocks. The capacitors below are the kit's parasitic
+* capacitor (cparasitic) standing for the estimated wiring between blocks, from the floorplan of
+* the architecture: phase generator beside the core, one switch on each side of it.
+.subckt anaswitch_hold VDD VSS CLK INP INN IREF OUTP OUTN
+xpg    VDD VSS CLK PON GON TRK TRKB phasegen
+xswp   VDD VSS TRK TRKB INP VGP bootswitch
+xswn   VDD VSS TRK TRKB INN VGN bootswitch
+xcore  VDD VSS VBP PON GON VGP VGN OUTP OUTN th_core
+xbias  VDD VSS IREF VBP bias
+* wiring between blocks, estimated at about 0.2 fF/um on Metal2/Metal3 over substrate
+xw_pon   PON  VSS cparasitic c=15f      $ phase generator to the core's four PMOS gates, ~70 um
+xw_gon   GON  VSS cparasitic c=15f      $ phase generator to the core's two NMOS gates, ~70 um
+xw_trk   TRK  VSS cparasitic c=20f      $ phase generator to both switches, ~100 um
+xw_trkb  TRKB VSS cparasitic c=20f      $ phase generator to both switches, ~100 um
+xw_vgp   VGP  VSS cparasitic c=5f       $ switch to the core's held node, kept short, ~25 um
+xw_vgn   VGN  VSS cparasitic c=5f       $ as VGP
+xw_vbp   VBP  VSS cparasitic c=10f      $ bias to the core's current-source gates, ~50 um
+xw_inp   INP  VSS cparasitic c=10f      $ input pin to its switch, ~50 um
+xw_inn   INN  VSS cparasitic c=10f      $ as INP
+xw_outp  OUTP VSS cparasitic c=10f      $ core to the output pin, ~50 um
+xw_outn  OUTN VSS cparasitic c=10f      $ as OUTP
+xw_clk   CLK  VSS cparasitic c=10f      $ clock pin to the phase generator, ~50 um
+.ends anaswitch_hold

@@ -1,0 +1,221 @@
+"""Short tests of scripts/measure.py: known answers, worst-of picks in both orders, bad records.
+
+Synthetic records are made here; the few fixed records live in tests/cases/.
+"""
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import measure  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "scripts", "measure.py")
+CASES = os.path.join(HERE, "cases")
+
+
+def tone(n, k, amp, phase=0.3):
+    return [amp * math.cos(2 * math.pi * k * i / n + phase) for i in range(n)]
+
+
+def add(*records):
+    return [sum(v) for v in zip(*records)]
+
+
+def run(kind, path):
+    p = subprocess.run([sys.executable, SCRIPT, kind, path], capture_output=True, text=True)
+    figures = {}
+    for line in p.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return p.returncode, figures, p.stderr
+
+
+def write(lines):
+    f = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    f.write("\n".join(lines) + "\n")
+    f.close()
+    return f.name
+
+
+class Spectrum(unittest.TestCase):
+    def test_amplitude_reads_the_tone(self):
+        # a 0.25 V tone on bin 61 reads 0.25 V whatever its phase (not 0.125 V, not 0.5 V)
+        for phase in (0.0, 1.0, 2.5):
+            amps = measure.amplitudes(tone(128, 61, 0.25, phase))
+            self.assertAlmostEqual(amps[61], 0.25, places=9)
+            self.assertLess(max(a for k, a in enumerate(amps) if k != 61), 1e-12)
+
+    def test_sfdr_known_answer(self):
+        # signal 0.25 V on bin 61, one spur of 0.25 mV on bin 3: 60.00 dB; a factor of 2 is 6 dB off
+        rec = add(tone(128, 61, 0.25), tone(128, 3, 0.25e-3, 1.1), [0.02] * 128)
+        db, spur_bin, amp = measure.sfdr_db(rec, 61)
+        self.assertAlmostEqual(db, 60.0, places=6)
+        self.assertEqual(spur_bin, 3)
+        self.assertAlmostEqual(amp, 0.25, places=9)
+
+    def test_sfdr_dc_offset_is_not_a_spur(self):
+        rec = add(tone(128, 61, 0.25), tone(128, 7, 2.5e-4), [0.2] * 128)
+        self.assertAlmostEqual(measure.sfdr_db(rec, 61)[0], 60.0, places=6)
+
+    def test_sfdr_worst_spur_both_orders(self):
+        a = add(tone(128, 61, 0.25), tone(128, 5, 1e-3), tone(128, 40, 2e-3))
+        b = add(tone(128, 61, 0.25), tone(128, 5, 2e-3), tone(128, 40, 1e-3))
+        for rec, bin_ in ((a, 40), (b, 5)):
+            db, spur_bin, _ = measure.sfdr_db(rec, 61)
+            self.assertEqual(spur_bin, bin_)
+            self.assertAlmostEqual(db, 20 * math.log10(0.25 / 2e-3), places=6)
+
+    def test_sfdr_nyquist_bin_amplitude(self):
+        # the bin at N/2 reads its amplitude too (|X|/N, not 2|X|/N)
+        nyq = [1e-3 * (-1) ** i for i in range(128)]
+        db, spur_bin, _ = measure.sfdr_db(add(tone(128, 61, 0.25), nyq), 61)
+        self.assertEqual(spur_bin, 64)
+        self.assertAlmostEqual(db, 20 * math.log10(250), places=6)
+
+    def test_sfdr_wrong_signal_bin_fails(self):
+        # a record whose tone sits elsewhere (a swapped bin) is refused, not measured
+        with self.assertRaises(measure.RecordError):
+            measure.sfdr_db(tone(128, 3, 0.25), 61)
+
+    def test_rejection_known_answer_and_sign(self):
+        # 20 mV on VDD, 0.2 mV of it on the output: +40 dB (not -40, not 46)
+        held = add(tone(64, 29, 0.25), tone(64, 8, 0.2e-3, 0.7))
+        vdd = add([1.2] * 64, tone(64, 8, 20e-3, 0.1))
+        db, a_vdd, a_out = measure.rejection_db(held, vdd, 8, 29)
+        self.assertAlmostEqual(db, 40.0, places=6)
+        self.assertAlmostEqual(a_vdd, 0.02, places=9)
+        self.assertAlmostEqual(a_out, 0.2e-3, places=9)
+
+    def test_rejection_reads_bin_8_not_another_spur(self):
+        # a larger spur on bin 3 must not be taken for the tone's bin 8
+        held = add(tone(64, 29, 0.25), tone(64, 8, 0.2e-3), tone(64, 3, 2e-3))
+        vdd = add([1.2] * 64, tone(64, 8, 20e-3))
+        self.assertAlmostEqual(measure.rejection_db(held, vdd, 8, 29)[0], 40.0, places=6)
+
+    def test_rejection_swapped_columns_fail(self):
+        held = add(tone(64, 29, 0.25), tone(64, 8, 0.2e-3))
+        vdd = add([1.2] * 64, tone(64, 8, 20e-3))
+        with self.assertRaises(measure.RecordError):
+            measure.rejection_db(vdd, held, 8, 29)
+
+
+class Records(unittest.TestCase):
+    def test_function_known_answer(self):
+        inputs = [-0.25 + 0.5 * j / 15 for j in (7, 0, 12, 3, 15, 9, 1, 10, 5, 14, 2, 11, 6, 13, 4, 8)]
+        held = [0.98 * x + 0.01 for x in inputs]
+        held[8] += 4e-3                        # the first sample after the stop
+        worst, k, gain, errors = measure.function_errors(inputs, held)
+        self.assertEqual(k, 8)
+        self.assertAlmostEqual(gain, 0.98 + 4e-3 * (inputs[8] - sum(inputs) / 16) /
+                               sum((x - sum(inputs) / 16) ** 2 for x in inputs), places=9)
+        # a 2 % gain error leaves 5 mV at the ends of +-0.25 V; the 4 mV step adds to one sample
+        self.assertGreater(worst, 4e-3)
+        self.assertLess(worst, 10e-3)
+
+    def test_function_sign_of_error(self):
+        # an inverted output is a full-scale error, not a small one
+        inputs = [-0.25 + 0.5 * j / 15 for j in range(16)]
+        worst, _, gain, _ = measure.function_errors(inputs, [-x for x in inputs])
+        self.assertAlmostEqual(worst, 0.5, places=9)
+        self.assertAlmostEqual(gain, -1.0, places=9)
+
+    def test_settle_worst_both_orders(self):
+        self.assertEqual(measure.settle_error([[1, 0.2503, 0.2500], [-1, -0.2501, -0.2500]])[0],
+                         measure.settle_error([[1, 0.2501, 0.2500], [-1, -0.2503, -0.2500]])[0])
+        self.assertAlmostEqual(measure.settle_error([[1, 0.2503, 0.25], [-1, -0.2501, -0.25]])[0],
+                               0.3e-3, places=9)
+
+    def test_offset_known_answer(self):
+        # gain 0.98, output offset 2.94 mV: 3.00 mV input-referred (not 2.94, not 1.5)
+        rows = [[0.1, 0.098 + 2.94e-3], [-0.1, -0.098 + 2.94e-3]]
+        off, gain = measure.offset(rows)
+        self.assertAlmostEqual(off, 3e-3, places=9)
+        self.assertAlmostEqual(gain, 0.98, places=9)
+        off_swapped, _ = measure.offset([rows[1], rows[0]])
+        self.assertAlmostEqual(off_swapped, 3e-3, places=9)
+
+    def test_offset_negative_is_kept(self):
+        off, _ = measure.offset([[0.1, 0.098 - 1e-3], [-0.1, -0.098 - 1e-3]])
+        self.assertLess(off, 0)
+
+    def test_offset_swapped_outputs_fail(self):
+        with self.assertRaises(measure.RecordError):
+            measure.offset([[0.1, -0.098], [-0.1, 0.098]])
+
+
+class BadRecords(unittest.TestCase):
+    def test_missing_file_fails(self):
+        rc, figures, err = run("sfdr", os.path.join(CASES, "no_such_record.txt"))
+        self.assertEqual(rc, 2)
+        self.assertEqual(figures, {})
+
+    def test_short_record_fails(self):
+        rc, figures, _ = run("sfdr", os.path.join(CASES, "sfdr_short.txt"))
+        self.assertEqual(rc, 2)
+        self.assertEqual(figures, {})
+
+    def test_garbled_record_fails(self):
+        rc, figures, _ = run("sfdr", os.path.join(CASES, "sfdr_garbled.txt"))
+        self.assertEqual(rc, 2)
+        self.assertEqual(figures, {})
+
+    def test_nan_fails(self):
+        path = write(["%.9g" % v for v in tone(128, 61, 0.25)[:127]] + ["nan"])
+        try:
+            rc, figures, _ = run("sfdr", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(rc, 2)
+        self.assertEqual(figures, {})
+
+    def test_one_column_supply_record_fails(self):
+        path = write(["%.9g" % v for v in tone(64, 29, 0.25)])
+        try:
+            rc, figures, _ = run("supply", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(rc, 2)
+
+    def test_one_settle_window_fails(self):
+        path = write(["1 0.2503 0.25"])
+        try:
+            rc, _, _ = run("settle", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(rc, 2)
+
+    def test_unknown_kind_fails(self):
+        rc, _, _ = run("thd", os.path.join(CASES, "sfdr_short.txt"))
+        self.assertEqual(rc, 2)
+
+
+class CommandLine(unittest.TestCase):
+    def test_sfdr_from_a_written_record(self):
+        rec = add(tone(128, 61, 0.25), tone(128, 3, 0.25e-3, 1.1))
+        path = write(["%.9e" % v for v in rec])
+        try:
+            rc, figures, err = run("sfdr", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(figures["sfdr_db"], 60.0, places=2)
+        self.assertEqual(figures["sfdr_spur_bin"], 3)
+
+    def test_ngspice_six_digit_echo_is_enough(self):
+        # the decks write values with ngspice's echo, 6 significant digits: a 70 dB spur survives
+        rec = add(tone(128, 61, 0.25), tone(128, 9, 0.25 * 10 ** (-70 / 20)))
+        path = write(["%.6g" % v for v in rec])
+        try:
+            rc, figures, err = run("sfdr", path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(figures["sfdr_db"], 70.0, delta=0.2)
+
+
+if __name__ == "__main__":
+    unittest.main()

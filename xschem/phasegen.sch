@@ -1,0 +1,344 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {phasegen: non-overlapping phase generator of anaswitch-hold (static CMOS gates, no static current)} -400 -420 0 0 0.25 0.25 {}
+T {Taps of the buffered clock (inverted tap CKB = NOT A): CKB (A), P2 -> PON (A + delta), D2B (A + 2 delta)} -400 -398 0 0 0.25 0.25 {}
+T {GON = NOR(CKB, D2B) = A AND (A + 2 delta): rises after PON, falls before it (SPD1/SPD2 never both on)} -400 -376 0 0 0.25 0.25 {}
+T {TRK delay: AT -> MNR + R1 discharge C1 (node Y), MPR resets it; Y -> I11 (+MFB) -> I12 = YY = NOT(A delayed by T_trk)} -400 -354 0 0 0.25 0.25 {}
+T {TB = NAND(GON, YY);  TRK = I15(TB);  TRKB = I17(I16(TB));  T_trk = CLK to AT + tau ln(1/0.42) + gate delays} -400 -332 0 0 0.25 0.25 {}
+T {Static CMOS only: no current with CLK held low or high (leakage); power is CV^2 f} -400 -310 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=CLK}
+C {devices/opin.sym} -300 -40 0 0 {name=p4 lab=PON}
+C {devices/opin.sym} -300 -20 0 0 {name=p5 lab=GON}
+C {devices/opin.sym} -300 0 0 0 {name=p6 lab=TRK}
+C {devices/opin.sym} -300 20 0 0 {name=p7 lab=TRKB}
+T {MP1 10/0.13 ng=2: 2x MN1; CLK (50 ohm)} -60 -130 0 0 0.15 0.15 {}
+T {sees about 20 fF (1 ps); CKB drives the} -60 -116 0 0 0.15 0.15 {}
+T {NOR, I2, I13 (about 40 fF) at fanout 3} -60 -102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=CKB}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {MN1 5/0.13 ng=2: first inverter, half of} -60 170 0 0 0.15 0.15 {}
+T {MP1 (threshold near VDD/2, PON width} -60 184 0 0 0.15 0.15 {}
+T {error about -13 ps)} -60 198 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l5 lab=CKB}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l6 lab=CLK}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l8 lab=VSS}
+T {MP2 1/0.18: PON path; L 0.18 adds about} 280 -130 0 0 0.15 0.15 {}
+T {15 ps so PON falls 80 ps or more after} 280 -116 0 0 0.15 0.15 {}
+T {GON} 280 -102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MP2 l=0.18u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 -30 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l10 lab=CKB}
+C {devices/lab_pin.sym} 360 30 0 0 {name=l11 lab=P1}
+C {devices/lab_pin.sym} 360 0 0 0 {name=l12 lab=VDD}
+T {MN2 0.5/0.18: half of MP2} 280 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MN2 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 270 0 0 {name=l13 lab=P1}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l14 lab=CKB}
+C {devices/lab_pin.sym} 360 330 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 360 300 0 0 {name=l16 lab=VSS}
+T {MP3 2.4/0.13: drives I4 (9 um) and I5,} 620 -130 0 0 0.15 0.15 {}
+T {fanout 3} 620 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=MP3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l18 lab=P1}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l19 lab=P2}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l20 lab=VDD}
+T {MN3 1.2/0.13: half of MP3} 620 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 300 0 0 {name=MN3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 700 270 0 0 {name=l21 lab=P2}
+C {devices/lab_pin.sym} 660 300 0 0 {name=l22 lab=P1}
+C {devices/lab_pin.sym} 700 330 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 700 300 0 0 {name=l24 lab=VSS}
+T {MP4 6/0.13 ng=2: PON rise 10-90 about 90} 960 -130 0 0 0.15 0.15 {}
+T {ps into 50 fF + 15 fF wire} 960 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MP4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -30 0 0 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l26 lab=P2}
+C {devices/lab_pin.sym} 1040 30 0 0 {name=l27 lab=PON}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l28 lab=VDD}
+T {MN4 3/0.13 ng=2: PON fall about 85 ps} 960 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 300 0 0 {name=MN4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1040 270 0 0 {name=l29 lab=PON}
+C {devices/lab_pin.sym} 1000 300 0 0 {name=l30 lab=P2}
+C {devices/lab_pin.sym} 1040 330 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1040 300 0 0 {name=l32 lab=VSS}
+T {MP5 1/0.13: with I6 the late tap: GON} 1300 -130 0 0 0.15 0.15 {}
+T {rises about 140 ps after PON} 1300 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -30 0 0 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 1340 0 0 0 {name=l34 lab=P2}
+C {devices/lab_pin.sym} 1380 30 0 0 {name=l35 lab=D1}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l36 lab=VDD}
+T {MN5 0.5/0.13: half of MP5} 1300 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 300 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 270 0 0 {name=l37 lab=D1}
+C {devices/lab_pin.sym} 1340 300 0 0 {name=l38 lab=P2}
+C {devices/lab_pin.sym} 1380 330 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l40 lab=VSS}
+T {MP6 5/0.13: drives the NOR's D2B input} 1640 -130 0 0 0.15 0.15 {}
+T {(25 um), fanout 3} 1640 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MP6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l42 lab=D1}
+C {devices/lab_pin.sym} 1720 30 0 0 {name=l43 lab=D2B}
+C {devices/lab_pin.sym} 1720 0 0 0 {name=l44 lab=VDD}
+T {MN6 2.5/0.13: half of MP6} 1640 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MN6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 270 0 0 {name=l45 lab=D2B}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l46 lab=D1}
+C {devices/lab_pin.sym} 1720 330 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 lab=VSS}
+T {MPG1 20/0.13 ng=5: NOR series pull-up on} 1980 -130 0 0 0.15 0.15 {}
+T {the VDD side (early input CKB); GON rise} 1980 -116 0 0 0.15 0.15 {}
+T {about 90 ps into 75 fF} 1980 -102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 0 0 0 {name=MPG1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -30 0 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l50 lab=CKB}
+C {devices/lab_pin.sym} 2060 30 0 0 {name=l51 lab=NG}
+C {devices/lab_pin.sym} 2060 0 0 0 {name=l52 lab=VDD}
+T {MPG2 20/0.13 ng=5: NOR series pull-up at} 2320 -130 0 0 0.15 0.15 {}
+T {the output (late input D2B)} 2320 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 0 0 0 {name=MPG2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l53 lab=NG}
+C {devices/lab_pin.sym} 2360 0 0 0 {name=l54 lab=D2B}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l55 lab=GON}
+C {devices/lab_pin.sym} 2400 0 0 0 {name=l56 lab=VDD}
+T {MNG1 5/0.13 ng=2: GON fall from CKB,} 1980 170 0 0 0.15 0.15 {}
+T {about 80 ps: GON falls two stages before} 1980 184 0 0 0.15 0.15 {}
+T {PON} 1980 198 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 300 0 0 {name=MNG1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2060 270 0 0 {name=l57 lab=GON}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l58 lab=CKB}
+C {devices/lab_pin.sym} 2060 330 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 2060 300 0 0 {name=l60 lab=VSS}
+T {MNG2 5/0.13 ng=2: parallel pull-down from} 2320 170 0 0 0.15 0.15 {}
+T {D2B, as MNG1} 2320 184 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 300 0 0 {name=MNG2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l61 lab=GON}
+C {devices/lab_pin.sym} 2360 300 0 0 {name=l62 lab=D2B}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 2400 300 0 0 {name=l64 lab=VSS}
+T {MP13 2/0.13: AT, a copy of A for the} 2660 -130 0 0 0.15 0.15 {}
+T {T_trk delay, keeps MPR/MNR off the PON} 2660 -116 0 0 0.15 0.15 {}
+T {path} 2660 -102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MP13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -30 0 0 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 2700 0 0 0 {name=l66 lab=CKB}
+C {devices/lab_pin.sym} 2740 30 0 0 {name=l67 lab=AT}
+C {devices/lab_pin.sym} 2740 0 0 0 {name=l68 lab=VDD}
+T {MN13 1/0.13: half of MP13} 2660 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 300 0 0 {name=MN13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 270 0 0 {name=l69 lab=AT}
+C {devices/lab_pin.sym} 2700 300 0 0 {name=l70 lab=CKB}
+C {devices/lab_pin.sym} 2740 330 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 2740 300 0 0 {name=l72 lab=VSS}
+T {MPR 1.5/0.13: resets Y to VDD within} 3000 -130 0 0 0.15 0.15 {}
+T {about 0.4 ns while CLK is low (same T_trk} 3000 -116 0 0 0.15 0.15 {}
+T {at 80 and 20 MS/s)} 3000 -102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 0 0 0 {name=MPR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3080 -30 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 3040 0 0 0 {name=l74 lab=AT}
+C {devices/lab_pin.sym} 3080 30 0 0 {name=l75 lab=Y}
+C {devices/lab_pin.sym} 3080 0 0 0 {name=l76 lab=VDD}
+T {MNR 4/0.13: Ron about 0.5 kohm, 4 % of} 3000 170 0 0 0.15 0.15 {}
+T {R1, so T_trk follows R1 C1} 3000 184 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 300 0 0 {name=MNR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3080 270 0 0 {name=l77 lab=Z}
+C {devices/lab_pin.sym} 3040 300 0 0 {name=l78 lab=AT}
+C {devices/lab_pin.sym} 3080 330 0 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 3080 300 0 0 {name=l80 lab=VSS}
+T {R1 rppd 0.5/22.5 (about 11.7 kohm, +-10 %} 3340 170 0 0 0.15 0.15 {}
+T {at the corners): with C1 and the I11} 3340 184 0 0 0.15 0.15 {}
+T {gates, tau about 1.8 ns sets most of} 3340 198 0 0 0.15 0.15 {}
+T {T_trk} 3340 212 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3400 300 0 0 {name=R1 w=0.5e-6 l=22.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3400 270 0 0 {name=l81 lab=Y}
+C {devices/lab_pin.sym} 3400 330 0 0 {name=l82 lab=Z}
+T {C1 cap_cmim 9x9 um (122 fF, +-10 %): the} 3680 170 0 0 0.15 0.15 {}
+T {delay capacitor, bottom plate on VSS} 3680 184 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3740 300 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3740 270 0 0 {name=l83 lab=Y}
+C {devices/lab_pin.sym} 3740 330 0 0 {name=l84 lab=VSS}
+T {MFB 1/0.13: regenerative: once YB rises} 3340 -130 0 0 0.15 0.15 {}
+T {it shorts R1, Y snaps down and the sensed} 3340 -116 0 0 0.15 0.15 {}
+T {edge is sharp} 3340 -102 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -30 0 0 {name=l85 lab=Y}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=l86 lab=YB}
+C {devices/lab_pin.sym} 3420 30 0 0 {name=l87 lab=Z}
+C {devices/lab_pin.sym} 3420 0 0 0 {name=l88 lab=VSS}
+T {MP11 3/0.13: sense inverter pull-up;} 4020 -130 0 0 0.15 0.15 {}
+T {limits the crowbar current at the trip} 4020 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 0 0 0 {name=MP11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4100 -30 0 0 {name=l89 lab=VDD}
+C {devices/lab_pin.sym} 4060 0 0 0 {name=l90 lab=Y}
+C {devices/lab_pin.sym} 4100 30 0 0 {name=l91 lab=YB}
+C {devices/lab_pin.sym} 4100 0 0 0 {name=l92 lab=VDD}
+T {MN11 12/0.13 ng=3: N-strong sense, trips} 4020 170 0 0 0.15 0.15 {}
+T {near 0.42 VDD: the trip fraction rises} 4020 184 0 0 0.15 0.15 {}
+T {with Vt at ss and falls at ff, partly} 4020 198 0 0 0.15 0.15 {}
+T {offsetting the gate delays; wide, so YB} 4020 212 0 0 0.15 0.15 {}
+T {moves fast near threshold at ss 0 C} 4020 226 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 300 0 0 {name=MN11 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4100 270 0 0 {name=l93 lab=YB}
+C {devices/lab_pin.sym} 4060 300 0 0 {name=l94 lab=Y}
+C {devices/lab_pin.sym} 4100 330 0 0 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 4100 300 0 0 {name=l96 lab=VSS}
+T {MP12 2/0.13: sharpens YB into YY, drives} 4360 -130 0 0 0.15 0.15 {}
+T {the NAND} 4360 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4420 0 0 0 {name=MP12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4440 -30 0 0 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 4400 0 0 0 {name=l98 lab=YB}
+C {devices/lab_pin.sym} 4440 30 0 0 {name=l99 lab=YY}
+C {devices/lab_pin.sym} 4440 0 0 0 {name=l100 lab=VDD}
+T {MN12 1/0.13: half of MP12} 4360 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4420 300 0 0 {name=MN12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4440 270 0 0 {name=l101 lab=YY}
+C {devices/lab_pin.sym} 4400 300 0 0 {name=l102 lab=YB}
+C {devices/lab_pin.sym} 4440 330 0 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 4440 300 0 0 {name=l104 lab=VSS}
+T {MPT1 3/0.13: NAND pull-up from GON} 4700 -130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 0 0 0 {name=MPT1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4780 -30 0 0 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 4740 0 0 0 {name=l106 lab=GON}
+C {devices/lab_pin.sym} 4780 30 0 0 {name=l107 lab=TB}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l108 lab=VDD}
+T {MPT2 3/0.13: NAND pull-up from YY: TB} 5040 -130 0 0 0.15 0.15 {}
+T {rises at the sampling instant} 5040 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 0 0 0 {name=MPT2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 -30 0 0 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 5080 0 0 0 {name=l110 lab=YY}
+C {devices/lab_pin.sym} 5120 30 0 0 {name=l111 lab=TB}
+C {devices/lab_pin.sym} 5120 0 0 0 {name=l112 lab=VDD}
+T {MNT1 4/0.13: series pair, GON at the} 4700 170 0 0 0.15 0.15 {}
+T {output: TRK rises after GON} 4700 184 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 300 0 0 {name=MNT1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4780 270 0 0 {name=l113 lab=TB}
+C {devices/lab_pin.sym} 4740 300 0 0 {name=l114 lab=GON}
+C {devices/lab_pin.sym} 4780 330 0 0 {name=l115 lab=NT}
+C {devices/lab_pin.sym} 4780 300 0 0 {name=l116 lab=VSS}
+T {MNT2 4/0.13: series pair with MNT1} 5040 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 300 0 0 {name=MNT2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 270 0 0 {name=l117 lab=NT}
+C {devices/lab_pin.sym} 5080 300 0 0 {name=l118 lab=YY}
+C {devices/lab_pin.sym} 5120 330 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 5120 300 0 0 {name=l120 lab=VSS}
+T {MP15 12/0.13 ng=4: TRK rise about 90 ps} 5380 -130 0 0 0.15 0.15 {}
+T {into 110 fF + 15 fF wire} 5380 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 0 0 0 {name=MP15 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5460 -30 0 0 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 5420 0 0 0 {name=l122 lab=TB}
+C {devices/lab_pin.sym} 5460 30 0 0 {name=l123 lab=TRK}
+C {devices/lab_pin.sym} 5460 0 0 0 {name=l124 lab=VDD}
+T {MN15 6/0.13 ng=2: TRK fall (the sampling} 5380 170 0 0 0.15 0.15 {}
+T {edge) about 95 ps} 5380 184 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 300 0 0 {name=MN15 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5460 270 0 0 {name=l125 lab=TRK}
+C {devices/lab_pin.sym} 5420 300 0 0 {name=l126 lab=TB}
+C {devices/lab_pin.sym} 5460 330 0 0 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 5460 300 0 0 {name=l128 lab=VSS}
+T {MP16 4/0.13: TRKB predriver, fanout 4.5} 5720 -130 0 0 0.15 0.15 {}
+T {into I17} 5720 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 0 0 0 {name=MP16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5800 -30 0 0 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 5760 0 0 0 {name=l130 lab=TB}
+C {devices/lab_pin.sym} 5800 30 0 0 {name=l131 lab=TBB}
+C {devices/lab_pin.sym} 5800 0 0 0 {name=l132 lab=VDD}
+T {MN16 2/0.13: half of MP16} 5720 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 300 0 0 {name=MN16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5800 270 0 0 {name=l133 lab=TBB}
+C {devices/lab_pin.sym} 5760 300 0 0 {name=l134 lab=TB}
+C {devices/lab_pin.sym} 5800 330 0 0 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 5800 300 0 0 {name=l136 lab=VSS}
+T {MP17 12/0.13 ng=4: TRKB rise about 90 ps} 6060 -130 0 0 0.15 0.15 {}
+T {into 125 fF} 6060 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6120 0 0 0 {name=MP17 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6140 -30 0 0 {name=l137 lab=VDD}
+C {devices/lab_pin.sym} 6100 0 0 0 {name=l138 lab=TBB}
+C {devices/lab_pin.sym} 6140 30 0 0 {name=l139 lab=TRKB}
+C {devices/lab_pin.sym} 6140 0 0 0 {name=l140 lab=VDD}
+T {MN17 6/0.13 ng=2: TRKB fall about 80 ps} 6060 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6120 300 0 0 {name=MN17 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6140 270 0 0 {name=l141 lab=TRKB}
+C {devices/lab_pin.sym} 6100 300 0 0 {name=l142 lab=TBB}
+C {devices/lab_pin.sym} 6140 330 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 6140 300 0 0 {name=l144 lab=VSS}
+T {CW1 5f: CKB wire to I2, the NOR and I13,} -60 770 0 0 0.15 0.15 {}
+T {about 50 um} -60 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l145 lab=CKB}
+C {devices/lab_pin.sym} 0 930 0 0 {name=l146 lab=VSS}
+T {CW2 2f: P1 wire, about 20 um} 280 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 340 900 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 340 870 0 0 {name=l147 lab=P1}
+C {devices/lab_pin.sym} 340 930 0 0 {name=l148 lab=VSS}
+T {CW3 3f: P2 wire to I4 and I5, about 30 um} 620 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 680 900 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 680 870 0 0 {name=l149 lab=P2}
+C {devices/lab_pin.sym} 680 930 0 0 {name=l150 lab=VSS}
+T {CW4 2f: D1 wire, about 20 um} 960 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 900 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1020 870 0 0 {name=l151 lab=D1}
+C {devices/lab_pin.sym} 1020 930 0 0 {name=l152 lab=VSS}
+T {CW5 3f: D2B wire to the NOR, about 30 um} 1300 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 900 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1360 870 0 0 {name=l153 lab=D2B}
+C {devices/lab_pin.sym} 1360 930 0 0 {name=l154 lab=VSS}
+T {CW6 2f: AT wire to MPR and MNR, about 20} 1640 770 0 0 0.15 0.15 {}
+T {um} 1640 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 900 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 870 0 0 {name=l155 lab=AT}
+C {devices/lab_pin.sym} 1700 930 0 0 {name=l156 lab=VSS}
+T {CW7 3f: Y wire and the C1 plate lead,} 1980 770 0 0 0.15 0.15 {}
+T {about 30 um} 1980 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2040 900 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2040 870 0 0 {name=l157 lab=Y}
+C {devices/lab_pin.sym} 2040 930 0 0 {name=l158 lab=VSS}
+T {CW8 1f: YB wire, about 10 um} 2320 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2380 900 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 2380 870 0 0 {name=l159 lab=YB}
+C {devices/lab_pin.sym} 2380 930 0 0 {name=l160 lab=VSS}
+T {CW9 2f: YY wire to the NAND, about 20 um} 2660 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2720 900 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2720 870 0 0 {name=l161 lab=YY}
+C {devices/lab_pin.sym} 2720 930 0 0 {name=l162 lab=VSS}
+T {CW10 3f: TB wire to I15 and I16, about 30} 3000 770 0 0 0.15 0.15 {}
+T {um} 3000 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3060 900 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3060 870 0 0 {name=l163 lab=TB}
+C {devices/lab_pin.sym} 3060 930 0 0 {name=l164 lab=VSS}
+T {CW11 2f: TBB wire, about 20 um} 3340 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 900 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 3400 870 0 0 {name=l165 lab=TBB}
+C {devices/lab_pin.sym} 3400 930 0 0 {name=l166 lab=VSS}
+T {CW12 15f: PON wire inside the cell up to} 3680 770 0 0 0.15 0.15 {}
+T {its port, about 150 um} 3680 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3740 900 0 0 {name=CW12 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 3740 870 0 0 {name=l167 lab=PON}
+C {devices/lab_pin.sym} 3740 930 0 0 {name=l168 lab=VSS}
+T {CW13 15f: GON wire inside the cell up to} 4020 770 0 0 0.15 0.15 {}
+T {its port and the NAND, about 150 um} 4020 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4080 900 0 0 {name=CW13 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 4080 870 0 0 {name=l169 lab=GON}
+C {devices/lab_pin.sym} 4080 930 0 0 {name=l170 lab=VSS}
+T {CW14 15f: TRK wire inside the cell up to} 4360 770 0 0 0.15 0.15 {}
+T {its port, about 150 um} 4360 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4420 900 0 0 {name=CW14 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 4420 870 0 0 {name=l171 lab=TRK}
+C {devices/lab_pin.sym} 4420 930 0 0 {name=l172 lab=VSS}
+T {CW15 15f: TRKB wire inside the cell up to} 4700 770 0 0 0.15 0.15 {}
+T {its port, about 150 um} 4700 784 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4760 900 0 0 {name=CW15 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 4760 870 0 0 {name=l173 lab=TRKB}
+C {devices/lab_pin.sym} 4760 930 0 0 {name=l174 lab=VSS}
