@@ -1,0 +1,129 @@
+# Design notes: failures met on the way
+
+One entry a failure: what was seen (figure, bench, corner), the cause, the fix, the figure after.
+All figures here are from the schematic (xschem netlists with estimated wire and well loads),
+from the block benches (`make sim BENCH=blk_...`, i.e. `signoff sim signoff/anaswitch_hold.toml
+blk_CELL --corner C`) or from scratch runs of a block, as each entry says. Scratch runs are not
+in the repository.
+
+## phasegen
+
+### P1. CLK to PON too slow
+- Seen: d0 = 0.475 ns (CLK rise to PON rise), blk_phasegen, typical; the settling budget gives the
+  phase generator 0.3 ns.
+- Cause: six stages from CLK to PON, a delta of two L = 0.25 um inverter pairs (about 180 ps) and
+  a separate NAND plus inverter for GON.
+- Fix: a large first inverter (the 50 ohm source drives it easily); GON as one sized NOR of the
+  inverted first tap and the late tap; delta taken from the extra stages of the PON path.
+- After: d0 = 0.248 ns at typical (0.367 ns at slow_cold: still over 0.3 ns there, see open items
+  in the README).
+
+### P2. Track pulse too long
+- Seen: T_trk = 3.81 ns, blk_phasegen, typical (target 2.2 ns).
+- Cause: a small sense inverter at L = 0.26 um took 0.93 ns to switch once the RC node crossed
+  mid-rail.
+- Fix: resized sense chain with a regenerative NMOS (MFB) across the delay resistor; R1 retuned.
+- After: 2.19 ns.
+
+### P3. Track pulse spread over the corners too wide
+- Seen: with a balanced sense inverter, T_trk 2.08 / 3.03 / 1.57 ns at typical / slow_cold /
+  fast_hot, blk_phasegen: centred at 2.2 ns, slow_cold would reach about 3.21 ns (limit 3.2 ns).
+- Cause: at ss, 1.08 V, 0 C the sense inverter sits between both thresholds on the slow RC ramp,
+  and its delay doubles. A keeper PMOS did not help; a wider MFB loaded the node more.
+- Fix: a wide, N-strong sense inverter (N 12 um, P 3 um) that trips near 0.42 VDD: that fraction
+  rises at ss and falls at ff, partly cancelling the gate delays.
+- After: 2.19 / 2.77 / 1.93 ns (x1.26 / x0.88 of typical).
+
+## bootswitch
+
+### B1. Bottom plate of the boost capacitor pulled below VSS
+- Seen: in the classic topology (MB gated by the boosted gate, MCB on TRKB), BOT fell to -0.38 V at
+  turn-on and 1.58 V appeared across device pairs, blk_bootswitch, typical.
+- Cause: the boost capacitor's charge flowed into the gate before anything held BOT.
+- Fix: MPC (NMOS, VDD to the gate, gate TRK) precharges the gate to about VDD - Vth, so the boost
+  capacitor supplies only the last 0.4 V; MB widened to 4 um.
+- After: BOT stays within 70 mV of its rail.
+
+### B2. MB gated by TRK, and MCB from a level-shifted gate copy
+- Seen: with MB gated by TRK, BOT rose to IN before the gate did, so TOP reached VDD + IN with the
+  gate at 0: 1.43 V gate-to-drain on MCT. With MCB driven from a clocked inverter off the boosted
+  gate, its output floated and was kicked to 1.41 V (0.24 V forward bias). Both blk_bootswitch,
+  typical.
+- Cause: the order of the edges at turn-on; a floating inverter output.
+- Fix: both dropped; MCB is a weak 0.5/0.5 um NMOS on TRKB.
+- After: steady-state pairs within VDD (edge overshoots are listed as open in the README).
+
+### B3. Switch leakage droop at fast_hot
+- Seen: sfdr of the held differential VG 73.4 dB at fast_hot with MS 20 um, blk_bootswitch; it was
+  119 dB while still tracking (2.1 ns) and fell to 80.8 dB at 2.4 ns and 74.6 dB at 5 ns.
+- Cause: off-leakage of the wide switch between the sampling instant and the held read-out.
+- Fix: MS 16/0.13 um (R_on 43 to 47 ohm at typical).
+- After: 77.1 dB at fast_hot, 93.1 dB at typical.
+
+### B4. Boost PMOS turned off late
+- Seen: TOP dipped 0.115 V below VDD at turn-off with MPU at 1 um, blk_bootswitch.
+- Cause: P pulled up slowly, so MG stayed on while the gate was pulled down.
+- Fix: MPU 2 um.
+- After: 0.094 V.
+
+### B5. Operating point at slow_cold
+- Seen: the block bench's operating point failed gmin and source stepping at slow_cold and fell
+  back to a transient start (a silent fall-back, see the tool notes).
+- Cause: the bench's held nodes float with the switch off.
+- Fix: .nodeset on the bench's VGP and VGN.
+- After: a clean operating point at every corner.
+
+## th_core and bias
+
+### T1. Current source in triode at the slow corner
+- Seen: first sizing I1 = 400 uA, MF 120/0.26 um, MCS 60/0.4 um (scratch sweep with an ideal well):
+  at ss, 1.08 V, 0 C the VSD margin of MCS was 14 mV and the gain 0.958.
+- Cause: 400 uA needs an impractically wide MCS for a 0.1 V vdss, and MF's VSG left too little room.
+- Fix: I1 = 225 uA (mirror 4.5 x IREF) and MF 150/0.26 um (VSG 0.46 V at typical).
+- After: margin 116 mV and gain 0.971 at slow_cold, blk_th_core.
+
+### T2. VBP kick over budget
+- Seen: with the decap at exactly 30 x the switched gate area (2304 um^2) and MCS 80/0.4 um, the
+  kick was 3.04 mV at typical and 3.74 mV at fast_hot, blk_th_core (budget 3 mV).
+- Cause: the gate charge that MCS and MRCS return at each power-on (DR1).
+- Fix: decap 1600/2 um (3200 um^2, 48 x) and MCS 72 um.
+- After: 1.95 mV at typical, 2.41 mV at fast_hot, blk_th_core; 2.0 mV in the settle bench of the
+  whole IP at typical.
+
+### T3. Accumulation-mode decap
+- Seen: a decap with its gate at VDD and its well at VBP gave an 8.3 mV kick at typical (scratch).
+- Cause: far less capacitance per area than an inverted channel at this bias.
+- Fix: inversion-mode PMOS, gate on VBP, source, drain and well on VDD.
+- After: as T2.
+
+### T4. Resistor between the diode and VBP
+- Seen: a 1.2 kohm rppd between the diode and VBP slowed the recovery after the kick (scratch).
+- Cause: the recovery time constant becomes C_VBP (R + 1/gm).
+- Fix: a 12 ohm rsil link (the two pins IREF and VBP are one net; xschem gives a net one port
+  name, so the link joins them).
+- After: as T2.
+
+### T5. Power-down switch leakage moved the held node
+- Seen: SPD1 at 2/0.2 um moved the held VG by 0.25 mV in 45 ns at fast_hot, blk_th_core.
+- Cause: off-current of the PMOS with 1 V across it at 100 C.
+- Fix: SPD1 1/0.3 um.
+- After: 0.083 mV. VG then ends 12 mV short of VDD at slow_cold before the next power-on, which the
+  reset does not need.
+
+### T6. Forward bias of MF's source over its well near the limit
+- Seen: 183 mV at typical with N = 5, blk_th_core (budget 0.2 V).
+- Cause: when VG falls at power-on, MF's gate-to-well capacitance pulls the well down, and MR
+  drives the lighter well faster than MF drives OUT.
+- Fix: N = 6 (MR 25/0.26 um); N = 7.5 gave only 182 to 171 mV at ff, 1.32 V, 0 C (scratch).
+- After: 174 mV at typical in blk_th_core, 140 mV in the settle bench of the whole IP at
+  typical. Not closed: it depends on the estimated well capacitance (half of it gives 226 mV); the
+  drawn wells settle it.
+
+## The row benches
+
+### R1. Differential node in a measure
+- Seen: every offset run failed with "no such vector as v(inps,inns)" (offset bench, typical,
+  on stand-in cells).
+- Cause: ngspice's meas does not take a two-node voltage here.
+- Fix: the benches form vout_d = v(OUTP) - v(OUTN) with let, and measure that.
+- After: all six benches run.
