@@ -54,9 +54,13 @@ check: netlist test
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
 	done; cat signoff/pending; exit $$rc
 
+# The specification's crossings, outside CI: slow and hot (ss, 1.08 V, 100 C), fast and hot at low
+# supply (ff, 1.08 V, 100 C), fast and cold (ff, 1.32 V, 0 C), each block bench once. The crossing
+# of MOS against the opposite res/cap corner is not here: a corner's passives can't be set apart.
+CROSSINGS := "slow_cold --at temp=100" "fast_hot --at vdd=1.08" "fast_hot --at temp=0"
 crossings: netlist
 	@for b in blk_phasegen blk_bootswitch blk_th_core; do \
-	  for c in typical slow_cold fast_hot; do signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
+	  for c in $(CROSSINGS); do echo "== $$b $$c"; signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
 clean:
 	rm -rf build

@@ -34,11 +34,15 @@ def run(kind, path):
     return p.returncode, figures, p.stderr
 
 
-def write(lines):
+def run_written(kind, lines):
+    """run() on a temporary record holding `lines`."""
     f = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
     f.write("\n".join(lines) + "\n")
     f.close()
-    return f.name
+    try:
+        return run(kind, f.name)
+    finally:
+        os.unlink(f.name)
 
 
 class Spectrum(unittest.TestCase):
@@ -164,28 +168,16 @@ class BadRecords(unittest.TestCase):
         self.assertEqual(figures, {})
 
     def test_nan_fails(self):
-        path = write(["%.9g" % v for v in tone(128, 61, 0.25)[:127]] + ["nan"])
-        try:
-            rc, figures, _ = run("sfdr", path)
-        finally:
-            os.unlink(path)
+        rc, figures, _ = run_written("sfdr", ["%.9g" % v for v in tone(128, 61, 0.25)[:127]] + ["nan"])
         self.assertEqual(rc, 2)
         self.assertEqual(figures, {})
 
     def test_one_column_supply_record_fails(self):
-        path = write(["%.9g" % v for v in tone(64, 29, 0.25)])
-        try:
-            rc, figures, _ = run("supply", path)
-        finally:
-            os.unlink(path)
+        rc, figures, _ = run_written("supply", ["%.9g" % v for v in tone(64, 29, 0.25)])
         self.assertEqual(rc, 2)
 
     def test_one_settle_window_fails(self):
-        path = write(["1 0.2503 0.25"])
-        try:
-            rc, _, _ = run("settle", path)
-        finally:
-            os.unlink(path)
+        rc, _, _ = run_written("settle", ["1 0.2503 0.25"])
         self.assertEqual(rc, 2)
 
     def test_unknown_kind_fails(self):
@@ -196,11 +188,7 @@ class BadRecords(unittest.TestCase):
 class CommandLine(unittest.TestCase):
     def test_sfdr_from_a_written_record(self):
         rec = add(tone(128, 61, 0.25), tone(128, 3, 0.25e-3, 1.1))
-        path = write(["%.9e" % v for v in rec])
-        try:
-            rc, figures, err = run("sfdr", path)
-        finally:
-            os.unlink(path)
+        rc, figures, err = run_written("sfdr", ["%.9e" % v for v in rec])
         self.assertEqual(rc, 0, err)
         self.assertAlmostEqual(figures["sfdr_db"], 60.0, places=2)
         self.assertEqual(figures["sfdr_spur_bin"], 3)
@@ -208,11 +196,7 @@ class CommandLine(unittest.TestCase):
     def test_ngspice_six_digit_echo_is_enough(self):
         # the decks write values with ngspice's echo, 6 significant digits: a 70 dB spur survives
         rec = add(tone(128, 61, 0.25), tone(128, 9, 0.25 * 10 ** (-70 / 20)))
-        path = write(["%.6g" % v for v in rec])
-        try:
-            rc, figures, err = run("sfdr", path)
-        finally:
-            os.unlink(path)
+        rc, figures, err = run_written("sfdr", ["%.6g" % v for v in rec])
         self.assertEqual(rc, 0, err)
         self.assertAlmostEqual(figures["sfdr_db"], 70.0, delta=0.2)
 

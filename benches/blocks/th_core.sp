@@ -1,5 +1,5 @@
 th_core block bench: power-switched follower pair with its bias
-* What it measures (block design targets of architecture.md section 4, not a locked row):
+* What it measures (the block design targets of the architecture, section 4 (budgets); not a locked row):
 *   gain             differential dOUT/dVG from the 50 ns values of two full-scale DC windows
 *   error_mv         |held at 5 ns - value at 50 ns| of the differential output, after a full-scale
 *                    step each way (err_up_mv: -FS to +FS, err_dn_mv: +FS to -FS), one 50 ns window each
