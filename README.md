@@ -47,7 +47,7 @@ from 5.0 ns after CLK rises until GON falls after CLK's fall, each into 1 pF.
 
 Each figure is from the schematic (xschem netlists with estimated wire and well loads, the kit's
 models at the corner). "CI run" is the `signoff run signoff/anaswitch_hold.toml` inside
-`.ci/run`, on a fresh clone of this landing, 2026-12-23, 532 s on 8 cores; its figures are the
+`.ci/run`, on a fresh clone with an empty HOME at commit 507f53c (the cells, benches and configuration of this landing), 2026-12-23, 532 s on 8 cores; its figures are the
 worst over each row's corners or samples. "Bench run" is `make sim BENCH=... CORNER=...` on the
 same netlists. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res/cap wcs),
 fast_hot (ff, 1.32 V, 100 C, res/cap bcs).
