@@ -27,7 +27,7 @@ vinp inps 0 pwl(0 {cm-fs/2} {t1-3n} {cm-fs/2} {t1-2.5n} {cm+fs/2} {t3-3n} {cm+fs
 vinn inns 0 pwl(0 {cm+fs/2} {t1-3n} {cm+fs/2} {t1-2.5n} {cm-fs/2} {t3-3n} {cm-fs/2} {t3-2.5n} {cm+fs/2})
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(xdut.VBP) v(xdut.xcore.WP) v(xdut.xcore.WN)
+save v(OUTP) v(OUTN) v(xdut.VBP) v(xdut.WP) v(xdut.WN)
 * td = 2 ns, T = 12.5 ns: t1 = 39.5 ns, t2 = 95.75 ns, t3 = 120.75 ns; the run ends at t3 + 52 ns
 tran 10p 172.75n
 let vout_d = v(OUTP) - v(OUTN)
@@ -68,8 +68,8 @@ foreach w 1 2
 end
 let vbp_kick_mv = kick*1e3
 let vbp_drift_mv = drift*1e3
-let fwdp = v(OUTP) - v(xdut.xcore.WP)
-let fwdn = v(OUTN) - v(xdut.xcore.WN)
+let fwdp = v(OUTP) - v(xdut.WP)
+let fwdn = v(OUTN) - v(xdut.WN)
 let well_fwd = vecmax(fwdp)
 if vecmax(fwdn) > well_fwd
   let well_fwd = vecmax(fwdn)

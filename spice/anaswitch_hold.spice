@@ -13,7 +13,14 @@
 xpg    VDD VSS CLK PON GON TRK TRKB phasegen
 xswp   VDD VSS TRK TRKB INP VGP bootswitch
 xswn   VDD VSS TRK TRKB INN VGN bootswitch
-xcore  VDD VSS VBP PON GON VGP VGN OUTP OUTN th_core
+xcore  VDD VSS VBP PON GON VGP VGN OUTP OUTN WP WN th_core
+* The n-well junctions of the followers' floating wells to the substrate. The kit's MOS model and
+* its Magic extraction both leave them out, so they hang here on th_core's well ports, as the kit's
+* voltage-dependent n-well diode ddnwpsub (area w*l, perimeter 2(w+l)).
+* Well of MF+ (two islands) and MR+, estimated before drawing: 296 um2 and 120 um of perimeter,
+* so w + l = 60 um and w l = 296 um2: w = 54.6 um, l = 5.42 um (77 fF at 0 V, about 55 fF at 1 V).
+xdwp   WP VSS ddnwpsub w=54.6u l=5.42u
+xdwn   WN VSS ddnwpsub w=54.6u l=5.42u
 xbias  VDD VSS IREF VBP bias
 * wiring between blocks, estimated at about 0.2 fF/um on Metal2/Metal3 over substrate
 xw_pon   PON  VSS cparasitic c=15f      $ phase generator to the core's four PMOS gates, ~70 um

@@ -14,6 +14,10 @@ C {devices/ipin.sym} -400 -260 0 0 {name=p6 lab=VGP}
 C {devices/ipin.sym} -400 -240 0 0 {name=p7 lab=VGN}
 C {devices/opin.sym} -400 -220 0 0 {name=p8 lab=OUTP}
 C {devices/opin.sym} -400 -200 0 0 {name=p9 lab=OUTN}
+C {devices/iopin.sym} -400 -180 0 0 {name=p10 lab=WP}
+C {devices/iopin.sym} -400 -160 0 0 {name=p11 lab=WN}
+T {WP, WN: the floating n-wells of MF+ and MF- (with MR, MRCS, MWP on them), brought out because the} -380 -150 0 0 0.2 0.2 {}
+T {kit's MOS model and its extraction both leave the n-well junction out: the top level hangs ddnwpsub on each} -380 -136 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MFP l=0.26u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=OUTP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
@@ -68,12 +72,6 @@ C {devices/lab_pin.sym} 20 1370 0 0 {name=l29 lab=VGP}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l30 lab=BPP}
 T {CS+ cap_cmim 18.2 x 18.2 um = 0.50 pF (1.5 fF/um2): sampling cap (kT/C);} 80 1360 0 0 0.2 0.2 {}
 T {PLUS (top plate) on VG, the smaller parasitic; MINUS = BP to SPD2} 80 1374 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 20 1600 0 0 {name=CWLP model=cparasitic C=77f spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l31 lab=WP}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l32 lab=VSS}
-T {CWL+ 77 fF, estimate: n-well of MF+ (two islands 13.6 x 8.6 um) and MR+ (7.2 x 8.6 um) to substrate,} 80 1560 0 0 0.2 0.2 {}
-T {296 um2 and 120 um at 0.070 fF/um2 and 0.471 fF/um: zero-bias cj, cjsw of the kit's only tabulated n-well} 80 1574 0 0 0.2 0.2 {}
-T {junction (ddnwpsub in diodes.lib; the MOS model leaves the well out). Half of it gives 0.23 V forward bias} 80 1588 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 20 1800 0 0 {name=CWRP model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l33 lab=WP}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l34 lab=VSS}
@@ -145,12 +143,6 @@ C {devices/lab_pin.sym} 1420 1370 0 0 {name=l69 lab=VGN}
 C {devices/lab_pin.sym} 1420 1430 0 0 {name=l70 lab=BPN}
 T {CS- cap_cmim 18.2 x 18.2 um = 0.50 pF (1.5 fF/um2): sampling cap (kT/C);} 1480 1360 0 0 0.2 0.2 {}
 T {PLUS (top plate) on VG, the smaller parasitic; MINUS = BP to SPD2} 1480 1374 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 1600 0 0 {name=CWLN model=cparasitic C=77f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1570 0 0 {name=l71 lab=WN}
-C {devices/lab_pin.sym} 1420 1630 0 0 {name=l72 lab=VSS}
-T {CWL- 77 fF, estimate: n-well of MF- (two islands 13.6 x 8.6 um) and MR- (7.2 x 8.6 um) to substrate,} 1480 1560 0 0 0.2 0.2 {}
-T {296 um2 and 120 um at 0.070 fF/um2 and 0.471 fF/um: zero-bias cj, cjsw of the kit's only tabulated n-well} 1480 1574 0 0 0.2 0.2 {}
-T {junction (ddnwpsub in diodes.lib; the MOS model leaves the well out). Half of it gives 0.23 V forward bias} 1480 1588 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1420 1800 0 0 {name=CWRN model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1770 0 0 {name=l73 lab=WN}
 C {devices/lab_pin.sym} 1420 1830 0 0 {name=l74 lab=VSS}

@@ -68,14 +68,17 @@ ssn inn VGN trk 0 swm
 .model swm sw vt=0.5 vh=0.01 ron=30 roff=1e13
 
 ** the cells
-xdut VDD 0 VBP PON GON VGP VGN OUTP OUTN th_core
+xdut VDD 0 VBP PON GON VGP VGN OUTP OUTN WP WN th_core
+* the wells' junctions to the substrate, as the top level hangs them (spice/anaswitch_hold.spice)
+xdwp WP 0 ddnwpsub w=54.6u l=5.42u
+xdwn WN 0 ddnwpsub w=54.6u l=5.42u
 xbias VDD 0 IREF VBP bias
 
 ** loads: 1 pF kit MIM per output
 xclp OUTP 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xcln OUTN 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
-.save v(vdd) v(outp) v(outn) v(vgp) v(vgn) v(vbp) v(xdut.wp) v(xdut.wn) i(vdd)
+.save v(vdd) v(outp) v(outn) v(vgp) v(vgn) v(vbp) v(wp) v(wn) i(vdd)
 .save @n.xdut.xmcsp.nsg13_lv_pmos[vdss] @n.xdut.xmcsn.nsg13_lv_pmos[vdss]
 .save @n.xdut.xmfp.nsg13_lv_pmos[gm] @n.xdut.xspd1p.nsg13_lv_pmos[ids]
 
@@ -86,8 +89,8 @@ tran 10p 1068.75n 0 20p
 let vd = v(outp) - v(outn)
 let vgd = v(vgp) - v(vgn)
 let idd = -i(vdd)
-let fwdp = v(outp) - v(xdut.wp)
-let fwdn = v(outn) - v(xdut.wn)
+let fwdp = v(outp) - v(wp)
+let fwdn = v(outn) - v(wn)
 meas tran vddv find v(vdd) at=799n
 
 * cold start: VBP within 1 mV of its value just before the first window
