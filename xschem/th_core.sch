@@ -164,3 +164,15 @@ C {sg13g2_pr/cap_cpara.sym} 2820 0 0 0 {name=CVB model=cparasitic C=10f spicepre
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l81 lab=VBP}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l82 lab=VSS}
 T {CVB 10 fF, estimate: VBP wire inside the cell to MCS+-, MRCS+- (about 100 um metal2)} 2880 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 20 1600 0 0 {name=CWMP model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l101 lab=WP}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l102 lab=VSS}
+T {CWM+ cap_cmim 8.2 x 8.2 um = 0.10 pF: well ballast. MF+ discharges CL = 1 pF and MR+ its well at N = 6 times} 80 1560 0 0 0.2 0.2 {}
+T {less current, so the well keeps pace with OUT only if C_well = CL/N = 0.17 pF; the drawn well junction gives 55 fF} 80 1574 0 0 0.2 0.2 {}
+T {at 1 V (top-level diode): 8.2 um takes MF's source-to-well forward bias at power-on from 196 to 103 mV (blk_th_core typ)} 80 1588 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1420 1600 0 0 {name=CWMN model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1570 0 0 {name=l103 lab=WN}
+C {devices/lab_pin.sym} 1420 1630 0 0 {name=l104 lab=VSS}
+T {CWM- cap_cmim 8.2 x 8.2 um = 0.10 pF: well ballast. MF- discharges CL = 1 pF and MR- its well at N = 6 times} 1480 1560 0 0 0.2 0.2 {}
+T {less current, so the well keeps pace with OUT only if C_well = CL/N = 0.17 pF; the drawn well junction gives 55 fF} 1480 1574 0 0 0.2 0.2 {}
+T {at 1 V (top-level diode): 8.2 um takes MF's source-to-well forward bias at power-on from 196 to 103 mV (blk_th_core typ)} 1480 1588 0 0 0.2 0.2 {}
