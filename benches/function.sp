@@ -8,7 +8,9 @@
 * Each held V(OUTP)-V(OUTN), 5.0 ns after its CLK rising 50 % point, goes with its input to
 * function_samples.txt; scripts/measure.py prints max_error_mv (largest
 * |(held - mean held) - (input - mean input)|), gain and the first sample after the stop.
-* The deck prints the worst VSD margin of MCS+ and MCS- at the held instants (VSD - vdss).
+* The deck prints mcs_vsd_min_v, the least VDD - V(OUT) of either side at the held instants: the
+* source-to-drain voltage of MCS, from nets only (the extracted core renumbers its devices); MCS's
+* margin is this minus its vdss, which the schematic block bench blk_th_core_devices prints.
 .lib cornerMOSlv.lib mos_tt
 .param T=12.5n tr=125p pw={6.25n-tr} tA=1.5u tB={tA+8*T+1u} cm=0.15 fs=0.25 st={1/30}
 * level j of 0..15 is -fs + j*st; the order below is 7 0 12 3 15 9 1 10 | 5 14 2 11 6 13 4 8
@@ -43,12 +45,11 @@ vinn inns 0 pwl(0 {cm-d0/2}
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(inps) v(inns) v(VDD) v(xdut.VBP)
-+ @n.xdut.xcore.xmcsp.nsg13_lv_pmos[vdss] @n.xdut.xcore.xmcsn.nsg13_lv_pmos[vdss]
 * tA = 1.5 us, T = 12.5 ns, tB = tA + 8 T + 1 us = 2.6 us; the run ends after burst 2
 tran 10p 2.705u
 let vout_d = v(OUTP) - v(OUTN)
 let vin_d = v(inps) - v(inns)
-let vsd_margin = 1
+let vsd_min = 10
 echo "# function bench: input (V) and held output (V), differential, in time order" > function_samples.txt
 let s = 0
 while s < 16
@@ -64,20 +65,18 @@ while s < 16
   meas tran vdd_h find v(VDD) at=$&th
   meas tran op_h find v(OUTP) at=$&th
   meas tran on_h find v(OUTN) at=$&th
-  meas tran dsp find @n.xdut.xcore.xmcsp.nsg13_lv_pmos[vdss] at=$&th
-  meas tran dsn find @n.xdut.xcore.xmcsn.nsg13_lv_pmos[vdss] at=$&th
-  let mp = vdd_h - op_h - dsp
-  let mn = vdd_h - on_h - dsn
-  if mp < vsd_margin
-    let vsd_margin = mp
+  let sp = vdd_h - op_h
+  let sn = vdd_h - on_h
+  if sp < vsd_min
+    let vsd_min = sp
   end
-  if mn < vsd_margin
-    let vsd_margin = mn
+  if sn < vsd_min
+    let vsd_min = sn
   end
   let s = s + 1
 end
-let mcs_vsd_margin_mv = vsd_margin*1e3
-print mcs_vsd_margin_mv
+let mcs_vsd_min_v = vsd_min
+print mcs_vsd_min_v
 * VBP before the first window, against its value just before the stop ends
 meas tran vbp_first find v(xdut.VBP) at=1.499e-6
 meas tran vbp_late find v(xdut.VBP) at=2.599e-6

@@ -5,7 +5,9 @@
 * cycles, then 128 held samples V(OUTP)-V(OUTN), each 5.0 ns after its CLK rising 50 % point,
 * written to held.txt; scripts/measure.py prints sfdr_db (signal bin 61 over the largest other
 * bin, DC left out). Common conditions of the specification's limits (benches/dut.inc).
-* The deck prints the worst VSD margin of MCS+ and MCS- (VSD - vdss) at the held instants.
+* The deck prints mcs_vsd_min_v, the least VDD - V(OUT) of either side at the held instants: the
+* source-to-drain voltage of MCS, from nets only (the extracted core renumbers its devices); MCS's
+* margin is this minus its vdss, which the schematic block bench blk_th_core_devices prints.
 .lib cornerMOSlv.lib mos_tt
 .param T=12.5n tr=125p pw={6.25n-tr} td=2n fin=38.125meg cm=0.15 amp=0.125
 .include $ROOT/benches/dut.inc
@@ -17,12 +19,11 @@ vinn inns 0 sin({cm} {-amp} {fin})
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(VDD)
-+ @n.xdut.xcore.xmcsp.nsg13_lv_pmos[vdss] @n.xdut.xcore.xmcsn.nsg13_lv_pmos[vdss]
 * td = 2 ns, T = 12.5 ns: sample k (4..131) at td + 62.5 ps + k T + 5 ns
 tran 10p 1.6455u
 let vout_d = v(OUTP) - v(OUTN)
 echo "# sfdr bench: 128 held differential outputs (V), one a line, from cycle 4" > held.txt
-let vsd_margin = 1
+let vsd_min = 10
 let k = 4
 while k < 132
   let th = 2e-9 + 62.5e-12 + k*12.5e-9 + 5e-9
@@ -31,19 +32,17 @@ while k < 132
   meas tran vdd_h find v(VDD) at=$&th
   meas tran op_h find v(OUTP) at=$&th
   meas tran on_h find v(OUTN) at=$&th
-  meas tran dsp find @n.xdut.xcore.xmcsp.nsg13_lv_pmos[vdss] at=$&th
-  meas tran dsn find @n.xdut.xcore.xmcsn.nsg13_lv_pmos[vdss] at=$&th
-  let mp = vdd_h - op_h - dsp
-  let mn = vdd_h - on_h - dsn
-  if mp < vsd_margin
-    let vsd_margin = mp
+  let sp = vdd_h - op_h
+  let sn = vdd_h - on_h
+  if sp < vsd_min
+    let vsd_min = sp
   end
-  if mn < vsd_margin
-    let vsd_margin = mn
+  if sn < vsd_min
+    let vsd_min = sn
   end
   let k = k + 1
 end
-let mcs_vsd_margin_mv = vsd_margin*1e3
-print mcs_vsd_margin_mv
+let mcs_vsd_min_v = vsd_min
+print mcs_vsd_min_v
 .endc
 .end

@@ -1,86 +1,33 @@
-th_core block bench: power-switched follower pair with its bias
-* What it measures (the block design targets of the architecture, section 4 (budgets); not a locked row):
+th_core block bench: power-switched follower pair with its bias (nets only)
+* What it measures (the block design targets of the architecture, section 4 (budgets); not a locked row).
+* Nets and ports only, no device probe: th_core is simulated from the netlist extracted from its
+* layout once drawn, which renumbers its devices. The device figures (gm, vdss, ids) are in
+* blk_th_core_devices (th_core_devices.sp), run with --schematic outside CI.
 *   gain             differential dOUT/dVG from the 50 ns values of two full-scale DC windows
 *   error_mv         |held at 5 ns - value at 50 ns| of the differential output, after a full-scale
 *                    step each way (err_up_mv: -FS to +FS, err_dn_mv: +FS to -FS), one 50 ns window each
 *   vbp_kick_mv      largest VBP excursion in the first window after a 780 ns stop (worst case)
-*   well_fwd_mv      worst MF source-to-well forward bias OUT - W, each side, power-on and power-off edges
-*   mcs_vsd_margin_mv  VDD - OUT - vdss(MCS) on the +FS side at the held instant (5 ns), worse side
+*   fwd_max_mv       largest MF source-to-well forward bias, OUTP - WP and OUTN - WN, over the whole
+*                    run (cold start, the three 50 ns windows and the eight 80 MS/s cycles); fwdp_max
+*                    and fwdn_max give each side's peak and its time (at=)
+*   well_fwd_mv      the same over the power-on and power-off edges of windows 1 and 2 only (fon1p,
+*                    fon1n: power-on of window 1; fon2p, fon2n: of window 2; foff1p, foff1n, foff2p,
+*                    foff2n: power-off of windows 1 and 2), each side and edge also printed in mV
+*   mcs_vsd_min_v    VDD - OUT on the +FS side at the held instant (5 ns), the smaller of the two
+*                    sides: MCS's source-to-drain voltage; its margin is this minus vdss(MCS), which
+*                    blk_th_core_devices prints (mcs_vdss_v)
+*   vg_drift_mv      the larger change of the held VGP, VGN from 5 to 50 ns of window 2 (leakage of
+*                    SPD1 and the followers' gates onto Cs; the sampling switch here is ideal)
 *   idd_on_ua, idd_off_ua  supply current powered on (10 to 50 ns of a window) and stopped, from tran
 *   p80_mw           supply power over four 80 MS/s cycles (12.5 ns, 6.25 ns high), full-scale input
 *   offset_mv        input-referred differential offset: mean of the two 50 ns values over the gain
 *   also: drift_se_mv (single-ended held drift 5 to 50 ns, common mode), vbp_settle_ns (cold start:
-*   VBP within 1 mV of its pre-window value), cl_gm_ns (1 pF / gm of MF at the held instant),
-*   vg_leak_mv (SPD1 off-current x 45 ns / 0.5 pF), vg_reset_mv (VDD - VG just before a power-on at 80 MS/s)
-* Conditions: VDD and IREF ramp in 20 ns with CLK low (cold start), first window at 800 ns.
-*   Windows (t0 = CLK rise, ns): 800 (-FS, 50 ns high), 856.25 (+FS, 50 ns), 912.5 (-FS, 50 ns),
-*   then eight 80 MS/s cycles from 968.75 (+FS, -FS, ...). PON rises at t0+0.2 and falls at
-*   t0+high+0.2; GON rises at t0+0.3 and falls at t0+high+0.1; the sampling switch (bench stand-in:
-*   50 ohm source, ideal switch of 30 ohm) tracks from t0+0.3 to t0+2.2; edges 50 ps, PON and GON
-*   through 100 ohm. FS: VG 0.275 V on one side, 0.025 V on the other (+-0.25 V differential).
-*   IREF: 50 uA sink with 1 Mohm beside it. Load: 1 pF cap_cmim from each OUT to VSS.
+*   VBP within 1 mV of its pre-window value), vg_reset_mv (VDD - VG just before a power-on at 80 MS/s)
+* Conditions: benches/blocks/th_core.inc (stand-in phases and switches, cold start, 1 pF loads).
 .lib cornerMOSlv.lib mos_tt
-
-** supply and reference
-vdd VDD 0 pwl 0 0 20n {vdd}
-iref IREF 0 pwl 0 0 20n 50u
-rref IREF 0 1meg
-
-** phases (bench stand-in for phasegen) and inputs (levels change 3 ns before each window)
-vpon pon_s 0 pwl 0.000n 0 800.200n 0 800.250n {vdd} 850.200n {vdd} 850.250n 0 856.450n 0
-+ 856.500n {vdd} 906.450n {vdd} 906.500n 0 912.700n 0 912.750n {vdd} 962.700n {vdd} 962.750n 0
-+ 968.950n 0 969.000n {vdd} 975.200n {vdd} 975.250n 0 981.450n 0 981.500n {vdd} 987.700n {vdd}
-+ 987.750n 0 993.950n 0 994.000n {vdd} 1000.200n {vdd} 1000.250n 0 1006.450n 0 1006.500n {vdd}
-+ 1012.700n {vdd} 1012.750n 0 1018.950n 0 1019.000n {vdd} 1025.200n {vdd} 1025.250n 0 1031.450n
-+ 0 1031.500n {vdd} 1037.700n {vdd} 1037.750n 0 1043.950n 0 1044.000n {vdd} 1050.200n {vdd}
-+ 1050.250n 0 1056.450n 0 1056.500n {vdd} 1062.700n {vdd} 1062.750n 0
-vgon gon_s 0 pwl 0.000n 0 800.300n 0 800.350n {vdd} 850.100n {vdd} 850.150n 0 856.550n 0
-+ 856.600n {vdd} 906.350n {vdd} 906.400n 0 912.800n 0 912.850n {vdd} 962.600n {vdd} 962.650n 0
-+ 969.050n 0 969.100n {vdd} 975.100n {vdd} 975.150n 0 981.550n 0 981.600n {vdd} 987.600n {vdd}
-+ 987.650n 0 994.050n 0 994.100n {vdd} 1000.100n {vdd} 1000.150n 0 1006.550n 0 1006.600n {vdd}
-+ 1012.600n {vdd} 1012.650n 0 1019.050n 0 1019.100n {vdd} 1025.100n {vdd} 1025.150n 0 1031.550n
-+ 0 1031.600n {vdd} 1037.600n {vdd} 1037.650n 0 1044.050n 0 1044.100n {vdd} 1050.100n {vdd}
-+ 1050.150n 0 1056.550n 0 1056.600n {vdd} 1062.600n {vdd} 1062.650n 0
-vtrk trk 0 pwl 0.000n 0 800.300n 0 800.350n 1 802.200n 1 802.250n 0 856.550n 0 856.600n 1
-+ 858.450n 1 858.500n 0 912.800n 0 912.850n 1 914.700n 1 914.750n 0 969.050n 0 969.100n 1
-+ 970.950n 1 971.000n 0 981.550n 0 981.600n 1 983.450n 1 983.500n 0 994.050n 0 994.100n 1
-+ 995.950n 1 996.000n 0 1006.550n 0 1006.600n 1 1008.450n 1 1008.500n 0 1019.050n 0 1019.100n 1
-+ 1020.950n 1 1021.000n 0 1031.550n 0 1031.600n 1 1033.450n 1 1033.500n 0 1044.050n 0 1044.100n
-+ 1 1045.950n 1 1046.000n 0 1056.550n 0 1056.600n 1 1058.450n 1 1058.500n 0
-vinp inp_s 0 pwl 0.000n 0.275 797.000n 0.275 797.100n 0.025 853.250n 0.025 853.350n 0.275
-+ 909.500n 0.275 909.600n 0.025 965.750n 0.025 965.850n 0.275 978.250n 0.275 978.350n 0.025
-+ 990.750n 0.025 990.850n 0.275 1003.250n 0.275 1003.350n 0.025 1015.750n 0.025 1015.850n 0.275
-+ 1028.250n 0.275 1028.350n 0.025 1040.750n 0.025 1040.850n 0.275 1053.250n 0.275 1053.350n
-+ 0.025
-vinn inn_s 0 pwl 0.000n 0.275 797.000n 0.275 797.100n 0.275 853.250n 0.275 853.350n 0.025
-+ 909.500n 0.025 909.600n 0.275 965.750n 0.275 965.850n 0.025 978.250n 0.025 978.350n 0.275
-+ 990.750n 0.275 990.850n 0.025 1003.250n 0.025 1003.350n 0.275 1015.750n 0.275 1015.850n 0.025
-+ 1028.250n 0.025 1028.350n 0.275 1040.750n 0.275 1040.850n 0.025 1053.250n 0.025 1053.350n
-+ 0.275
-rpon pon_s PON 100
-rgon gon_s GON 100
-
-** sampling-switch stand-ins
-rsp inp_s inp 50
-rsn inn_s inn 50
-ssp inp VGP trk 0 swm
-ssn inn VGN trk 0 swm
-.model swm sw vt=0.5 vh=0.01 ron=30 roff=1e13
-
-** the cells
-xdut VDD 0 VBP PON GON VGP VGN OUTP OUTN WP WN th_core
-* the wells' junctions to the substrate, as the top level hangs them (spice/anaswitch_hold.spice)
-xdwp WP 0 ddnwpsub w=54.6u l=5.42u
-xdwn WN 0 ddnwpsub w=54.6u l=5.42u
-xbias VDD 0 IREF VBP bias
-
-** loads: 1 pF kit MIM per output
-xclp OUTP 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcln OUTN 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+.include $ROOT/benches/blocks/th_core.inc
 
 .save v(vdd) v(outp) v(outn) v(vgp) v(vgn) v(vbp) v(wp) v(wn) i(vdd)
-.save @n.xdut.xmcsp.nsg13_lv_pmos[vdss] @n.xdut.xmcsn.nsg13_lv_pmos[vdss]
-.save @n.xdut.xmfp.nsg13_lv_pmos[gm] @n.xdut.xspd1p.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
@@ -109,9 +56,10 @@ meas tran g50_up find vgd at=906.25n
 meas tran p5_up find v(outp) at=861.25n
 meas tran p50_up find v(outp) at=906.25n
 meas tran outp_fs find v(outp) at=861.25n
-meas tran vdss_p find @n.xdut.xmcsp.nsg13_lv_pmos[vdss] at=861.25n
-meas tran gmf find @n.xdut.xmfp.nsg13_lv_pmos[gm] at=861.25n
-meas tran ispd1 find @n.xdut.xspd1p.nsg13_lv_pmos[ids] at=881.25n
+meas tran vgp5 find v(vgp) at=861.25n
+meas tran vgp50 find v(vgp) at=906.25n
+meas tran vgn5 find v(vgn) at=861.25n
+meas tran vgn50 find v(vgn) at=906.25n
 meas tran iddon avg idd from=866.25n to=906.25n
 
 * window 3 (t0 = 912.5 ns): +FS to -FS; OUTN is the +FS side
@@ -119,7 +67,6 @@ meas tran d5_dn find vd at=917.5n
 meas tran d50_dn find vd at=962.5n
 meas tran g50_dn find vgd at=962.5n
 meas tran outn_fs find v(outn) at=917.5n
-meas tran vdss_n find @n.xdut.xmcsn.nsg13_lv_pmos[vdss] at=917.5n
 
 * source-to-well forward bias: power-on edges of windows 1 and 2, power-off edges of both
 meas tran fon1p max fwdp from=800n to=804n
@@ -130,6 +77,9 @@ meas tran foff1p max fwdp from=850n to=856n
 meas tran foff1n max fwdn from=850n to=856n
 meas tran foff2p max fwdp from=906.25n to=912.25n
 meas tran foff2n max fwdn from=906.25n to=912.25n
+* and over the whole run, each side
+meas tran fwdp_max max fwdp
+meas tran fwdn_max max fwdn
 
 * stopped (before window 1), and 80 MS/s (the last four cycles)
 meas tran iddoff avg idd from=700n to=799n
@@ -159,20 +109,22 @@ let well_fwd_off_n_mv = offn * 1e3
 let wp = (onp gt offp) * onp + (onp le offp) * offp
 let wn = (onn gt offn) * onn + (onn le offn) * offn
 let well_fwd_mv = ((wp gt wn) * wp + (wp le wn) * wn) * 1e3
-let mp = vddv - outp_fs - vdss_p
-let mn = vddv - outn_fs - vdss_n
-let mcs_vsd_margin_mv = ((mp lt mn) * mp + (mp ge mn) * mn) * 1e3
+let fwd_max_mv = ((fwdp_max gt fwdn_max) * fwdp_max + (fwdp_max le fwdn_max) * fwdn_max) * 1e3
+let sp = vddv - outp_fs
+let sn = vddv - outn_fs
+let mcs_vsd_min_v = (sp lt sn) * sp + (sp ge sn) * sn
+let dgp = abs(vgp50 - vgp5)
+let dgn = abs(vgn50 - vgn5)
+let vg_drift_mv = ((dgp gt dgn) * dgp + (dgp le dgn) * dgn) * 1e3
 let idd_on_ua = iddon * 1e6
 let idd_off_ua = iddoff * 1e6
 let p80_mw = idd80 * vddv * 1e3
-let cl_gm_ns = 1e-12 / gmf * 1e9
-let vg_leak_mv = abs(ispd1) * 45e-9 / 0.5e-12 * 1e3
 let vg_reset_mv = (vddv - vgrst) * 1e3
 
 print gain offset_mv error_mv err_up_mv err_dn_mv drift_se_mv
 print vbp_kick_mv vbp_settle_ns
-print well_fwd_mv well_fwd_on_p_mv well_fwd_on_n_mv well_fwd_off_p_mv well_fwd_off_n_mv
-print mcs_vsd_margin_mv cl_gm_ns vg_leak_mv vg_reset_mv
+print fwd_max_mv well_fwd_mv well_fwd_on_p_mv well_fwd_on_n_mv well_fwd_off_p_mv well_fwd_off_n_mv
+print mcs_vsd_min_v vg_drift_mv vg_reset_mv
 print idd_on_ua idd_off_ua p80_mw
 .endc
 .end
