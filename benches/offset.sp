@@ -1,10 +1,12 @@
-* offset: input-referred differential offset, untrimmed (row offset_sigma, 40 mismatch seeds)
+* offset: input-referred differential offset, untrimmed (row offset_sigma, 40 mismatch seeds),
+* and the gain (the project's row gain)
 *
 * 80 MS/s with DC differential inputs of +0.1 V and -0.1 V around 0.15 V on alternate cycles,
 * each set while the IP is powered down (3 ns before its CLK rise). From the operating point with
 * CLK low: 4 lead-in cycles and 2 measured ones. Each held V(OUTP)-V(OUTN), 5.0 ns after its CLK
 * rising 50 % point, goes with its input to offset.txt; scripts/measure.py takes the last +0.1 V
 * and -0.1 V samples: gain = their difference over 0.2 V, offset_mv = their mean over the gain.
+* The gain is also the project's own row gain (at least 0.94 at every corner, no mismatch).
 * Common conditions of the specification's limits (benches/dut.inc).
 .lib cornerMOSlv.lib mos_tt
 .param T=12.5n tr=125p pw={6.25n-tr} td=2n cm=0.15 d=0.1

@@ -1,10 +1,12 @@
-* sfdr: SFDR of the held differential output (row sfdr)
+* sfdr: SFDR of the held differential output (rows sfdr and sfdr_mismatch)
 *
 * 80 MS/s, 38.125 MHz full-scale differential sine (0.15 V +- 0.125 V a side, antiphase): 61
 * cycles in 128 samples, a coherent record. From the operating point with CLK low, 4 lead-in
 * cycles, then 128 held samples V(OUTP)-V(OUTN), each 5.0 ns after its CLK rising 50 % point,
 * written to held.txt; scripts/measure.py prints sfdr_db (signal bin 61 over the largest other
-* bin, DC left out). Common conditions of the specification's limits (benches/dut.inc).
+* bin, DC left out), hd2_dbc (bin 6) and hd3_dbc (bin 55). Common conditions of the
+* specification's limits (benches/dut.inc). The project's own row sfdr_mismatch runs this bench
+* with 5 mismatch seeds at fast_hot: the nominal record is odd-symmetric, so only mismatch shows HD2.
 * The deck prints mcs_vsd_min_v, the least VDD - V(OUT) of either side at the held instants: the
 * source-to-drain voltage of MCS, from nets only (the extracted core renumbers its devices); MCS's
 * margin is this minus its vdss, which the schematic block bench blk_th_core_devices prints.

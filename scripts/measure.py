@@ -5,11 +5,13 @@ Each bench deck samples the held differential output V(OUTP)-V(OUTN) at 5.0 ns a
 rising 50 % point and writes one record file in its run folder; this script turns that record
 into the row's figure and prints it as `name = number` for the sign-off tool.
 
-    measure.py sfdr     FILE   128 held values, one a line; 38.125 MHz at 80 MS/s is bin 61
+    measure.py sfdr     FILE   128 held values, one a line; 38.125 MHz at 80 MS/s is bin 61,
+                               its 2nd and 3rd harmonics fold to bins 6 and 55
     measure.py supply   FILE   64 lines "held vdd"; input bin 29, supply tone bin 8
     measure.py function FILE   16 lines "input held", in time order; line 9 is the first after the stop
     measure.py settle   FILE   2 lines "direction held final" (directions up and down)
     measure.py offset   FILE   lines "input held" with inputs of +0.1 V and -0.1 V; the last two used
+                               (prints offset_mv and the gain)
 
 Any missing, short, long, non-numeric or non-finite record is an error (exit status 2), never a
 figure. Pure Python: a record of at most 128 points needs no FFT library.
@@ -100,6 +102,30 @@ def sfdr_db(record, signal_bin):
     return 20 * math.log10(amps[signal_bin] / max(spur, floor)), spur_bin, amps[signal_bin]
 
 
+def harmonic_bin(order, signal_bin, points):
+    """The bin that harmonic `order` of a tone on `signal_bin` lands on, folded into 0..N/2."""
+    b = (order * signal_bin) % points
+    return points - b if b > points // 2 else b
+
+
+def harmonic_dbc(record, signal_bin, order):
+    """Amplitude of harmonic `order` over the signal's, in dBc (negative below the carrier).
+
+    The harmonic's bin is folded (38.125 MHz at 80 MS/s: HD2 on bin 6, HD3 on bin 55); it must not
+    be the signal's own bin or DC.
+    """
+    amps = amplitudes(record)
+    if not 0 < signal_bin < len(amps):
+        raise RecordError(f"signal bin {signal_bin} outside 1..{len(amps) - 1}")
+    b = harmonic_bin(order, signal_bin, len(record))
+    if b in (0, signal_bin):
+        raise RecordError(f"harmonic {order} of bin {signal_bin} folds onto bin {b}")
+    if amps[signal_bin] <= 0:
+        raise RecordError("the signal bin is empty")
+    floor = 1e-15 * amps[signal_bin]                    # an exact zero reads -300 dBc, not -inf
+    return 20 * math.log10(max(amps[b], floor) / amps[signal_bin]), b
+
+
 def rejection_db(held, vdd, tone_bin, signal_bin):
     """Supply rejection: the tone's amplitude on VDD over its amplitude on the held output.
 
@@ -161,9 +187,13 @@ def main(argv):
         if kind == "sfdr":
             rec = [r[0] for r in read_record(path, 1, SFDR_POINTS)]
             db, spur_bin, amp = sfdr_db(rec, SFDR_BIN)
+            hd2, _ = harmonic_dbc(rec, SFDR_BIN, 2)
+            hd3, _ = harmonic_dbc(rec, SFDR_BIN, 3)
             print(f"sfdr_db = {db:.3f}")
             print(f"sfdr_spur_bin = {spur_bin}")
             print(f"signal_amplitude_mv = {amp * 1e3:.4f}")
+            print(f"hd2_dbc = {hd2:.3f}")
+            print(f"hd3_dbc = {hd3:.3f}")
         elif kind == "supply":
             rows = read_record(path, 2, SUPPLY_POINTS)
             db, a_vdd, a_out = rejection_db([r[0] for r in rows], [r[1] for r in rows],
@@ -188,7 +218,7 @@ def main(argv):
             rows = read_record(path, 2, min_points=2)
             off, gain = offset(rows)
             print(f"offset_mv = {off * 1e3:.5f}")
-            print(f"offset_gain = {gain:.5f}")
+            print(f"gain = {gain:.5f}")
         else:
             print(f"measure.py: unknown record kind {kind!r}", file=sys.stderr)
             return 2

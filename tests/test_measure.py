@@ -85,6 +85,36 @@ class Spectrum(unittest.TestCase):
         with self.assertRaises(measure.RecordError):
             measure.sfdr_db(tone(128, 3, 0.25), 61)
 
+    def test_harmonic_bins_fold(self):
+        # 2 x 61 = 122 folds to 128 - 122 = 6; 3 x 61 = 183 wraps to 55, below 64 already
+        self.assertEqual(measure.harmonic_bin(2, 61, 128), 6)
+        self.assertEqual(measure.harmonic_bin(3, 61, 128), 55)
+        self.assertEqual(measure.harmonic_bin(2, 10, 128), 20)
+
+    def test_harmonics_known_answer_not_swapped(self):
+        # HD2 -60 dBc on bin 6 and HD3 -54 dBc on bin 55, and the other way round: a factor of 2
+        # is 6 dB off, and a swapped harmonic reads the other figure
+        for a2, a3 in ((0.25e-3, 0.5e-3), (0.5e-3, 0.25e-3)):
+            rec = add(tone(128, 61, 0.25), tone(128, 6, a2, 0.4), tone(128, 55, a3, 2.0), [0.1] * 128)
+            hd2, b2 = measure.harmonic_dbc(rec, 61, 2)
+            hd3, b3 = measure.harmonic_dbc(rec, 61, 3)
+            self.assertEqual((b2, b3), (6, 55))
+            self.assertAlmostEqual(hd2, 20 * math.log10(a2 / 0.25), places=6)
+            self.assertAlmostEqual(hd3, 20 * math.log10(a3 / 0.25), places=6)
+            self.assertLess(hd2, 0)
+
+    def test_harmonic_ignores_other_spurs(self):
+        # a larger spur elsewhere is the SFDR's, not HD2's or HD3's
+        rec = add(tone(128, 61, 0.25), tone(128, 6, 0.25e-3), tone(128, 20, 2.5e-3))
+        self.assertAlmostEqual(measure.harmonic_dbc(rec, 61, 2)[0], -60.0, places=6)
+        self.assertLess(measure.harmonic_dbc(rec, 61, 3)[0], -200)
+        self.assertAlmostEqual(measure.sfdr_db(rec, 61)[0], 40.0, places=6)
+
+    def test_harmonic_onto_dc_fails(self):
+        # a signal on bin 64 (N/2) has its 2nd harmonic on DC: no figure
+        with self.assertRaises(measure.RecordError):
+            measure.harmonic_dbc([0.25 * (-1) ** i for i in range(128)], 64, 2)
+
     def test_rejection_known_answer_and_sign(self):
         # 20 mV on VDD, 0.2 mV of it on the output: +40 dB (not -40, not 46)
         held = add(tone(64, 29, 0.25), tone(64, 8, 0.2e-3, 0.7))
@@ -180,6 +210,19 @@ class BadRecords(unittest.TestCase):
         rc, _, _ = run_written("settle", ["1 0.2503 0.25"])
         self.assertEqual(rc, 2)
 
+    def test_bad_sfdr_record_prints_no_harmonics(self):
+        for path in (os.path.join(CASES, "no_such_record.txt"), os.path.join(CASES, "sfdr_garbled.txt"),
+                     os.path.join(CASES, "sfdr_short.txt")):
+            rc, figures, _ = run("sfdr", path)
+            self.assertEqual(rc, 2)
+            self.assertNotIn("hd2_dbc", figures)
+            self.assertNotIn("hd3_dbc", figures)
+
+    def test_garbled_offset_record_fails(self):
+        rc, figures, _ = run_written("offset", ["0.1 0.0979", "-0.1 Error: measure vh failed!"])
+        self.assertEqual(rc, 2)
+        self.assertEqual(figures, {})
+
     def test_unknown_kind_fails(self):
         rc, _, _ = run("thd", os.path.join(CASES, "sfdr_short.txt"))
         self.assertEqual(rc, 2)
@@ -192,6 +235,24 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(rc, 0, err)
         self.assertAlmostEqual(figures["sfdr_db"], 60.0, places=2)
         self.assertEqual(figures["sfdr_spur_bin"], 3)
+
+    def test_sfdr_prints_harmonics(self):
+        # HD2 -66 dBc, HD3 -60 dBc, as ngspice's echo writes them (6 digits)
+        rec = add(tone(128, 61, 0.25), tone(128, 6, 0.25 * 10 ** (-66 / 20), 0.2),
+                  tone(128, 55, 0.25e-3, 1.3))
+        rc, figures, err = run_written("sfdr", ["%.6g" % v for v in rec])
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(figures["hd2_dbc"], -66.0, delta=0.2)
+        self.assertAlmostEqual(figures["hd3_dbc"], -60.0, delta=0.05)
+        self.assertAlmostEqual(figures["sfdr_db"], 60.0, delta=0.05)
+
+    def test_offset_prints_gain(self):
+        # gain 0.97 (not 1.94, not 0.485) and offset 2.0 mV input-referred
+        rows = ["0.1 %.9f" % (0.097 + 0.97 * 2e-3), "-0.1 %.9f" % (-0.097 + 0.97 * 2e-3)]
+        rc, figures, err = run_written("offset", rows)
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(figures["gain"], 0.97, places=5)
+        self.assertAlmostEqual(figures["offset_mv"], 2.0, places=4)
 
     def test_ngspice_six_digit_echo_is_enough(self):
         # the decks write values with ngspice's echo, 6 significant digits: a 70 dB spur survives
