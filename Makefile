@@ -3,7 +3,7 @@
 #   make              netlist the leaf cells, run the function bench at typical, plot it
 #   make check        what CI runs: netlists, unit tests, then `signoff run` on each configuration
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
-#   make crossings    the block benches at the specification's crossings (outside CI)
+#   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -54,13 +54,33 @@ check: netlist test
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
 	done; cat signoff/pending; exit $$rc
 
-# The specification's crossings, outside CI: slow and hot (ss, 1.08 V, 100 C), fast and hot at low
-# supply (ff, 1.08 V, 100 C), fast and cold (ff, 1.32 V, 0 C), each block bench once. The crossing
-# of MOS against the opposite res/cap corner is not here: a corner's passives can't be set apart.
-CROSSINGS := "slow_cold --at temp=100" "fast_hot --at vdd=1.08" "fast_hot --at temp=0"
+# The crossings, outside CI (the architecture, section 6): corners of their own in
+# crossings/anaswitch_hold.crossings.toml, which sets each crossing's MOS corner apart from its
+# resistor and capacitor corners (ss_hot, ff_hot_low, ff_cold, and ss_bcs, ff_wcs: MOS against the
+# opposite res/cap corner). Each bench below runs once at each crossing, one ngspice thread a run;
+# blk_th_core_devices probes devices by name, so it always takes the schematic. A run that fails
+# is recorded as failed and the others go on; build/crossings/summary.md is the table.
+CROSS_CONFIG   := crossings/anaswitch_hold.crossings.toml
+# the crossings' names: the only name keys of that file are its [[corner]] entries
+CROSS_CORNERS  := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSS_CONFIG))
+CROSS_BENCHES  := blk_phasegen blk_bootswitch blk_th_core blk_th_core_devices settle sfdr
+CROSS_RUNS     := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)/$(c).rc))
+
 crossings: netlist
-	@for b in blk_phasegen blk_bootswitch blk_th_core; do \
-	  for c in $(CROSSINGS); do echo "== $$b $$c"; signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
+	rm -rf build/crossings
+	$(MAKE) build/crossings/summary.md
+
+build/crossings/summary.md: $(CROSS_RUNS) scripts/crossings_summary.py
+	$(PYTHON) scripts/crossings_summary.py $(CROSS_CONFIG) build/crossings $(CROSS_BENCHES) >$@
+	cat $@
+
+# build/crossings/BENCH/CROSSING.rc holds the exit status, .log the output, BENCH/CROSSING/ the run.
+build/crossings/%.rc:
+	@mkdir -p $(@D)
+	@echo "== $(*D) at $(*F)"
+	@signoff sim $(CROSS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 $(if $(filter \
+	  blk_th_core_devices,$(*D)),--schematic) --out build/crossings/$* >build/crossings/$*.log 2>&1; \
+	  echo $$? >$@
 
 clean:
 	rm -rf build

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Table of the crossing runs that `make crossings` leaves in build/crossings/.
+
+    crossings_summary.py CONFIG RUNS BENCH...
+
+CONFIG is the crossings' configuration (its own [[corner]] entries are the crossings, in order);
+RUNS holds, for each bench B and crossing C, what the Makefile's run wrote:
+    RUNS/B/C.rc     the exit status of `signoff sim CONFIG B --corner C`
+    RUNS/B/C.log    its output (the line naming schematic or extracted netlists)
+    RUNS/B/C/spec/B/C/run.log   the deck's log; post.log beside it, the post-processing's figures
+The table has a row per (bench, figure) and a column per crossing. A run that did not complete
+(no status; a non-zero status, which is what signoff gives a voided run or a failed post; or no
+deck log) reads "failed" in every figure of it, never a blank; a figure that a completed run did
+not print reads "missing". A figure outside its target (the architecture's budgets and the rows'
+limits) is marked "MISSES". Markdown goes to stdout; the exit status is 0 when the table was
+written, whatever the runs did.
+"""
+import math
+import os
+import re
+import sys
+import tomllib
+
+# Figures shown for each bench: (figure, target text, test or None). A missed test marks the cell.
+FIGURES = {
+    "blk_phasegen": [
+        ("d0_ns", "<= 0.3 (settling budget)", lambda v: v <= 0.3),
+        ("t_trk_ns", "1.6 to 3.2 (Arch. 3)", lambda v: 1.6 <= v <= 3.2),
+        ("trk_in_gon", "= 1 (Arch. 3)", lambda v: v == 1),
+        ("thr_gap_rise_ps", "> 0 (SPD1, SPD2 apart)", lambda v: v > 0),
+        ("thr_gap_fall_ps", "> 0 (SPD1, SPD2 apart)", lambda v: v > 0),
+        ("t_gon_fall_ns", ">= 0.4 (DR15)", lambda v: v >= 0.4),
+    ],
+    "blk_bootswitch": [
+        ("sfdr_db", "-", None),
+        ("hd3_dbc", "-", None),
+        ("hd3_trk_dbc", "<= -76 (switch tracking budget)", lambda v: v <= -76),
+        ("ron_ohm_275", "-", None),
+        ("worst_pair_over_vdd_mv", "-", None),
+        ("jfwd_max_v", "-", None),
+    ],
+    "blk_th_core": [
+        ("gain", ">= 0.97 (gain budget)", lambda v: v >= 0.97),
+        ("error_mv", "<= 0.3 (settling budget)", lambda v: v <= 0.3),
+        ("vbp_kick_mv", "<= 3 (VBP kick budget)", lambda v: v <= 3),
+        ("fwd_max_mv", "<= 200 (well budget)", lambda v: v <= 200),
+        ("mcs_vsd_min_v", "-", None),
+    ],
+    "blk_th_core_devices": [
+        ("mcs_vdss_v", "-", None),
+        ("mcs_vsd_margin_mv", ">= 100 (headroom budget)", lambda v: v >= 100),
+        ("mcs_ids_ua", "-", None),
+    ],
+    "settle": [
+        ("error_mv", "<= 1 (row settling)", lambda v: v <= 1),
+        ("well_fwd_mv", "<= 200 (well budget)", lambda v: v <= 200),
+        ("vbp_kick_mv", "<= 3 (VBP kick budget)", lambda v: v <= 3),
+        ("vbp_drift_mv", "-", None),
+    ],
+    "sfdr": [
+        ("sfdr_db", ">= 54 (row sfdr)", lambda v: v >= 54),
+        ("hd2_dbc", "-", None),
+        ("hd3_dbc", "-", None),
+        ("mcs_vsd_min_v", "-", None),
+    ],
+}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+def crossings(config):
+    """The [[corner]] entries of the crossings' own file, in order (not those it includes)."""
+    with open(config, "rb") as f:
+        data = tomllib.load(f)
+    corners = data.get("corner", [])
+    if not corners:
+        raise ValueError(f"{config}: no [[corner]] of its own")
+    return corners
+
+
+def read_figures(path):
+    """name -> value of each 'name = number' line of a log; the last line of a name wins.
+
+    Raises OSError if the log is missing. Values that are not finite numbers are left out.
+    """
+    figures = {}
+    with open(path, encoding="utf-8", errors="replace") as f:
+        for line in f:
+            m = FIGURE_LINE.match(line)
+            if not m:
+                continue
+            try:
+                value = float(m.group(2))
+            except ValueError:
+                continue
+            if math.isfinite(value):
+                figures[m.group(1)] = value
+    return figures
+
+
+def run_state(runs, bench, corner):
+    """('ok', figures, netlist) or ('failed', reason, netlist) for one run."""
+    base = os.path.join(runs, bench, corner)
+    netlist = ""
+    try:
+        with open(base + ".log", encoding="utf-8", errors="replace") as f:
+            out = f.read()
+    except OSError:
+        out = ""
+    m = re.search(r"^Not a sign-off\. ([^;\n]*)", out, re.M)
+    if m:
+        netlist = m.group(1).strip()
+    try:
+        with open(base + ".rc", encoding="ascii") as f:
+            rc = int(f.read().strip())
+    except (OSError, ValueError):
+        return "failed", "no exit status", netlist
+    if rc != 0:
+        return "failed", f"exit status {rc}", netlist
+    folder = os.path.join(base, "spec", bench, corner)
+    try:
+        figures = read_figures(os.path.join(folder, "run.log"))
+    except OSError:
+        return "failed", "no deck log", netlist
+    try:
+        figures.update(read_figures(os.path.join(folder, "post.log")))
+    except FileNotFoundError:
+        pass                                       # a bench with no post-processing
+    except OSError:
+        return "failed", "unreadable post log", netlist
+    return "ok", figures, netlist
+
+
+def cell(state, payload, figure, test):
+    if state != "ok":
+        return "failed"
+    if figure not in payload:
+        return "missing"
+    value = payload[figure]
+    text = f"{value:.4g}"
+    if test is not None and not test(value):
+        text += " MISSES"
+    return text
+
+
+def summary(config, runs, benches):
+    corners = crossings(config)
+    names = [c["name"] for c in corners]
+    lines = ["# Crossings", "",
+             f"`make crossings`: `signoff sim {config} BENCH --corner CROSSING`, one run each, "
+             "outside CI. \"failed\": the run did not complete; \"missing\": it completed without "
+             "that figure; MISSES: outside the target beside it.", "",
+             "| crossing | MOS | VDD (V) | T (C) | res | cap |", "|---|---|---|---|---|---|"]
+    for c in corners:
+        lines.append(f"| {c['name']} | {c.get('process', 'tt')} | {c.get('vdd', '')} | "
+                     f"{c.get('temp', '')} | {c.get('res', 'typ')} | {c.get('cap', 'typ')} |")
+    lines += ["", "| bench | figure | target | " + " | ".join(names) + " |",
+              "|---|---|---|" + "---|" * len(names)]
+    states = {}
+    for bench in benches:
+        if bench not in FIGURES:
+            raise ValueError(f"no figures listed for bench {bench!r}")
+        for name in names:
+            states[bench, name] = run_state(runs, bench, name)
+        for figure, target, test in FIGURES[bench]:
+            row = [cell(states[bench, n][0], states[bench, n][1], figure, test) for n in names]
+            lines.append(f"| {bench} | {figure} | {target} | " + " | ".join(row) + " |")
+    lines += ["", "Runs:", ""]
+    for bench in benches:
+        for name in names:
+            state, payload, netlist = states[bench, name]
+            what = "completed" if state == "ok" else f"failed ({payload})"
+            lines.append(f"- {bench} at {name}: {what}; {netlist or 'netlists not reported'}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) < 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(summary(argv[1], argv[2], argv[3:]))
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as e:
+        print(f"crossings_summary.py: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
