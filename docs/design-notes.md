@@ -119,6 +119,19 @@ in the repository.
   typical. Not closed: it depends on the estimated well capacitance (half of it gives 226 mV); the
   drawn wells settle it.
 
+### T7. The well slewed ahead of OUT once the wells became ports with the kit's diode
+- Seen: with WP and WN as ports of th_core and the kit's n-well diode ddnwpsub (w = 54.6 um,
+  l = 5.42 um, estimate) on each in place of the 77 fF cparasitic, blk_th_core printed a forward
+  bias of 0.196 V at typical on the schematic (budget 0.2 V).
+- Cause: the diode's junction capacitance at its reverse bias (the well sits near VDD while powered
+  down) is well below the 77 fF zero-bias estimate, so N x C_well < C_L: the replica MR slews its
+  lighter well faster than MF slews OUT, and OUT trails the well by more (T6).
+- Fix: a MIM ballast CWMP/CWMN (cap_cmim 8.2 x 8.2 um, about 0.10 pF) from each well to VSS, so that
+  N x C_well is near C_L again. 6 x 6 um gave 0.137 V and 9.5 x 9.5 um 0.085 V (scratch runs,
+  blk_th_core, typical, schematic).
+- After: 0.103 V at typical (blk_th_core, schematic), the off-state figure 3.2 mV, gain 0.964
+  (offset bench, typical, mismatch sample 1, schematic), current at 80 MS/s 0.493 mA (blk_th_core).
+
 ## The row benches
 
 ### R1. Differential node in a measure
