@@ -67,28 +67,11 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l28 lab=VSS}
 T {SPD2+ 40/0.13 um, ng=8: grounds Cs's bottom plate while powered; Ron 16 ohm tt, 19 ohm ss (VG at 0.15 V),} 60 1160 0 0 0.2 0.2 {}
 T {a small part of the track path (R_src + R_on + R_SPD2)(Cs + Cp) <= 80 ps; open while powered down: Cs floats} 60 1174 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 20 1400 0 0 {name=CSP model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 20 1400 0 0 {name=CSP model=cap_cmim w=9.08e-6 l=9.07e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l29 lab=VGP}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l30 lab=BPP}
-T {CS+ cap_cmim 18.2 x 18.2 um = 0.50 pF (1.5 fF/um2): sampling cap (kT/C);} 80 1360 0 0 0.2 0.2 {}
-T {PLUS (top plate) on VG, the smaller parasitic; MINUS = BP to SPD2} 80 1374 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 20 1800 0 0 {name=CWRP model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l33 lab=WP}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l34 lab=VSS}
-T {CWR+ 5 fF, estimate: W wire joining the MF+ islands, MR+, MRCS+ and MWP+ (about 50 um metal1/2)} 80 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 20 2000 0 0 {name=CVGP model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l35 lab=VGP}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l36 lab=VSS}
-T {CVG+ 10 fF, estimate: VG wire from the port to Cs+, MF+, MR+ and SPD1+ (about 80 um metal2 at 0.12 fF/um)} 80 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 20 2200 0 0 {name=COP model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 20 2170 0 0 {name=l37 lab=OUTP}
-C {devices/lab_pin.sym} 20 2230 0 0 {name=l38 lab=VSS}
-T {CO+ 8 fF, estimate: OUT wire from MF+ and MCS+ to the port (about 60 um metal2)} 80 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 20 2400 0 0 {name=CBPP model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=l39 lab=BPP}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l40 lab=VSS}
-T {CBP+ 6 fF, estimate: Cs+ bottom plate (Metal5) to substrate, 333 um2 at 7.1 aF/um2 and 73 um at 27.5 aF/um} 80 2360 0 0 0.2 0.2 {}
-T {(kit Magic extraction table), 4.4 fF, plus its wire to SPD2(sg)} 80 2374 0 0 0.2 0.2 {}
+T {CS+ cap_cmim 4 units of 9.08 x 9.07 um (m=4): C = 1.5 fF/um2 * w*l + 0.04 fF/um * 2(w+l) = 123.53 + 1.45 = 124.99 fF a unit,} 80 1360 0 0 0.2 0.2 {}
+T {0.500 pF (kT/C), 2 x 2 common centroid with the other side; PLUS (top plate) on VG, the smaller parasitic; MINUS = BP to SPD2} 80 1374 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MFN l=0.26u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l41 lab=OUTN}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l42 lab=VGN}
@@ -138,32 +121,11 @@ C {devices/lab_pin.sym} 1420 1230 0 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l68 lab=VSS}
 T {SPD2- 40/0.13 um, ng=8: grounds Cs's bottom plate while powered; Ron 16 ohm tt, 19 ohm ss (VG at 0.15 V),} 1460 1160 0 0 0.2 0.2 {}
 T {a small part of the track path (R_src + R_on + R_SPD2)(Cs + Cp) <= 80 ps; open while powered down: Cs floats} 1460 1174 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1420 1400 0 0 {name=CSN model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 1400 0 0 {name=CSN model=cap_cmim w=9.08e-6 l=9.07e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1370 0 0 {name=l69 lab=VGN}
 C {devices/lab_pin.sym} 1420 1430 0 0 {name=l70 lab=BPN}
-T {CS- cap_cmim 18.2 x 18.2 um = 0.50 pF (1.5 fF/um2): sampling cap (kT/C);} 1480 1360 0 0 0.2 0.2 {}
-T {PLUS (top plate) on VG, the smaller parasitic; MINUS = BP to SPD2} 1480 1374 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 1800 0 0 {name=CWRN model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1770 0 0 {name=l73 lab=WN}
-C {devices/lab_pin.sym} 1420 1830 0 0 {name=l74 lab=VSS}
-T {CWR- 5 fF, estimate: W wire joining the MF- islands, MR-, MRCS- and MWP- (about 50 um metal1/2)} 1480 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 2000 0 0 {name=CVGN model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1970 0 0 {name=l75 lab=VGN}
-C {devices/lab_pin.sym} 1420 2030 0 0 {name=l76 lab=VSS}
-T {CVG- 10 fF, estimate: VG wire from the port to Cs-, MF-, MR- and SPD1- (about 80 um metal2 at 0.12 fF/um)} 1480 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 2200 0 0 {name=CON model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2170 0 0 {name=l77 lab=OUTN}
-C {devices/lab_pin.sym} 1420 2230 0 0 {name=l78 lab=VSS}
-T {CO- 8 fF, estimate: OUT wire from MF- and MCS- to the port (about 60 um metal2)} 1480 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 2400 0 0 {name=CBPN model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2370 0 0 {name=l79 lab=BPN}
-C {devices/lab_pin.sym} 1420 2430 0 0 {name=l80 lab=VSS}
-T {CBP- 6 fF, estimate: Cs- bottom plate (Metal5) to substrate, 333 um2 at 7.1 aF/um2 and 73 um at 27.5 aF/um} 1480 2360 0 0 0.2 0.2 {}
-T {(kit Magic extraction table), 4.4 fF, plus its wire to SPD2(sg)} 1480 2374 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2820 0 0 0 {name=CVB model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -30 0 0 {name=l81 lab=VBP}
-C {devices/lab_pin.sym} 2820 30 0 0 {name=l82 lab=VSS}
-T {CVB 10 fF, estimate: VBP wire inside the cell to MCS+-, MRCS+- (about 100 um metal2)} 2880 -40 0 0 0.2 0.2 {}
+T {CS- cap_cmim 4 units of 9.08 x 9.07 um (m=4): C = 1.5 fF/um2 * w*l + 0.04 fF/um * 2(w+l) = 123.53 + 1.45 = 124.99 fF a unit,} 1480 1360 0 0 0.2 0.2 {}
+T {0.500 pF (kT/C), 2 x 2 common centroid with the other side; PLUS (top plate) on VG, the smaller parasitic; MINUS = BP to SPD2} 1480 1374 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 20 1600 0 0 {name=CWMP model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l101 lab=WP}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l102 lab=VSS}
