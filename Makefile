@@ -4,6 +4,8 @@
 #   make check        what CI runs: netlists, unit tests, then `signoff run` on each configuration
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
+#   make layout       th_core's GDS from layout/th_core.tcl (Magic), under build/layout/
+#   make layout-png   docs/th_core_layout.png from that GDS (KLayout's Python module)
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -13,11 +15,14 @@ CELLS    := phasegen bootswitch th_core bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/anaswitch_hold.toml
 PYTHON   ?= python3
+# the Python that has KLayout's module (the layout plot)
+PYTHON_EXE ?= python3
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VENV     := build/venv
 BENCH    ?= function
 CORNER   ?= typical
 
-.PHONY: all netlist function sim test check crossings clean
+.PHONY: all netlist layout layout-png function sim test check crossings clean
 all: function
 
 netlist: $(NETLISTS)
@@ -29,6 +34,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) $< >build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
+
+# th_core's layout: Magic runs layout/th_core.tcl (the kit's device generators and via procedures)
+# from the project's root and writes build/layout/th_core.gds. signoff builds nothing, so `check`
+# makes it first; a script that stops half-way leaves no GDS behind.
+layout: build/layout/th_core.gds
+
+build/layout/th_core.gds: layout/th_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/th_core.tcl </dev/null >build/layout/th_core.log 2>&1
+	@grep '^th_core: Magic DRC' build/layout/th_core.log || true
+	@test -s $@ || (cat build/layout/th_core.log; echo "layout/th_core.tcl wrote no GDS"; exit 1)
+
+# The layout plot of the datasheet (committed; scripts/plot_layout.py made it).
+layout-png: docs/th_core_layout.png
+
+docs/th_core_layout.png: build/layout/th_core.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1000
 
 # The main job: the whole IP at typical, held samples against the input, and a plot.
 FUNC_RUN := build/signoff/anaswitch_hold.sim.function/spec/function/typical
@@ -48,7 +71,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # What .ci/run calls.
-check: netlist test
+check: netlist layout test
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \

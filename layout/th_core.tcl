@@ -300,18 +300,24 @@ vw m4 0 [expr {$yV5-0.8}] $yVGN      ; via 3 0 $yVGN
 vw m4 -26.46 [expr {$yV5-0.8}] $yWP  ; via 3 -26.46 $yWP
 vw m4 26.46 [expr {$yV5-0.8}] $yWN   ; via 3 26.46 $yWN
 # bottom plates (Metal5): BP+ from SPD2+ up the left edge (Metal4) and along Metal3 below the
-# array to both A columns; BP- the mirror image to the joined B columns. Via4 lands in the
-# plates' 0.6 um margin below the MIM (y 20.0 to 20.6).
-set yV4 [expr {$yC0+0.3}]
-vw m4 -33.5 7.0 19.7 ; via 3 -33.5 7.0 ; via 3 -33.5 19.7
-hw m3 -33.5 16.02 19.7
-up35 -16.02 19.7 $yV4 ; up35 16.02 19.7 $yV4
-vw m4 33.5 7.0 19.0 ; via 3 33.5 7.0 ; via 3 33.5 19.0
-hw m3 5.14 33.5 19.0
-up35 5.14 19.0 $yV4
-# the ballast caps' bottom plates to the ring (VSS), Via4 in the plates' outer margin
+# array to both A columns; BP- the mirror image to the joined B columns. Via4 keeps 0.81 um from
+# the MIM (Magic's MIM.i), so it lands on a Metal5 tab below each plate.
+proc bptab {x y4} {
+    global yC0
+    rect m5 [expr {$x-0.3}] [expr {$y4-0.3}] [expr {$x+0.3}] [expr {$yC0+0.05}]
+}
+set yV4 19.3 ; set yBPP 18.5 ; set yBPN 17.7
+vw m4 -33.5 7.0 $yBPP ; via 3 -33.5 7.0 ; via 3 -33.5 $yBPP
+hw m3 -33.5 19.5 $yBPP
+foreach x {-19.5 19.5} { bptab $x $yV4 ; up35 $x $yBPP $yV4 }
+vw m4 33.5 7.0 $yBPN ; via 3 33.5 7.0 ; via 3 33.5 $yBPN
+hw m3 5.14 33.5 $yBPN
+bptab 5.14 $yV4 ; up35 5.14 $yBPN $yV4
+# the ballast caps' bottom plates to the ring (VSS), on a Metal5 tab out of the plate's outer side
 foreach s {-1 1} {
-    set xv [expr {$s*30.86}]
+    set xv [expr {$s*31.9}]
+    rect m5 [expr {min($xv-0.3*$s, $s*31.1)}] 27.6 [expr {max($xv-0.3*$s, $s*31.1)}] 28.4
+    rect m5 [expr {$xv-0.3}] 27.6 [expr {$xv+0.3}] 28.4
     hw m3 [expr {$s*($xRing-0.2)}] $xv 27.4
     stack 1 3 [expr {$s*($xRing-0.2)}] 27.4
     up35 $xv 27.4 28.0
