@@ -17,10 +17,13 @@ xcore  VDD VSS VBP PON GON VGP VGN OUTP OUTN WP WN th_core
 * The n-well junctions of the followers' floating wells to the substrate. The kit's MOS model and
 * its Magic extraction both leave them out, so they hang here on th_core's well ports, as the kit's
 * voltage-dependent n-well diode ddnwpsub (area w*l, perimeter 2(w+l)).
-* Well of MF+ (two islands) and MR+, estimated before drawing: 296 um2 and 120 um of perimeter,
-* so w + l = 60 um and w l = 296 um2: w = 54.6 um, l = 5.42 um (77 fF at 0 V, about 55 fF at 1 V).
-xdwp   WP VSS ddnwpsub w=54.6u l=5.42u
-xdwn   WN VSS ddnwpsub w=54.6u l=5.42u
+* Sized from the drawn NWell of each side (layout/th_core.tcl, build/layout/th_core.gds): WP is the
+* islands of MF+ a and b (11.21 x 5.62 um: 63.00 um2, 33.66 um each) and of MR+ (4.81 x 5.62 um:
+* 27.03 um2, 20.86 um), A = 153.03 um2 and P = 88.18 um; WN the mirror image, the same. w + l = P/2
+* = 44.09 um and w l = A give w = (44.09 + sqrt(44.09^2 - 4 x 153.03))/2 = 40.29 um, l = 3.798 um:
+* area and perimeter both kept exact (57.9 fF at 0 V, 42.1 fF at 1 V reverse, tt, an ngspice ac run).
+xdwp   WP VSS ddnwpsub w=40.29u l=3.798u
+xdwn   WN VSS ddnwpsub w=40.29u l=3.798u
 xbias  VDD VSS IREF VBP bias
 * wiring between blocks, estimated at about 0.2 fF/um on Metal2/Metal3 over substrate
 xw_pon   PON  VSS cparasitic c=15f      $ phase generator to the core's four PMOS gates, ~70 um

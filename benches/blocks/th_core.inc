@@ -57,9 +57,11 @@ ssn inn VGN trk 0 swm
 
 ** the cells
 xdut VDD 0 VBP PON GON VGP VGN OUTP OUTN WP WN th_core
-* the wells' junctions to the substrate, as the top level hangs them (spice/anaswitch_hold.spice)
-xdwp WP 0 ddnwpsub w=54.6u l=5.42u
-xdwn WN 0 ddnwpsub w=54.6u l=5.42u
+* the wells' junctions to the substrate, as the top level hangs them (spice/anaswitch_hold.spice):
+* the drawn NWell of each side, A = 153.03 um2 and P = 88.18 um (MF's two islands 63.00 um2 and
+* 33.66 um each, MR's 27.03 um2 and 20.86 um); w + l = P/2 and w l = A: w = 40.29 um, l = 3.798 um
+xdwp WP 0 ddnwpsub w=40.29u l=3.798u
+xdwn WN 0 ddnwpsub w=40.29u l=3.798u
 xbias VDD 0 IREF VBP bias
 
 ** loads: 1 pF kit MIM per output
