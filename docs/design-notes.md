@@ -119,6 +119,52 @@ in the repository.
   typical. Not closed: it depends on the estimated well capacitance (half of it gives 226 mV); the
   drawn wells settle it.
 
+## th_core layout
+
+Figures from `make layout` (Magic's DRC count it prints) and `signoff run signoff/th_core.toml
+--only drc,lvs,pex` (the kit's KLayout deck, Magic and netgen), as each entry says.
+
+### L1. Wells of different nets too close, and via pads under minimum area
+- Seen: the first placement (no wiring yet): KLayout NW.b1, NBL.c and NBL.d between MR's and MF's
+  wells (0.6 um apart), and M2.d (Metal2 area under 0.144 um2) on 4 via pads.
+- Cause: until wired, each island is a net of its own, and the kit derives nBuLay under every
+  well wider than about 3 um, whose rules ask more than NW.b1; a via1 on a via2 leaves a Metal2
+  pad of 0.2 x 0.29 um.
+- Fix: every floating island 2.0 um from its neighbours; stacked vias get a 0.4 um square pad on
+  each metal between; gate vias sit on a finger's own gate contact (a via between two contacts
+  left 0.03 um notches in Metal2).
+- After: no NWell or Metal2 finding.
+
+### L2. The kit's via procedures drew nothing
+- Seen: "Via3 width must be at least 0.2um" for most vias, and no via in the GDS.
+- Cause: the procedures read the box in the current display units; with Magic's units left at
+  microns, a 0.2 um box reads as 0.001.
+- Fix: `units internal` after loading the cell; coordinates are rounded onto the 5 nm grid.
+- After: every via drawn.
+
+### L3. TopMetal1 width and notch on the capacitors' plates
+- Seen: KLayout TM1.a (9) and TM1.b (1) at the top-plate tabs and joins.
+- Cause: TopVia1's own TopMetal1 pad stuck 0.03 um out of the 1.64 um tab, and joins narrower
+  than the plates, or ending 0.035 um short of them, left notches.
+- Fix: each tab covers the via's pad; joins as wide as the plates and ending on their edges.
+- After: no TopMetal1 finding.
+
+### L4. Via4 too near the MIM (Magic's rules only)
+- Seen: Magic's DRC, MIM.i "Via4 cannot contact MiM cap bottom plate" (9), with the bottom-plate
+  Via4 in the plates' 0.6 um margin; the kit's KLayout deck passed it.
+- Cause: Magic's rules keep Via4 0.81 um from the MIM.
+- Fix: each bottom plate gets a small Metal5 tab outward, and Via4 lands there, 1.3 um from the MIM.
+- After: Magic's DRC 0, KLayout's drc clean, lvs matches (29 devices, 13 nets), pex written.
+
+### L5. The well fault shorted more than the well
+- Seen: the first patch for fault_layout_well_merged (an NWell bridge from MF+ a's island to the
+  VDD well, 11.2 um wide) failed lvs with VDD shorted to VSS as well as to WP, and failed drc.
+- Cause: the bridge overlapped SPD2+'s n+ diffusion (an n-tap to VSS in the well) and crossed the
+  substrate tie strip between the rows.
+- Fix: a bridge 8.6 um wide clear of SPD2+, and the tie strip cut where it passes.
+- After: drc clean; lvs fails only with "the ports VDD and WP are shorted"
+  (`signoff run signoff/th_core.toml --only faults`: caught by lvs).
+
 ## The row benches
 
 ### R1. Differential node in a measure
