@@ -126,13 +126,13 @@ Figures from `make layout` (Magic's DRC count it prints) and `signoff run signof
 
 ### L1. Wells of different nets too close, and via pads under minimum area
 - Seen: the first placement (no wiring yet): KLayout NW.b1, NBL.c and NBL.d between MR's and MF's
-  wells (0.6 um apart), and M2.d (Metal2 area under 0.144 um2) on 4 via pads.
+  wells (1.0 um apart), and M2.d (Metal2 area under 0.144 um2) on 4 via pads.
 - Cause: until wired, each island is a net of its own, and the kit derives nBuLay under every
   well wider than about 3 um, whose rules ask more than NW.b1; a via1 on a via2 leaves a Metal2
   pad of 0.2 x 0.29 um.
 - Fix: every floating island 2.0 um from its neighbours; stacked vias get a 0.4 um square pad on
   each metal between; gate vias sit on a finger's own gate contact (a via between two contacts
-  left 0.03 um notches in Metal2).
+  left 0.03 um notches in Metal2: Magic M2.b, 96).
 - After: no NWell or Metal2 finding.
 
 ### L2. The kit's via procedures drew nothing
