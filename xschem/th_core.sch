@@ -130,11 +130,11 @@ C {sg13g2_pr/cap_cmim.sym} 20 1600 0 0 {name=CWMP model=cap_cmim w=8.2e-6 l=8.2e
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l101 lab=WP}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l102 lab=VSS}
 T {CWM+ cap_cmim 8.2 x 8.2 um = 0.10 pF: well ballast. MF+ discharges CL = 1 pF and MR+ its well at N = 6 times} 80 1560 0 0 0.2 0.2 {}
-T {less current, so the well keeps pace with OUT only if C_well = CL/N = 0.17 pF; the drawn well junction gives 55 fF} 80 1574 0 0 0.2 0.2 {}
-T {at 1 V (top-level diode): 8.2 um takes MF's source-to-well forward bias at power-on from 196 to 103 mV (blk_th_core typ)} 80 1588 0 0 0.2 0.2 {}
+T {less current, so the well keeps pace with OUT only if C_well = CL/N = 0.17 pF; the drawn wells' junction gives 42 fF} 80 1574 0 0 0.2 0.2 {}
+T {at 1 V (top-level diode, 153 um2 and 88 um a side); with 8.2 um the forward bias at power-on is 108 mV (blk_th_core typ, extracted)} 80 1588 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1420 1600 0 0 {name=CWMN model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1570 0 0 {name=l103 lab=WN}
 C {devices/lab_pin.sym} 1420 1630 0 0 {name=l104 lab=VSS}
 T {CWM- cap_cmim 8.2 x 8.2 um = 0.10 pF: well ballast. MF- discharges CL = 1 pF and MR- its well at N = 6 times} 1480 1560 0 0 0.2 0.2 {}
-T {less current, so the well keeps pace with OUT only if C_well = CL/N = 0.17 pF; the drawn well junction gives 55 fF} 1480 1574 0 0 0.2 0.2 {}
-T {at 1 V (top-level diode): 8.2 um takes MF's source-to-well forward bias at power-on from 196 to 103 mV (blk_th_core typ)} 1480 1588 0 0 0.2 0.2 {}
+T {less current, so the well keeps pace with OUT only if C_well = CL/N = 0.17 pF; the drawn wells' junction gives 42 fF} 1480 1574 0 0 0.2 0.2 {}
+T {at 1 V (top-level diode, 153 um2 and 88 um a side); with 8.2 um the forward bias at power-on is 108 mV (blk_th_core typ, extracted)} 1480 1588 0 0 0.2 0.2 {}
