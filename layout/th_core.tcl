@@ -6,10 +6,15 @@
 # Writes build/layout/th_core.gds (and .mag). Plan (Architecture, section 7); x = 0 is the centre
 # line, the + side on the left, the - side its mirror image on the right; units are um, y upwards:
 #   caps (y 20..41)   CWM+ | Cs col A | col B | col B | col A | CWM-   (cap_cmim, Metal5 / TopMetal1)
+#   BP straps         BP- (y 17.7) and BP+ (18.5) on Metal3, from SPD2 up the cell's edges (Metal4)
+#                     to the caps' bottom plates; grounded through SPD2 while VG holds
 #   VG tracks         VGP (y 17.0) and VGN (16.2) on Metal3, the followers' gates below, the caps' top
-#                     plates above; nothing else runs beside them
+#                     plates above; no phase line near them
 #   row B (y 12.7)    MR+ | MF+ a | MF- a | MF- b | MF+ b | MR-: six floating n-well islands, the four
-#                     MF halves ABBA; each island has its own n-tap, tied in metal to WP or WN
+#                     MF halves ABBA; each island has its own n-tap, tied in metal to WP or WN. The
+#                     A halves are the outer ones, so each MR sits at its end of the row, beside an
+#                     MF+ island (MR- beside MF+ b, the mirror image of MR+ beside MF+ a); MR's
+#                     mismatch to MF reaches OUT only through the body effect
 #   channel           Metal3 tracks OUTP 6.9, OUTN 7.8, WP 8.7, WN 9.6 over a p-tap strip (VSS)
 #   row A (y 4.725)   SPD2+ | VDD well: tap SPD1+ MWP+ [14 current-source units ABBA] MWP- SPD1- tap | SPD2-
 #   phase tracks      VBP (2.6, the units' gate line), PON (1.8), GON (1.0) on Metal3, at the bottom,
