@@ -21,7 +21,8 @@ xcore  VDD VSS VBP PON GON VGP VGN OUTP OUTN WP WN th_core
 * islands of MF+ a and b (11.21 x 5.62 um: 63.00 um2, 33.66 um each) and of MR+ (4.81 x 5.62 um:
 * 27.03 um2, 20.86 um), A = 153.03 um2 and P = 88.18 um; WN the mirror image, the same. w + l = P/2
 * = 44.09 um and w l = A give w = (44.09 + sqrt(44.09^2 - 4 x 153.03))/2 = 40.29 um, l = 3.798 um:
-* area and perimeter both kept exact (57.9 fF at 0 V, 42.1 fF at 1 V reverse, tt, an ngspice ac run).
+* area and perimeter both kept exact (57.9 fF at 0 V, 42.1 fF at 1 V reverse: a scratch ngspice ac
+* run of ddnwpsub alone at tt, 27 C; not in the repository).
 xdwp   WP VSS ddnwpsub w=40.29u l=3.798u
 xdwn   WN VSS ddnwpsub w=40.29u l=3.798u
 xbias  VDD VSS IREF VBP bias
