@@ -118,6 +118,10 @@ in the repository.
 - After: 174 mV at typical in blk_th_core, 140 mV in the settle bench of the whole IP at
   typical. Not closed: it depends on the estimated well capacitance (half of it gives 226 mV); the
   drawn wells settle it.
+- On the drawn core (with the 0.10 pF ballast CWM on each well, and the wells' diodes sized from
+  the drawn 153 um2 and 88 um a side, about half the estimate): 108.0, 106.6 and 102.0 mV at
+  typical, slow_cold and fast_hot (blk_th_core on the extracted core, th_core_well_forward), and
+  91.7 to 109.5 mV at the five crossings (blk_th_core, crossings configuration, extracted core).
 
 ## th_core layout
 
