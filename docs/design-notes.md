@@ -123,6 +123,19 @@ in the repository.
   typical, slow_cold and fast_hot (blk_th_core on the extracted core, th_core_well_forward), and
   91.7 to 109.5 mV at the five crossings (blk_th_core, crossings configuration, extracted core).
 
+### T7. The well slewed ahead of OUT once the wells became ports with the kit's diode
+- Seen: with WP and WN as ports of th_core and the kit's n-well diode ddnwpsub (w = 54.6 um,
+  l = 5.42 um, estimate) on each in place of the 77 fF cparasitic, blk_th_core printed a forward
+  bias of 0.196 V at typical on the schematic (budget 0.2 V).
+- Cause: the diode's junction capacitance at its reverse bias (the well sits near VDD while powered
+  down) is well below the 77 fF zero-bias estimate, so N x C_well < C_L: the replica MR slews its
+  lighter well faster than MF slews OUT, and OUT trails the well by more (T6).
+- Fix: a MIM ballast CWMP/CWMN (cap_cmim 8.2 x 8.2 um, about 0.10 pF) from each well to VSS, so that
+  N x C_well is near C_L again. 6 x 6 um gave 0.137 V and 9.5 x 9.5 um 0.085 V (scratch runs,
+  blk_th_core, typical, schematic).
+- After: 0.103 V at typical (blk_th_core, schematic), the off-state figure 3.2 mV, gain 0.964
+  (offset bench, typical, mismatch sample 1, schematic), current at 80 MS/s 0.493 mA (blk_th_core).
+
 ## th_core layout
 
 Figures from `make layout` (Magic's DRC count it prints) and `signoff run signoff/th_core.toml
@@ -168,19 +181,6 @@ Figures from `make layout` (Magic's DRC count it prints) and `signoff run signof
 - Fix: a bridge 8.6 um wide clear of SPD2+, and the tie strip cut where it passes.
 - After: drc clean; lvs fails only with "the ports VDD and WP are shorted"
   (`signoff run signoff/th_core.toml --only faults`: caught by lvs).
-
-### T7. The well slewed ahead of OUT once the wells became ports with the kit's diode
-- Seen: with WP and WN as ports of th_core and the kit's n-well diode ddnwpsub (w = 54.6 um,
-  l = 5.42 um, estimate) on each in place of the 77 fF cparasitic, blk_th_core printed a forward
-  bias of 0.196 V at typical on the schematic (budget 0.2 V).
-- Cause: the diode's junction capacitance at its reverse bias (the well sits near VDD while powered
-  down) is well below the 77 fF zero-bias estimate, so N x C_well < C_L: the replica MR slews its
-  lighter well faster than MF slews OUT, and OUT trails the well by more (T6).
-- Fix: a MIM ballast CWMP/CWMN (cap_cmim 8.2 x 8.2 um, about 0.10 pF) from each well to VSS, so that
-  N x C_well is near C_L again. 6 x 6 um gave 0.137 V and 9.5 x 9.5 um 0.085 V (scratch runs,
-  blk_th_core, typical, schematic).
-- After: 0.103 V at typical (blk_th_core, schematic), the off-state figure 3.2 mV, gain 0.964
-  (offset bench, typical, mismatch sample 1, schematic), current at 80 MS/s 0.493 mA (blk_th_core).
 
 ## The row benches
 
