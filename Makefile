@@ -74,13 +74,15 @@ build/crossings/summary.md: $(CROSS_RUNS) scripts/crossings_summary.py
 	$(PYTHON) scripts/crossings_summary.py $(CROSS_CONFIG) build/crossings $(CROSS_BENCHES) >$@
 	cat $@
 
-# build/crossings/BENCH/CROSSING.rc holds the exit status, .log the output, BENCH/CROSSING/ the run.
+# build/crossings/BENCH/CROSSING.rc holds the exit status, .log the output, .seconds the wall
+# time of the run (whole seconds, from date), BENCH/CROSSING/ the run. The status is written last.
 build/crossings/%.rc:
 	@mkdir -p $(@D)
 	@echo "== $(*D) at $(*F)"
-	@signoff sim $(CROSS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 $(if $(filter \
+	@t0=$$(date +%s); \
+	  signoff sim $(CROSS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 $(if $(filter \
 	  blk_th_core_devices,$(*D)),--schematic) --out build/crossings/$* >build/crossings/$*.log 2>&1; \
-	  echo $$? >$@
+	  rc=$$?; echo $$(( $$(date +%s) - t0 )) >build/crossings/$*.seconds; echo $$rc >$@
 
 clean:
 	rm -rf build

@@ -7,13 +7,16 @@ CONFIG is the crossings' configuration (its own [[corner]] entries are the cross
 RUNS holds, for each bench B and crossing C, what the Makefile's run wrote:
     RUNS/B/C.rc     the exit status of `signoff sim CONFIG B --corner C`
     RUNS/B/C.log    its output (the line naming schematic or extracted netlists)
+    RUNS/B/C.seconds  its wall time in whole seconds (date before and after)
     RUNS/B/C/spec/B/C/run.log   the deck's log; post.log beside it, the post-processing's figures
 The table has a row per (bench, figure) and a column per crossing. A run that did not complete
 (no status; a non-zero status, which is what signoff gives a voided run or a failed post; or no
 deck log) reads "failed" in every figure of it, never a blank; a figure that a completed run did
 not print reads "missing". A figure outside its target (the architecture's budgets and the rows'
-limits) is marked "MISSES". Markdown goes to stdout; the exit status is 0 when the table was
-written, whatever the runs did.
+limits) is marked "MISSES". Each run's wall time is listed, and each bench's sum over the
+crossings; a run with no readable wall time reads "wall time missing" and makes its bench's sum
+"incomplete". A crossing key the configuration leaves out reads "not set". Markdown goes to stdout;
+the exit status is 0 when the table was written, whatever the runs did.
 """
 import math
 import os
@@ -131,6 +134,18 @@ def run_state(runs, bench, corner):
     return "ok", figures, netlist
 
 
+def wall_seconds(runs, bench, corner):
+    """The run's wall time in seconds, or None when the file is missing or not a number >= 0."""
+    try:
+        with open(os.path.join(runs, bench, corner + ".seconds"), encoding="ascii") as f:
+            value = float(f.read().strip())
+    except (OSError, ValueError):
+        return None
+    if not math.isfinite(value) or value < 0:
+        return None
+    return value
+
+
 def cell(state, payload, figure, test):
     if state != "ok":
         return "failed"
@@ -147,13 +162,14 @@ def summary(config, runs, benches):
     corners = crossings(config)
     names = [c["name"] for c in corners]
     lines = ["# Crossings", "",
-             f"`make crossings`: `signoff sim {config} BENCH --corner CROSSING`, one run each, "
-             "outside CI. \"failed\": the run did not complete; \"missing\": it completed without "
-             "that figure; MISSES: outside the target beside it.", "",
+             f"`make crossings`: `signoff sim {config} BENCH --corner CROSSING --samples 0 -j 1` "
+             "(blk_th_core_devices with `--schematic`), one run each, outside CI. \"failed\": the "
+             "run did not complete; \"missing\": it completed without that figure; MISSES: outside "
+             "the target beside it.", "",
              "| crossing | MOS | VDD (V) | T (C) | res | cap |", "|---|---|---|---|---|---|"]
     for c in corners:
-        lines.append(f"| {c['name']} | {c.get('process', 'tt')} | {c.get('vdd', '')} | "
-                     f"{c.get('temp', '')} | {c.get('res', 'typ')} | {c.get('cap', 'typ')} |")
+        keys = [c.get(k, "not set") for k in ("process", "vdd", "temp", "res", "cap")]
+        lines.append(f"| {c['name']} | " + " | ".join(str(k) for k in keys) + " |")
     lines += ["", "| bench | figure | target | " + " | ".join(names) + " |",
               "|---|---|---|" + "---|" * len(names)]
     states = {}
@@ -165,12 +181,22 @@ def summary(config, runs, benches):
         for figure, target, test in FIGURES[bench]:
             row = [cell(states[bench, n][0], states[bench, n][1], figure, test) for n in names]
             lines.append(f"| {bench} | {figure} | {target} | " + " | ".join(row) + " |")
+    lines += ["", "Wall time of each run (s), one ngspice thread a run:", "",
+              "| bench | " + " | ".join(names) + " | sum |", "|---|" + "---|" * (len(names) + 1)]
+    for bench in benches:
+        times = [wall_seconds(runs, bench, n) for n in names]
+        row = ["missing" if t is None else f"{t:.0f}" for t in times]
+        total = "incomplete" if None in times else f"{sum(times):.0f}"
+        lines.append(f"| {bench} | " + " | ".join(row) + f" | {total} |")
     lines += ["", "Runs:", ""]
     for bench in benches:
         for name in names:
             state, payload, netlist = states[bench, name]
             what = "completed" if state == "ok" else f"failed ({payload})"
-            lines.append(f"- {bench} at {name}: {what}; {netlist or 'netlists not reported'}")
+            t = wall_seconds(runs, bench, name)
+            wall = "wall time missing" if t is None else f"{t:.0f} s"
+            lines.append(f"- {bench} at {name}: {what}, {wall}; "
+                         f"{netlist or 'netlists not reported'}")
     return "\n".join(lines) + "\n"
 
 

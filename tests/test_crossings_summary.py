@@ -46,9 +46,12 @@ class Runs(unittest.TestCase):
         shutil.rmtree(self.dir)
 
     def write_run(self, bench, corner, rc, log=None, out="Not a sign-off. Schematic of th_core, bias; runs in x\n",
-                  post=None):
+                  post=None, seconds=None):
         base = os.path.join(self.runs, bench, corner)
         os.makedirs(os.path.dirname(base), exist_ok=True)
+        if seconds is not None:
+            with open(base + ".seconds", "w") as f:
+                f.write(f"{seconds}\n")
         if rc is not None:
             with open(base + ".rc", "w") as f:
                 f.write(f"{rc}\n")
@@ -132,7 +135,25 @@ class Runs(unittest.TestCase):
     def test_netlist_named(self):
         self.write_run("sfdr", "ss_hot", 0, "sfdr_db = 70\n")
         text = cs.summary(self.config, self.runs, ["sfdr"])
-        self.assertIn("sfdr at ss_hot: completed; Schematic of th_core, bias", text)
+        self.assertIn("sfdr at ss_hot: completed, wall time missing; Schematic of th_core, bias", text)
+
+    def test_wall_times_and_sums(self):
+        # both times read: a sum; one missing or garbled: that cell and the sum say so, never blank
+        self.write_run("sfdr", "ss_hot", 0, "sfdr_db = 70\n", seconds=171)
+        self.write_run("sfdr", "ff_wcs", 0, "sfdr_db = 70\n", seconds=169)
+        self.write_run("settle", "ss_hot", 0, "error_mv = 0.1\n", seconds=16)
+        self.write_run("settle", "ff_wcs", 1, "error_mv = 0.1\n", seconds="Error")
+        text = cs.summary(self.config, self.runs, ["sfdr", "settle"])
+        self.assertIn("| sfdr | 171 | 169 | 340 |", text)
+        self.assertIn("| settle | 16 | missing | incomplete |", text)
+        self.assertIn("sfdr at ss_hot: completed, 171 s;", text)
+        self.assertIn("settle at ff_wcs: failed (exit status 1), wall time missing;", text)
+
+    def test_unset_crossing_keys_read_not_set(self):
+        with open(self.config, "w") as f:
+            f.write('include = "x"\n[[corner]]\nname = "hot"\ntemp = 100\n')
+        text = cs.summary(self.config, self.runs, ["sfdr"])
+        self.assertIn("| hot | not set | not set | 100 | not set | not set |", text)
 
     def test_unknown_bench_and_bad_config_fail(self):
         rc = subprocess.run([sys.executable, SCRIPT, self.config, self.runs, "thd"],
