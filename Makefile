@@ -4,7 +4,7 @@
 #   make check        what CI runs: netlists, unit tests, then `signoff run` on each configuration
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
-#   make layout       th_core's GDS from layout/th_core.tcl (Magic), under build/layout/
+#   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/
 #   make layout-png   docs/th_core_layout.png from that GDS (KLayout's Python module)
 
 PDK_ROOT ?= /opt/pdk
@@ -35,17 +35,18 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) $< >build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
 
-# th_core's layout: Magic runs layout/th_core.tcl (the kit's device generators and via procedures)
-# from the project's root and writes build/layout/th_core.gds. signoff builds nothing, so `check`
-# makes it first; a script that stops half-way leaves no GDS behind.
-layout: build/layout/th_core.gds
+# The drawn cells: Magic runs layout/CELL.tcl (the kit's device generators and via procedures)
+# from the project's root and writes build/layout/CELL.gds. signoff builds nothing, so `check`
+# makes them first; a script that stops half-way leaves no GDS behind.
+LAYOUTS := th_core bias
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/th_core.gds: layout/th_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/th_core.tcl </dev/null >build/layout/th_core.log 2>&1
-	@grep '^th_core: Magic DRC' build/layout/th_core.log || true
-	@test -s $@ || (cat build/layout/th_core.log; echo "layout/th_core.tcl wrote no GDS"; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@grep '^$*: Magic DRC' build/layout/$*.log || true
+	@test -s $@ || (cat build/layout/$*.log; echo "$< wrote no GDS"; exit 1)
 
 # The layout plot of the datasheet (committed; scripts/plot_layout.py made it).
 layout-png: docs/th_core_layout.png

@@ -30,3 +30,4 @@ T {MDC 1600/2 um, ng=200: decap from VBP to VDD (VBP rides VDD), 3200 um2 = 48x 
 T {inverted at VSG 0.54 V; VBP kick at power-on after a stop 1.9 mV tt, 2.4 mV ff 100 C (2304 um2, 30x, with a first} 60 374 0 0 0.2 0.2 {}
 T {MCS of 80/0.4 um gave 3.0 and 3.7 mV);} 60 388 0 0 0.2 0.2 {}
 T {L 2 um keeps the channel fast against the 0.1 ns kick; cold start to 1 mV of VBP in 0.48 us tt} 60 402 0 0 0.2 0.2 {}
+T {Drawn (layout/bias.tcl) as ten equal units of 160/2 um, ng=20; LVS merges them into this one device} 60 416 0 0 0.2 0.2 {}
