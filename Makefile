@@ -5,7 +5,7 @@
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
 #   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/
-#   make layout-png   docs/th_core_layout.png from that GDS (KLayout's Python module)
+#   make layout-png   docs/CELL_layout.png from those GDS (KLayout's Python module)
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -48,10 +48,10 @@ build/layout/%.gds: layout/%.tcl
 	@grep '^$*: Magic DRC' build/layout/$*.log || true
 	@test -s $@ || (cat build/layout/$*.log; echo "$< wrote no GDS"; exit 1)
 
-# The layout plot of the datasheet (committed; scripts/plot_layout.py made it).
-layout-png: docs/th_core_layout.png
+# The layout plots of the datasheet (committed; scripts/plot_layout.py made them).
+layout-png: $(LAYOUTS:%=docs/%_layout.png)
 
-docs/th_core_layout.png: build/layout/th_core.gds scripts/plot_layout.py
+docs/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1000
 
 # The main job: the whole IP at typical, held samples against the input, and a plot.

@@ -182,6 +182,42 @@ Figures from `make layout` (Magic's DRC count it prints) and `signoff run signof
 - After: 0.103 V at typical (blk_th_core, schematic), the off-state figure 3.2 mV, gain 0.964
   (offset bench, typical, mismatch sample 1, schematic), current at 80 MS/s 0.493 mA (blk_th_core).
 
+## bias layout
+
+Figures from `make layout` (Magic's DRC count it prints) and `signoff run signoff/th_core.toml
+--only drc,lvs,pex` (the kit's KLayout deck, Magic and netgen), as each entry says.
+
+### L6. The decap's joined gate bar too close to its strips
+- Seen: Magic's DRC, M2.b "Metal2 spacing < 0.21" (1070 boxes), at the top end of every
+  source/drain strip of MDC's units (160/2 um, 20 fingers); the generator alone, flattened, gives
+  27 boxes on a 4-finger 8/2 um device with conn_gates 1 (also at L = 1 um, none at 0.4 um).
+- Cause: at long L the generator's Metal2 bar that joins the gate contacts runs 0.15 um above the
+  strips' Metal2.
+- Fix: conn_gates 0 for MDC; each finger's own contact pad takes a via2 to the row's Metal3 VBP
+  line along the gates.
+- After: Magic's DRC 0 (with L7).
+
+### L7. Metal3 under minimum area at RL's VBP end
+- Seen: Magic's DRC, M3.d (1), at the via2/via3 pair that takes RL's VBP end up to the Metal4 spine.
+- Cause: the two vias' own Metal3 pads are smaller than 0.144 um2.
+- Fix: a 0.4 um square Metal3 pad there.
+- After: Magic's DRC 0.
+
+### L8. P+ too far from a well tie
+- Seen: KLayout LU.a (10), "Max. space from any portion of P+Activ inside NWell to an nSD-NWell tie
+  = 20.00", at the middle of each MDC unit: n-tap columns only at the well's two ends and between
+  the two columns left up to 24 um.
+- Cause: each unit's diffusion is 47.9 um long.
+- Fix: an n-tap strip 0.46 um below each row's diffusion, across the well, on the tap columns; the
+  row pitch 9.2 to 9.6 um to keep the tap 0.3 um from the row below's gate contacts.
+- After: drc clean, lvs "3 devices and 4 ports match" (the ten units merged into the schematic's
+  one MDC), pex 604.8 fF of wiring, bias.area_um2 5780.4. The whole `signoff run
+  signoff/th_core.toml`: th_core_well_forward 107.96, 106.65 and 102.02 mV at typical, slow_cold and
+  fast_hot (blk_th_core, extracted core and bias), as with bias's schematic (T6).
+  The settle bench of the whole IP at typical (`signoff sim signoff/anaswitch_hold.toml settle
+  --corner typical`, extracted th_core and bias, schematic phasegen and bootswitch): error_mv 0.009,
+  vbp_kick_mv 1.77, vbp_drift_mv 0.593, well_fwd_mv 91.2.
+
 ## The row benches
 
 ### R1. Differential node in a measure
