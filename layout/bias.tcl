@@ -9,7 +9,7 @@
 #   rows 0..4 (y 11.8 + 9.6 r)  MDC: ten equal units of 160/2 um (20 fingers of 8 um), two a row,
 #                     gates on top. Per row a Metal3 VDD bus over every source/drain strip, a
 #                     Metal3 VBP line along the gate bar, and an n-tap strip below the row
-#   VBP spine         one Metal4 line at x = 9.55, from RL up through every row's VBP line
+#   VBP spine         one Metal4 line at x = 9.165 (RL's VBP end), up through every row's VBP line
 #   bottom strip      MD (16/0.4 um, 4 fingers, gates at the bottom) in a foot of the same well,
 #                     RL (rsil 1 x 0.5 um, turned 90 degrees) to its right in the substrate:
 #                     MD's IREF plate (Metal3) -> RL -> VBP spine
@@ -147,7 +147,7 @@ set xMDr [expr {[sx $xMD $NF_MD $L_MD $NF_MD]+0.145}]
 rect m3 [expr {[fx $xMD $NF_MD $L_MD 0]-0.145}] [expr {$yMDg-0.2}] $xMDr [expr {$yMDi+0.2}]
 
 # -- RL: rsil turned 90 degrees, IREF end on the left, VBP end on the right ---------------------
-set xRL [expr {$xMDr + 2.7}]                    ;# 9.1: 1.5 um clear of MD's well foot
+set xRL [expr {$xMDr + 2.7}]                    ;# 8.715: its poly 1.1 um clear of MD's well foot
 set rlp [list w $RL_W l $RL_L guard 0 bar 0 doports 0]
 dev RL rsil $rlp $xRL $yMDi 90
 set xRi [expr {$xRL - 0.45}] ; set xRv [expr {$xRL + 0.45}]   ;# its terminals' Metal2 pads
