@@ -7,7 +7,10 @@
 * the window's CLK rise. Common conditions of the specification's limits (benches/dut.inc).
 * For each window: held = V(OUTP)-V(OUTN) at 5.0 ns after the CLK rising 50 % point, final = the
 * same at the end of the 50 ns power-on window (the CLK falling 50 % point); settle.txt gets both,
-* and scripts/measure.py prints error_mv = the worse |held - final|.
+* and scripts/measure.py prints error_mv = the worse |held - final|. settle_wave.txt gets each
+* window's differential output on a 10 ps grid from its CLK rising 50 % point (power-on) to its end,
+* and scripts/measure.py prints t_settle_1mv_ns: the time from power-on after which the output
+* stays within 1 mV of that window's final value, the worse of the two windows.
 * The deck also prints the VBP kick (largest |VBP - VBP before the window| inside it), the VBP
 * drift from 5 ns to 50 ns, and the worst forward bias of MF's source (OUT) over its n-well
 * (W) over the whole run, both edges, both sides.
@@ -76,5 +79,27 @@ if vecmax(fwdn) > well_fwd
 end
 let well_fwd_mv = well_fwd*1e3
 print vbp_kick_mv vbp_drift_mv well_fwd_mv
+* each window's output on the 10 ps grid of the run, time from its CLK rising 50 % point
+linearize vout_d
+let tstep = time[1] - time[0]
+echo "# settle bench: direction (1 up, -1 down), time from power-on (ns), V(OUTP)-V(OUTN) (V)" > settle_wave.txt
+* window 1 (up) from t1 = 39.5 ns, window 2 (down) from t3 = 120.75 ns, each from its CLK 50 % point
+foreach w 1 2
+  if $w = 1
+    let ton = 39.5e-9 + 62.5e-12
+    let dir = 1
+  else
+    let ton = 120.75e-9 + 62.5e-12
+    let dir = -1
+  end
+  let k = ceil(ton / tstep)
+  let kend = floor((ton + 50e-9) / tstep)
+  while k <= kend
+    let tk = (time[k] - ton) * 1e9
+    let vk = vout_d[k]
+    echo "$&dir $&tk $&vk" >> settle_wave.txt
+    let k = k + 1
+  end
+end
 .endc
 .end

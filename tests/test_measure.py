@@ -181,6 +181,120 @@ class Records(unittest.TestCase):
             measure.offset([[0.1, -0.098], [-0.1, 0.098]])
 
 
+def settle_window(direction, tau_ns, delay_ns=1.0, final=0.25, step_ns=0.01, ring=None):
+    """One settle window as the bench writes it: (direction, t_ns, v) on a grid from power-on to
+    50 ns, 0 V until delay_ns, then an exponential approach to direction * final; `ring` adds
+    (t_ns, width_ns, amplitude_v), a bump of that size (in the step's direction) starting at t_ns."""
+    rows = []
+    for k in range(int(round(50.0 / step_ns)) + 1):
+        t = k * step_ns
+        v = 0.0 if t <= delay_ns else final * (1 - math.exp(-(t - delay_ns) / tau_ns))
+        if ring and ring[0] <= t <= ring[0] + ring[1]:
+            v += ring[2] * math.sin(math.pi * (t - ring[0]) / ring[1])
+        rows.append([direction, t, float("%.6g" % (direction * v))])
+    return rows
+
+
+class SettleTime(unittest.TestCase):
+    # 0.25 V reached with tau 0.5 ns after 1 ns: within 1 mV at 1 + 0.5 ln(250) = 3.7607 ns
+    # (tau 1 ns would read 6.52 ns, tau 0.25 ns 2.38 ns)
+    T_KNOWN = 1 + 0.5 * math.log(250)
+
+    def test_known_answer_both_directions(self):
+        for d in (1, -1):
+            wave = measure.settle_wave(settle_window(d, 0.5), d)
+            self.assertAlmostEqual(measure.settle_time(wave, d * 0.25), self.T_KNOWN, delta=0.005)
+
+    def test_last_exit_not_first_entry(self):
+        # the output enters the band at 3.76 ns, an overshoot of 3 mV takes it out from 8 to 9 ns:
+        # it has settled only when it comes back, near 9 ns, not at 3.76 ns
+        wave = measure.settle_wave(settle_window(1, 0.5, ring=(8.0, 1.0, 3e-3)), 1)
+        t = measure.settle_time(wave, 0.25)
+        self.assertGreater(t, 8.5)
+        self.assertLess(t, 9.0)
+
+    def test_worst_direction_both_orders(self):
+        rows = [[1, 0.25, 0.25], [-1, -0.25, -0.25]]
+        slow_up = settle_window(1, 1.0) + settle_window(-1, 0.5)
+        slow_down = settle_window(1, 0.5) + settle_window(-1, 1.0)
+        t_slow = 1 + 1.0 * math.log(250)
+        worst, (up, down) = measure.settle_times(rows, slow_up)
+        self.assertAlmostEqual(worst, t_slow, delta=0.005)
+        self.assertAlmostEqual(up, t_slow, delta=0.005)
+        self.assertAlmostEqual(down, self.T_KNOWN, delta=0.005)
+        worst, (up, down) = measure.settle_times(rows, slow_down)
+        self.assertAlmostEqual(worst, t_slow, delta=0.005)
+        self.assertAlmostEqual(up, self.T_KNOWN, delta=0.005)
+        self.assertAlmostEqual(down, t_slow, delta=0.005)
+
+    def test_final_from_the_record_not_the_wave(self):
+        # a final value 2 mV off the wave's end: the wave never stays within 1 mV of it
+        with self.assertRaises(measure.RecordError):
+            measure.settle_time(measure.settle_wave(settle_window(1, 0.5), 1), 0.252)
+
+    def test_swapped_direction_fails(self):
+        # the up window's final value given to the down wave: the wave ends 0.5 V away
+        with self.assertRaises(measure.RecordError):
+            measure.settle_time(measure.settle_wave(settle_window(-1, 0.5), -1), 0.25)
+
+    def test_missing_direction_fails(self):
+        with self.assertRaises(measure.RecordError):
+            measure.settle_times([[1, 0.25, 0.25], [-1, -0.25, -0.25]], settle_window(1, 0.5))
+
+    def test_coarse_or_short_wave_fails(self):
+        coarse = [r for k, r in enumerate(settle_window(1, 0.5)) if k % 20 == 0]    # 0.2 ns steps
+        with self.assertRaises(measure.RecordError):
+            measure.settle_wave(coarse, 1)
+        short = [r for r in settle_window(1, 0.5) if r[1] <= 40.0]
+        with self.assertRaises(measure.RecordError):
+            measure.settle_wave(short, 1)
+
+    def write_settle(self, folder, rows, waves):
+        with open(os.path.join(folder, "settle.txt"), "w") as f:
+            f.write("".join("%g %.6g %.6g\n" % tuple(r) for r in rows))
+        if waves is not None:
+            with open(os.path.join(folder, "settle_wave.txt"), "w") as f:
+                f.write("# direction, t (ns), v (V)\n")
+                f.write("".join("%g %.6g %.6g\n" % tuple(r) for r in waves))
+
+    def test_command_line_reads_the_wave_beside_the_record(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_settle(folder, [[1, 0.2503, 0.25], [-1, -0.2501, -0.25]],
+                              settle_window(1, 0.5) + settle_window(-1, 0.25))
+            rc, figures, err = run("settle", os.path.join(folder, "settle.txt"))
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(figures["error_mv"], 0.3, places=6)
+        self.assertAlmostEqual(figures["t_settle_1mv_ns"], self.T_KNOWN, delta=0.005)
+        self.assertAlmostEqual(figures["t_settle_up_ns"], self.T_KNOWN, delta=0.005)
+        self.assertAlmostEqual(figures["t_settle_down_ns"], 1 + 0.25 * math.log(250), delta=0.005)
+
+    def test_missing_wave_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_settle(folder, [[1, 0.2503, 0.25], [-1, -0.2501, -0.25]], None)
+            rc, figures, _ = run("settle", os.path.join(folder, "settle.txt"))
+        self.assertEqual(rc, 2)
+        self.assertEqual(figures, {})
+
+    def test_garbled_or_cut_wave_fails(self):
+        for case in ("settle_wave_garbled.txt", "settle_wave_cut.txt", "no_such_wave.txt"):
+            p = subprocess.run([sys.executable, SCRIPT, "settle", os.path.join(CASES, "settle_rows.txt"),
+                                os.path.join(CASES, case)], capture_output=True, text=True)
+            self.assertEqual(p.returncode, 2, case)
+            self.assertEqual(p.stdout, "", case)
+
+    def test_case_rows_with_a_good_wave_pass(self):
+        # the fixed record of tests/cases/ is itself good: the failures above come from the waves
+        with tempfile.TemporaryDirectory() as folder:
+            wave = os.path.join(folder, "w.txt")
+            with open(wave, "w") as f:
+                f.write("".join("%g %.6g %.6g\n" % tuple(r)
+                                for r in settle_window(1, 0.5, step_ns=0.1) + settle_window(-1, 0.5, step_ns=0.1)))
+            p = subprocess.run([sys.executable, SCRIPT, "settle", os.path.join(CASES, "settle_rows.txt"), wave],
+                               capture_output=True, text=True)
+        self.assertEqual(p.returncode, 0, p.stderr)
+        self.assertIn("t_settle_1mv_ns = 3.7", p.stdout)
+
+
 class BadRecords(unittest.TestCase):
     def test_missing_file_fails(self):
         rc, figures, err = run("sfdr", os.path.join(CASES, "no_such_record.txt"))

@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 2700 1230 0 0 {name=l52 lab=VSS}
 T {CWP 2f: P wire, ~10 um} 2860 1160 0 0 0.2 0.2 {}
 T {bootswitch: bootstrapped NMOS sampling switch, IN to VG (one side of the pair); no static current} 0 -300 0 0 0.3 0.3 {}
 T {Track (TRK=1): MPC lifts G toward VDD-Vth, MPS pulls P to BOT so MG joins TOP to G, MB ties BOT to IN: G = IN + V(CB).} 0 -265 0 0 0.3 0.3 {}
-T {Hold (TRK=0, TRKB=1): MPD1/MPD2 pull G to VSS (MS, MB off), MPU lifts P to VDD (MG off), MCT recharges TOP to VDD, MCB pulls BOT to VSS.} 0 -230 0 0 0.3 0.3 {}
+T {Hold (TRK=0, TRKB=1): MPD1/MPD2 pull G to VSS (MS, MB off), MPU lifts P to VDD (MG off), MCT recharges TOP to VDD, MCB pulls BOT to VSS; then KB rises and CK lifts VG by a fixed step that undoes most of the pedestal.} 0 -230 0 0 0.3 0.3 {}
 T {Powered down (TRK=0, VG pulled to VDD): G held at VSS, MS off with Vgs = -IN.} 0 -195 0 0 0.3 0.3 {}
 T {Terminal pairs stay within VDD in steady state; edge transients reach up to ~0.1 V over VDD for tens of ps (P at TRK rise, BOT at turn-on). Pairs to the p-substrate: G reaches IN+VDD over the bulk of MS, MB, MPC, MPD1.} 0 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
@@ -116,3 +116,46 @@ C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=TRK}
 C {devices/ipin.sym} -300 60 0 0 {name=p4 lab=TRKB}
 C {devices/ipin.sym} -300 80 0 0 {name=p5 lab=IN}
 C {devices/opin.sym} -300 100 0 0 {name=p6 lab=VG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l54 lab=KA}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l55 lab=TRKB}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l56 lab=VDD}
+T {MPK1 1/0.13 with MNK1: first of two
+minimum inverters that delay TRKB by
+about 40 ps (tt), so the kick below
+lands after MS is off (G is pulled
+down from TRKB's rise)} 160 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MNK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1570 0 0 {name=l57 lab=KA}
+C {devices/lab_pin.sym} 920 1630 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l59 lab=TRKB}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l60 lab=VSS}
+T {MNK1 0.5/0.13: half of MPK1} 1060 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1570 0 0 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 1820 1630 0 0 {name=l62 lab=KB}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l63 lab=KA}
+C {devices/lab_pin.sym} 1820 1600 0 0 {name=l64 lab=VDD}
+T {MPK2 1/0.13 with MNK2: second inverter;
+KB rises 0 -> VDD once a sample} 1960 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1600 0 0 {name=MNK2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1570 0 0 {name=l65 lab=KB}
+C {devices/lab_pin.sym} 2720 1630 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 2680 1600 0 0 {name=l67 lab=KA}
+C {devices/lab_pin.sym} 2720 1600 0 0 {name=l68 lab=VSS}
+T {MNK2 0.5/0.13: half of MPK2} 2860 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CK model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1970 0 0 {name=l69 lab=VG}
+C {devices/lab_pin.sym} 0 2030 0 0 {name=l70 lab=KB}
+T {CK 2.8x2.8 um cmim, about 12 fF, VG on PLUS:
+pedestal compensation. MS's channel charge
+leaves the held node 20-30 mV below IN (tt,
+ff), so the low side sat near VSS with about
+0 V from G to VG and 30 mV across MS: at ff
+100 C MS leaked 11 nA into the held node (0.7
+mV in 45 ns, design note B6). KB's rise adds
+back CK VDD / C_VG (about 26 mV at ff), a
+fixed charge through a linear cap, so the
+held node returns near IN and MS leaks about
+3 nA. 2.4 um left 5.6 nA} 160 1960 0 0 0.2 0.2 {}

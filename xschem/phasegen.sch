@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {phasegen: non-overlapping phase generator of anaswitch-hold (static CMOS gates, no static current)} -400 -420 0 0 0.25 0.25 {}
-T {Taps of the buffered clock (inverted tap CKB = NOT A): CKB (A), P2 -> PON (A + delta), D2B (A + 2 delta)} -400 -398 0 0 0.25 0.25 {}
-T {GON = NOR(CKB, D2B) = A AND (A + 2 delta): rises after PON, falls before it (SPD1/SPD2 never both on)} -400 -376 0 0 0.25 0.25 {}
+T {Taps of the buffered clock (inverted tap CKB = NOT A): CKB -> delay line (4 inverters, d1) -> CKD; P2 -> PON (A + d1 + delta), D2B (A + d1 + 2 delta)} -400 -398 0 0 0.25 0.25 {}
+T {GON = NOR(CKD, D2B) = (A + d1) AND (A + d1 + 2 delta): rises after PON, falls before it (SPD1/SPD2 never both on); d1 delays both edges alike, so GON falls >= 0.4 ns after CLK falls (DR15) and the PON window stays the high time} -400 -376 0 0 0.25 0.25 {}
 T {TRK delay: AT -> MNR + R1 discharge C1 (node Y), MPR resets it; Y -> I11 (+MFB) -> I12 = YY = NOT(A delayed by T_trk)} -400 -354 0 0 0.25 0.25 {}
-T {TB = NAND(GON, YY);  TRK = I15(TB);  TRKB = I17(I16(TB));  T_trk = CLK to AT + tau ln(1/0.42) + gate delays} -400 -332 0 0 0.25 0.25 {}
+T {TB = NAND3(GON, YY, AT);  TRK = I15(TB);  TRKB = I17(I16(TB));  T_trk = CLK to AT + tau ln(1/0.42) + gate delays (AT is before the delay line: the sampling instant does not move with d1; AT in the NAND keeps TRK low once CLK falls, while GON is still high and YY resets)} -400 -332 0 0 0.25 0.25 {}
 T {Static CMOS only: no current with CLK held low or high (leakage); power is CV^2 f} -400 -310 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=VSS}
@@ -19,7 +19,7 @@ C {devices/opin.sym} -300 0 0 0 {name=p6 lab=TRK}
 C {devices/opin.sym} -300 20 0 0 {name=p7 lab=TRKB}
 T {MP1 10/0.13 ng=2: 2x MN1; CLK (50 ohm)} -60 -130 0 0 0.15 0.15 {}
 T {sees about 20 fF (1 ps); CKB drives the} -60 -116 0 0 0.15 0.15 {}
-T {NOR, I2, I13 (about 40 fF) at fanout 3} -60 -102 0 0 0.15 0.15 {}
+T {delay line and I13 (about 15 fF)} -60 -102 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
@@ -38,13 +38,13 @@ T {15 ps so PON falls 80 ps or more after} 280 -116 0 0 0.15 0.15 {}
 T {GON} 280 -102 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MP2 l=0.18u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l10 lab=CKB}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l10 lab=CKD}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l11 lab=P1}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l12 lab=VDD}
 T {MN2 0.5/0.18: half of MP2} 280 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MN2 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 270 0 0 {name=l13 lab=P1}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l14 lab=CKB}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l14 lab=CKD}
 C {devices/lab_pin.sym} 360 330 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 360 300 0 0 {name=l16 lab=VSS}
 T {MP3 2.4/0.13: drives I4 (9 um) and I5,} 620 -130 0 0 0.15 0.15 {}
@@ -100,11 +100,11 @@ C {devices/lab_pin.sym} 1680 300 0 0 {name=l46 lab=D1}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 lab=VSS}
 T {MPG1 20/0.13 ng=5: NOR series pull-up on} 1980 -130 0 0 0.15 0.15 {}
-T {the VDD side (early input CKB); GON rise} 1980 -116 0 0 0.15 0.15 {}
+T {the VDD side (early input CKD); GON rise} 1980 -116 0 0 0.15 0.15 {}
 T {about 90 ps into 75 fF} 1980 -102 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 0 0 0 {name=MPG1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 -30 0 0 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l50 lab=CKB}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l50 lab=CKD}
 C {devices/lab_pin.sym} 2060 30 0 0 {name=l51 lab=NG}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l52 lab=VDD}
 T {MPG2 20/0.13 ng=5: NOR series pull-up at} 2320 -130 0 0 0.15 0.15 {}
@@ -114,12 +114,12 @@ C {devices/lab_pin.sym} 2400 -30 0 0 {name=l53 lab=NG}
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l54 lab=D2B}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l55 lab=GON}
 C {devices/lab_pin.sym} 2400 0 0 0 {name=l56 lab=VDD}
-T {MNG1 5/0.13 ng=2: GON fall from CKB,} 1980 170 0 0 0.15 0.15 {}
+T {MNG1 5/0.13 ng=2: GON fall from CKD,} 1980 170 0 0 0.15 0.15 {}
 T {about 80 ps: GON falls two stages before} 1980 184 0 0 0.15 0.15 {}
 T {PON} 1980 198 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 300 0 0 {name=MNG1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 270 0 0 {name=l57 lab=GON}
-C {devices/lab_pin.sym} 2020 300 0 0 {name=l58 lab=CKB}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l58 lab=CKD}
 C {devices/lab_pin.sym} 2060 330 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 2060 300 0 0 {name=l60 lab=VSS}
 T {MNG2 5/0.13 ng=2: parallel pull-down from} 2320 170 0 0 0.15 0.15 {}
@@ -129,9 +129,9 @@ C {devices/lab_pin.sym} 2400 270 0 0 {name=l61 lab=GON}
 C {devices/lab_pin.sym} 2360 300 0 0 {name=l62 lab=D2B}
 C {devices/lab_pin.sym} 2400 330 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2400 300 0 0 {name=l64 lab=VSS}
-T {MP13 2/0.13: AT, a copy of A for the} 2660 -130 0 0 0.15 0.15 {}
+T {MP13 2/0.13: AT, a copy of A ahead of the delay line, for the} 2660 -130 0 0 0.15 0.15 {}
 T {T_trk delay, keeps MPR/MNR off the PON} 2660 -116 0 0 0.15 0.15 {}
-T {path} 2660 -102 0 0 0.15 0.15 {}
+T {path; also the NAND's third input} 2660 -102 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MP13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2740 -30 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 2700 0 0 0 {name=l66 lab=CKB}
@@ -221,18 +221,18 @@ C {devices/lab_pin.sym} 5120 -30 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 5080 0 0 0 {name=l110 lab=YY}
 C {devices/lab_pin.sym} 5120 30 0 0 {name=l111 lab=TB}
 C {devices/lab_pin.sym} 5120 0 0 0 {name=l112 lab=VDD}
-T {MNT1 4/0.13: series pair, GON at the} 4700 170 0 0 0.15 0.15 {}
-T {output: TRK rises after GON} 4700 184 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4760 300 0 0 {name=MNT1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNT1 6/0.13: series of three (6 um each, as} 4700 170 0 0 0.15 0.15 {}
+T {4 um for two), GON at the output: TRK rises after GON} 4700 184 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 300 0 0 {name=MNT1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4780 270 0 0 {name=l113 lab=TB}
 C {devices/lab_pin.sym} 4740 300 0 0 {name=l114 lab=GON}
 C {devices/lab_pin.sym} 4780 330 0 0 {name=l115 lab=NT}
 C {devices/lab_pin.sym} 4780 300 0 0 {name=l116 lab=VSS}
-T {MNT2 4/0.13: series pair with MNT1} 5040 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 300 0 0 {name=MNT2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNT2 6/0.13: middle of the series three} 5040 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 300 0 0 {name=MNT2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 270 0 0 {name=l117 lab=NT}
 C {devices/lab_pin.sym} 5080 300 0 0 {name=l118 lab=YY}
-C {devices/lab_pin.sym} 5120 330 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 5120 330 0 0 {name=l119 lab=NT2}
 C {devices/lab_pin.sym} 5120 300 0 0 {name=l120 lab=VSS}
 T {MP15 12/0.13 ng=4: TRK rise about 90 ps} 5380 -130 0 0 0.15 0.15 {}
 T {into 110 fF + 15 fF wire} 5380 -116 0 0 0.15 0.15 {}
@@ -342,3 +342,83 @@ T {its port, about 150 um} 4700 784 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 4760 900 0 0 {name=CW15 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 4760 870 0 0 {name=l173 lab=TRKB}
 C {devices/lab_pin.sym} 4760 930 0 0 {name=l174 lab=VSS}
+T {MPL1 2/0.55: delay line d1, first of four} -60 1270 0 0 0.15 0.15 {}
+T {inverters; long L sets about 0.12 ns} -60 1284 0 0 0.15 0.15 {}
+T {a stage at typical; P/N 4:1 so rise and} -60 1298 0 0 0.15 0.15 {}
+T {fall match (PON width error)} -60 1312 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPL1 l=0.55u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l175 lab=VDD}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l176 lab=CKB}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l177 lab=DA}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l178 lab=VDD}
+T {MNL1 0.5/0.55: as MPL1} -60 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNL1 l=0.55u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1670 0 0 {name=l179 lab=DA}
+C {devices/lab_pin.sym} -20 1700 0 0 {name=l180 lab=CKB}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 20 1700 0 0 {name=l182 lab=VSS}
+T {MPL2 2/0.55: second stage, as MPL1;} 280 1270 0 0 0.15 0.15 {}
+T {a pair passes each edge once up and} 280 1284 0 0 0.15 0.15 {}
+T {once down, so both edges see one delay} 280 1298 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1400 0 0 {name=MPL2 l=0.55u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 1370 0 0 {name=l183 lab=VDD}
+C {devices/lab_pin.sym} 320 1400 0 0 {name=l184 lab=DA}
+C {devices/lab_pin.sym} 360 1430 0 0 {name=l185 lab=DB}
+C {devices/lab_pin.sym} 360 1400 0 0 {name=l186 lab=VDD}
+T {MNL2 0.5/0.55: as MPL1} 280 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1700 0 0 {name=MNL2 l=0.55u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 1670 0 0 {name=l187 lab=DB}
+C {devices/lab_pin.sym} 320 1700 0 0 {name=l188 lab=DA}
+C {devices/lab_pin.sym} 360 1730 0 0 {name=l189 lab=VSS}
+C {devices/lab_pin.sym} 360 1700 0 0 {name=l190 lab=VSS}
+T {MPL3 2/0.3: third stage, shorter L:} 620 1270 0 0 0.15 0.15 {}
+T {it drives MPL4/MNL4 (12 um)} 620 1284 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1400 0 0 {name=MPL3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 700 1370 0 0 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 660 1400 0 0 {name=l192 lab=DB}
+C {devices/lab_pin.sym} 700 1430 0 0 {name=l193 lab=DC}
+C {devices/lab_pin.sym} 700 1400 0 0 {name=l194 lab=VDD}
+T {MNL3 0.5/0.3: as MPL3} 620 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1700 0 0 {name=MNL3 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 700 1670 0 0 {name=l195 lab=DC}
+C {devices/lab_pin.sym} 660 1700 0 0 {name=l196 lab=DB}
+C {devices/lab_pin.sym} 700 1730 0 0 {name=l197 lab=VSS}
+C {devices/lab_pin.sym} 700 1700 0 0 {name=l198 lab=VSS}
+T {MPL4 8/0.13 ng=2: drives CKD into I2 and} 960 1270 0 0 0.15 0.15 {}
+T {the NOR (MPG1 20 um, MNG1 5 um, about} 960 1284 0 0 0.15 0.15 {}
+T {45 fF), as MP1 drove CKB before} 960 1298 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1400 0 0 {name=MPL4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1370 0 0 {name=l199 lab=VDD}
+C {devices/lab_pin.sym} 1000 1400 0 0 {name=l200 lab=DC}
+C {devices/lab_pin.sym} 1040 1430 0 0 {name=l201 lab=CKD}
+C {devices/lab_pin.sym} 1040 1400 0 0 {name=l202 lab=VDD}
+T {MNL4 4/0.13 ng=2: half of MPL4} 960 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1700 0 0 {name=MNL4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1670 0 0 {name=l203 lab=CKD}
+C {devices/lab_pin.sym} 1000 1700 0 0 {name=l204 lab=DC}
+C {devices/lab_pin.sym} 1040 1730 0 0 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 1040 1700 0 0 {name=l206 lab=VSS}
+T {MNT3 6/0.13: NAND3 bottom, AT: TRK only} 1300 1570 0 0 0.15 0.15 {}
+T {while CLK is high (GON now outlasts CLK)} 1300 1584 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1700 0 0 {name=MNT3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1670 0 0 {name=l207 lab=NT2}
+C {devices/lab_pin.sym} 1340 1700 0 0 {name=l208 lab=AT}
+C {devices/lab_pin.sym} 1380 1730 0 0 {name=l209 lab=VSS}
+C {devices/lab_pin.sym} 1380 1700 0 0 {name=l210 lab=VSS}
+T {MPT3 3/0.13: NAND3 pull-up from AT:} 1300 1270 0 0 0.15 0.15 {}
+T {TB high (TRK low) as soon as CLK falls} 1300 1284 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1400 0 0 {name=MPT3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1370 0 0 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 1340 1400 0 0 {name=l212 lab=AT}
+C {devices/lab_pin.sym} 1380 1430 0 0 {name=l213 lab=TB}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l214 lab=VDD}
+T {CWD1 5f: CKD wire to I2 and the NOR,} 1640 1570 0 0 0.15 0.15 {}
+T {about 50 um} 1640 1584 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 1700 0 0 {name=CWD1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1670 0 0 {name=l215 lab=CKD}
+C {devices/lab_pin.sym} 1700 1730 0 0 {name=l216 lab=VSS}
+T {CWD2 2f: delay line wires DA, DB, DC,} 1980 1570 0 0 0.15 0.15 {}
+T {about 10 um each (one estimate on DB)} 1980 1584 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2040 1700 0 0 {name=CWD2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2040 1670 0 0 {name=l217 lab=DB}
+C {devices/lab_pin.sym} 2040 1730 0 0 {name=l218 lab=VSS}

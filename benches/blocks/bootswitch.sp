@@ -13,10 +13,12 @@
 *   ped_p_mv_mean/_sd, ped_d_mv_mean/_sd  pedestal: held VG at 5 ns minus the IN pin at the sampling
 *                          instant (TRK at half swing, 2.225 ns), side p and differential
 *   vgate_max_v            peak of the boosted gate (both sides)
-*   worst_pair_v           largest voltage between two terminals of any device (and CB) over the
-*                          record, the bulk included where it is an n-well; worst_pair_over_vdd_mv is
-*                          that minus VDD; worst_sub_v: NMOS terminals to the p-substrate (VSS)
-*   jfwd_max_v             largest forward bias of a source/drain-to-bulk junction
+*   vgs_max_v, vgd_max_v, vds_max_v, vgb_max_v  largest |gate-source|, |gate-drain|, |drain-source|,
+*                          |gate-bulk| of any device over the record, both sides, from its nets;
+*                          ..._dev names the device (table in the .control block); vgs_over_rating_mv
+*                          is vgs_max_v minus the kit's 1.65 V VGS rating (negative: within it)
+*   jfwd_max_v, jfwd_max_dev   largest forward bias of a source/drain-to-bulk junction
+*   cap_max_v              largest voltage across CB or CK; wsub_fwd_v: the TOP n-well over the substrate
 *   ton_ps, toff_ps        TRK half-rise to Vgs(MS) at 90 % of its track value; TRK half-fall to
 *                          Vgs(MS) below 0.3 V (period 10, side p)
 *   vcb_loss_mv            VDD minus the boost cap voltage at the end of the last hold (recharge)
@@ -85,7 +87,7 @@ let nrec = 128
 let tper = 12.5e-9
 let tstop = (4 + nrec) * tper
 save v(vgp) v(vgn) v(inp) v(inn) v(trk) v(trkb) v(vdd) v(xp.g) v(xp.top) v(xp.bot) v(xp.p) v(xp.x)
-+ v(xn.g) v(xn.top) v(xn.bot) v(xn.p) v(xn.x) i(vdd) i(vrvg) i(vpdin) i(vddpd) v(xpd.g)
++ v(xn.g) v(xn.top) v(xn.bot) v(xn.p) v(xn.x) v(xp.ka) v(xp.kb) v(xn.ka) v(xn.kb) i(vdd) i(vrvg) i(vpdin) i(vddpd) v(xpd.g)
 tran 2p $&tstop 0 20p
 meas tran vdd0 find v(vdd) at=1n
 let vhalf = vdd0 / 2
@@ -177,17 +179,45 @@ echo "hd3_dbc = $&hd3_dbc"
 echo "sfdr_trk_db = $&sfdr_trk_db"
 echo "hd3_trk_dbc = $&hd3_trk_dbc"
 
-* ---- boosted gate, terminal pairs, junctions (both sides, whole record) ----
-* (x + y + |x - y|) / 2 is max(x, y). Devices: MS VG-G-IN, MPC VDD-TRK-G, MB BOT-G-IN,
-* MCB BOT-TRKB-VSS, MPD1 G-VDD-X, MPD2 X-TRKB-VSS, MPS P-TRK-BOT (bulk VSS); MCT TOP-G-VDD and
-* MG G-P-TOP (well TOP), MPU P-TRK-VDD (well VDD); CB TOP-BOT.
+* ---- boosted gate, device terminal voltages, junctions (both sides, whole record) ----
+* Nets only (no device probe). For each device, over the record: |V(G)-V(S)|, |V(G)-V(D)|,
+* |V(D)-V(S)|, |V(G)-V(B)|, and the forward bias of its source and drain junctions (NMOS: bulk VSS
+* minus the diffusion; PMOS: the diffusion minus its n-well). The largest of each over all devices
+* and both sides is printed, with the device that holds it (..._dev: the number in the table below,
+* side p; side n adds 100). Also the boost and compensation caps (CB TOP-BOT, CK VG-KB) and the
+* n-well TOP to the p-substrate.
+* The kit's rating for the thin-oxide (1.2 V) devices: VGS <= 1.65 V at 125 C (process
+* specification of the kit, sections 2.1 to 2.3); VDD is at most 1.32 V at the corners.
+*   dev  name  type  D    G     S    B
+*    1   MS    NMOS    vg   g     vin  vss
+*    2   MPC   NMOS    vd   tk    g    vss
+*    3   MB    NMOS    bot  g     vin  vss
+*    4   MCB   NMOS    bot  tkb   vss  vss
+*    5   MPD1  NMOS    g    vd    xx   vss
+*    6   MPD2  NMOS    xx   tkb   vss  vss
+*    7   MCT   PMOS    top  g     vd   top
+*    8   MG    PMOS    g    pp    top  top
+*    9   MPU   PMOS    pp   tk    vd   vd
+*   10   MPS   NMOS    pp   tk    bot  vss
+*   11   MPK1  PMOS    ka   tkb   vd   vd
+*   12   MNK1  NMOS    ka   tkb   vss  vss
+*   13   MPK2  PMOS    kb   ka    vd   vd
+*   14   MNK2  NMOS    kb   ka    vss  vss
 let e = vecmax(v(xp.g))
-let e2 = vecmax(v(xn.g))
-let vgate_max_v = (e + e2 + abs(e - e2)) / 2
+let vgate_max_v = max(e, vecmax(v(xn.g)))
 echo "vgate_max_v = $&vgate_max_v"
-let wp = 0
-let ws = 0
-let jf = 0
+let vgs_max_v = 0
+let vgd_max_v = 0
+let vds_max_v = 0
+let vgb_max_v = 0
+let jfwd_max_v = -1
+let cap_max_v = 0
+let wsub_fwd_v = -1
+let vgs_max_dev = 0
+let vgd_max_dev = 0
+let vds_max_dev = 0
+let vgb_max_dev = 0
+let jfwd_max_dev = 0
 let side = 0
 while side < 2
   if side = 0
@@ -198,6 +228,8 @@ while side < 2
     let bot = v(xp.bot)
     let pp = v(xp.p)
     let xx = v(xp.x)
+    let ka = v(xp.ka)
+    let kb = v(xp.kb)
   else
     let vg = v(vgn)
     let vin = v(inn)
@@ -206,108 +238,162 @@ while side < 2
     let bot = v(xn.bot)
     let pp = v(xn.p)
     let xx = v(xn.x)
+    let ka = v(xn.ka)
+    let kb = v(xn.kb)
   end
   let vd = v(vdd)
+  let vss = 0 * vd
   let tk = v(trk)
   let tkb = v(trkb)
-  let e = vecmax(abs(g - vin))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(g - vg))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(vg - vin))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(tk - g))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(tk - vd))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(vd - g))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(g - bot))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(bot - vin))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(tkb))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(tkb - bot))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(bot))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(vd - xx))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(g - xx))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(tkb - xx))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(xx))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(g - vd))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(g - top))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(top - vd))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(pp - top))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(pp - g))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(tk - pp))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(pp - vd))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(tk - bot))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(pp - bot))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(top - bot))
-  let wp = (wp + e + abs(wp - e)) / 2
-  let e = vecmax(abs(vg))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(g))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(vin))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(vd))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(tk))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(bot))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(tkb))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(xx))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(abs(pp))
-  let ws = (ws + e + abs(ws - e)) / 2
-  let e = vecmax(-vg)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(-vin)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(-vd)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(-g)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(-bot)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(-xx)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(vd - top)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(g - top)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(pp - vd)
-  let jf = (jf + e + abs(jf - e)) / 2
-  let e = vecmax(-pp)
-  let jf = (jf + e + abs(jf - e)) / 2
+  foreach dev 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    if $dev = 1
+      let dd = vg
+      let gg = g
+      let ss = vin
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 2
+      let dd = vd
+      let gg = tk
+      let ss = g
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 3
+      let dd = bot
+      let gg = g
+      let ss = vin
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 4
+      let dd = bot
+      let gg = tkb
+      let ss = vss
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 5
+      let dd = g
+      let gg = vd
+      let ss = xx
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 6
+      let dd = xx
+      let gg = tkb
+      let ss = vss
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 7
+      let dd = top
+      let gg = g
+      let ss = vd
+      let bb = top
+      let pch = 1
+    end
+    if $dev = 8
+      let dd = g
+      let gg = pp
+      let ss = top
+      let bb = top
+      let pch = 1
+    end
+    if $dev = 9
+      let dd = pp
+      let gg = tk
+      let ss = vd
+      let bb = vd
+      let pch = 1
+    end
+    if $dev = 10
+      let dd = pp
+      let gg = tk
+      let ss = bot
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 11
+      let dd = ka
+      let gg = tkb
+      let ss = vd
+      let bb = vd
+      let pch = 1
+    end
+    if $dev = 12
+      let dd = ka
+      let gg = tkb
+      let ss = vss
+      let bb = vss
+      let pch = 0
+    end
+    if $dev = 13
+      let dd = kb
+      let gg = ka
+      let ss = vd
+      let bb = vd
+      let pch = 1
+    end
+    if $dev = 14
+      let dd = kb
+      let gg = ka
+      let ss = vss
+      let bb = vss
+      let pch = 0
+    end
+    let id = $dev + 100 * side
+    let e = vecmax(abs(gg - ss))
+    if e > vgs_max_v
+      let vgs_max_v = e
+      let vgs_max_dev = id
+    end
+    let e = vecmax(abs(gg - dd))
+    if e > vgd_max_v
+      let vgd_max_v = e
+      let vgd_max_dev = id
+    end
+    let e = vecmax(abs(dd - ss))
+    if e > vds_max_v
+      let vds_max_v = e
+      let vds_max_dev = id
+    end
+    let e = vecmax(abs(gg - bb))
+    if e > vgb_max_v
+      let vgb_max_v = e
+      let vgb_max_dev = id
+    end
+    if pch = 1
+      let e = vecmax(max(dd - bb, ss - bb))
+    else
+      let e = vecmax(max(bb - dd, bb - ss))
+    end
+    if e > jfwd_max_v
+      let jfwd_max_v = e
+      let jfwd_max_dev = id
+    end
+  end
+  let cap_max_v = max(cap_max_v, vecmax(abs(top - bot)))
+  let cap_max_v = max(cap_max_v, vecmax(abs(vg - kb)))
+  let wsub_fwd_v = max(wsub_fwd_v, vecmax(-top))
   let side = side + 1
 end
-let worst_pair_v = wp
-let worst_pair_over_vdd_mv = (wp - vdd0) * 1e3
-let worst_sub_v = ws
-let jfwd_max_v = jf
-echo "worst_pair_v = $&worst_pair_v"
-echo "worst_pair_over_vdd_mv = $&worst_pair_over_vdd_mv"
-echo "worst_sub_v = $&worst_sub_v"
+let vgs_over_rating_mv = (vgs_max_v - 1.65) * 1e3
+echo "vgs_max_v = $&vgs_max_v"
+echo "vgs_max_dev = $&vgs_max_dev"
+echo "vgd_max_v = $&vgd_max_v"
+echo "vgd_max_dev = $&vgd_max_dev"
+echo "vds_max_v = $&vds_max_v"
+echo "vds_max_dev = $&vds_max_dev"
+echo "vgb_max_v = $&vgb_max_v"
+echo "vgb_max_dev = $&vgb_max_dev"
 echo "jfwd_max_v = $&jfwd_max_v"
+echo "jfwd_max_dev = $&jfwd_max_dev"
+echo "cap_max_v = $&cap_max_v"
+echo "wsub_fwd_v = $&wsub_fwd_v"
+echo "vgs_over_rating_mv = $&vgs_over_rating_mv"
 
 * ---- turn-on and turn-off of the boosted gate (period 10, side p) ----
 let t0 = 10 * tper

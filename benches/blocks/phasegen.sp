@@ -7,9 +7,13 @@ phasegen block bench: phase timing at 80 MS/s and 20 MS/s, edges, idle current
 * Figures of the third 80 MS/s cycle (CLK rise at 27 ns) unless named ...20 (the 20 MS/s cycle) or
 *   ...50 (the 50 ns window). Times from the 50 % points of CLK at the cell pin (after the 50 ohm).
 * d0_ns: CLK rise to PON rise (the delay in the settling budget); d0a_ns: CLK rise to the first tap
-*   (CKB = NOT A falling). t_trk_ns: CLK rise to TRK fall (the sampling instant). t_gon_fall_ns: CLK
-*   fall to GON fall. trkb_skew_ps: TRKB rise minus TRK fall. trk_in_gon: 1 if TRK rises at or after
-*   GON, falls before it, and stays below 0.1 VDD from GON's fall to the next CLK rise and to the end
+*   (CKB = NOT A falling). t_trk_ns: CLK rise to TRK fall (the sampling instant); trk_width_ns: TRK's
+*   high time (the track window). t_gon_fall_ns: CLK fall to GON fall, the least of the 80 MS/s
+*   cycle, the 20 MS/s cycle and the 50 ns window (row gon_after_clk: the held output is valid until
+*   GON falls and the ADC captures on CLK's fall, design review DR15); t_gon_fall80/20/50_ns each.
+*   pon_width_err_ps: PON's high time minus CLK's (both PON edges are delayed alike).
+*   trkb_skew_ps: TRKB rise minus TRK fall. trk_in_gon: 1 if TRK rises at or after
+*   GON, falls before it, and stays below 0.1 VDD from 1 ns after its fall to the next CLK rise and to the end
 *   of the 50 ns window. Edges: 10-90 % rise (_tr) and fall (_tf) into the loads below.
 * Loads (the next stages, estimates): PON four PMOS gates 30 fF + 20 fF wire; GON two NMOS gates
 *   40 fF + 20 fF wire; TRK and TRKB two bootstrapped switches each, 2 x 40 fF + 30 fF wire.
@@ -74,17 +78,21 @@ meas tran trk_tr trig v(trk) val=$&v1 rise=1 td=26n targ v(trk) val=$&v9 rise=1 
 meas tran trk_tf trig v(trk) val=$&v9 fall=1 td=26n targ v(trk) val=$&v1 fall=1 td=26n
 meas tran trkb_tr trig v(trkb) val=$&v1 rise=1 td=26n targ v(trkb) val=$&v9 rise=1 td=26n
 meas tran trkb_tf trig v(trkb) val=$&v9 fall=1 td=26n targ v(trkb) val=$&v1 fall=1 td=26n
-* TRK outside GON: its largest value from GON's fall to the next CLK rise (a glitch check)
-meas tran trk_out_max max v(trk) from=34n to=39.5n
+* TRK outside its pulse: its largest value from 30 ns (about 1 ns after its fall) to the next CLK
+* rise, across CLK's fall and GON's fall (a glitch check: YY resets while GON is still high)
+meas tran trk_out_max max v(trk) from=30n to=39.5n
 * the 20 MS/s cycle (after 43.75 ns low)
 meas tran tclk_r20 when v(clk)=$&vh rise=1 td=88n
 meas tran tclk_f20 when v(clk)=$&vh fall=1 td=88n
 meas tran tpon_r20 when v(pon)=$&vh rise=1 td=88n
 meas tran tpon_f20 when v(pon)=$&vh fall=1 td=88n
+meas tran tgon_f20 when v(gon)=$&vh fall=1 td=88n
 meas tran ttrk_f20 when v(trk)=$&vh fall=1 td=88n
 * the 50 ns window: sampling instant and TRK held low to its end
 meas tran tclk_r50 when v(clk)=$&vh rise=1 td=138n
 meas tran ttrk_f50 when v(trk)=$&vh fall=1 td=138n
+meas tran tclk_f50 when v(clk)=$&vh fall=1 td=138n
+meas tran tgon_f50 when v(gon)=$&vh fall=1 td=138n
 meas tran trk_max50 max v(trk) from=143n to=189.5n
 * supply: idle (CLK low) and the mean over one 80 MS/s period
 meas tran iidle avg vdd#branch from=60n to=88n
@@ -106,7 +114,11 @@ let trk_after_gon_ps = (ttrk_r - tgon_r)*1e12
 let trk_before_gon_ns = (tgon_f - ttrk_f)*1e9
 let trkb_skew_ps = (ttrkb_r - ttrk_f)*1e12
 let trk_in_gon = (ttrk_r ge tgon_r) & (ttrk_f lt tgon_f) & (trk_out_max lt 0.1*vsup) & (trk_max50 lt 0.1*vsup)
-let t_gon_fall_ns = (tgon_f - tclk_f)*1e9
+let t_gon_fall80_ns = (tgon_f - tclk_f)*1e9
+let t_gon_fall20_ns = (tgon_f20 - tclk_f20)*1e9
+let t_gon_fall50_ns = (tgon_f50 - tclk_f50)*1e9
+let t_gon_fall_ns = min(t_gon_fall80_ns, min(t_gon_fall20_ns, t_gon_fall50_ns))
+let trk_width_ns = (ttrk_f - ttrk_r)*1e9
 let pon_tr_ps = pon_tr*1e12
 let pon_tf_ps = pon_tf*1e12
 let gon_tr_ps = gon_tr*1e12
@@ -121,6 +133,7 @@ let p80_uw = -i80*vsup*1e6
 print d0a_ns d0_ns pon_width_err_ps pon_width_err20_ps gon_after_pon_ps gon_before_pon_ps
 print thr_gap_rise_ps thr_gap_fall_ps t_trk_ns t_trk20_ns t_trk50_ns trk_after_gon_ps
 print trk_before_gon_ns trkb_skew_ps trk_in_gon t_gon_fall_ns idle_ua high_ua p80_uw
+print t_gon_fall80_ns t_gon_fall20_ns t_gon_fall50_ns trk_width_ns
 print pon_tr_ps pon_tf_ps gon_tr_ps gon_tf_ps trk_tr_ps trk_tf_ps trkb_tr_ps trkb_tf_ps
 .endc
 .end
