@@ -73,15 +73,15 @@ C {devices/lab_pin.sym} 1040 270 0 0 {name=l29 lab=PON}
 C {devices/lab_pin.sym} 1000 300 0 0 {name=l30 lab=P2}
 C {devices/lab_pin.sym} 1040 330 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1040 300 0 0 {name=l32 lab=VSS}
-T {MP5 1/0.13: with I6 the late tap: GON} 1300 -130 0 0 0.15 0.15 {}
-T {rises about 140 ps after PON} 1300 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP5 3/0.13: with I6 the late tap: GON} 1300 -130 0 0 0.15 0.15 {}
+T {rises 60-130 ps after PON (ff to ss): short, as the delay line already makes GON late} 1300 -116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l34 lab=P2}
 C {devices/lab_pin.sym} 1380 30 0 0 {name=l35 lab=D1}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l36 lab=VDD}
-T {MN5 0.5/0.13: half of MP5} 1300 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 300 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN5 1.5/0.13: half of MP5} 1300 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 300 0 0 {name=MN5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 270 0 0 {name=l37 lab=D1}
 C {devices/lab_pin.sym} 1340 300 0 0 {name=l38 lab=P2}
 C {devices/lab_pin.sym} 1380 330 0 0 {name=l39 lab=VSS}
@@ -342,31 +342,31 @@ T {its port, about 150 um} 4700 784 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 4760 900 0 0 {name=CW15 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 4760 870 0 0 {name=l173 lab=TRKB}
 C {devices/lab_pin.sym} 4760 930 0 0 {name=l174 lab=VSS}
-T {MPL1 2/0.55: delay line d1, first of four} -60 1270 0 0 0.15 0.15 {}
-T {inverters; long L sets about 0.12 ns} -60 1284 0 0 0.15 0.15 {}
+T {MPL1 2/0.45: delay line d1, first of four} -60 1270 0 0 0.15 0.15 {}
+T {inverters; long L sets about 0.1 ns} -60 1284 0 0 0.15 0.15 {}
 T {a stage at typical; P/N 4:1 so rise and} -60 1298 0 0 0.15 0.15 {}
 T {fall match (PON width error)} -60 1312 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPL1 l=0.55u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPL1 l=0.45u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l176 lab=CKB}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l177 lab=DA}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l178 lab=VDD}
-T {MNL1 0.5/0.55: as MPL1} -60 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNL1 l=0.55u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNL1 0.5/0.45: as MPL1} -60 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNL1 l=0.45u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1670 0 0 {name=l179 lab=DA}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l180 lab=CKB}
 C {devices/lab_pin.sym} 20 1730 0 0 {name=l181 lab=VSS}
 C {devices/lab_pin.sym} 20 1700 0 0 {name=l182 lab=VSS}
-T {MPL2 2/0.55: second stage, as MPL1;} 280 1270 0 0 0.15 0.15 {}
+T {MPL2 2/0.45: second stage, as MPL1;} 280 1270 0 0 0.15 0.15 {}
 T {a pair passes each edge once up and} 280 1284 0 0 0.15 0.15 {}
 T {once down, so both edges see one delay} 280 1298 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1400 0 0 {name=MPL2 l=0.55u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1400 0 0 {name=MPL2 l=0.45u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 1370 0 0 {name=l183 lab=VDD}
 C {devices/lab_pin.sym} 320 1400 0 0 {name=l184 lab=DA}
 C {devices/lab_pin.sym} 360 1430 0 0 {name=l185 lab=DB}
 C {devices/lab_pin.sym} 360 1400 0 0 {name=l186 lab=VDD}
-T {MNL2 0.5/0.55: as MPL1} 280 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1700 0 0 {name=MNL2 l=0.55u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNL2 0.5/0.45: as MPL1} 280 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1700 0 0 {name=MNL2 l=0.45u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 1670 0 0 {name=l187 lab=DB}
 C {devices/lab_pin.sym} 320 1700 0 0 {name=l188 lab=DA}
 C {devices/lab_pin.sym} 360 1730 0 0 {name=l189 lab=VSS}
