@@ -13,7 +13,9 @@ T {MS 16/0.13 ng=4: the switch. R_on 43-47 ohm over IN (tt,
 ff), 54-62 ohm (ss 1.08 V 0 C): track tau (50+R_on+25)(0.58
 pF) <= 80 ps; W capped by its off leakage at ff 100 C (droop
 from 2.2 to 5 ns sets HD3 -77 dBc) and by charge injection
-(pedestal -21 mV tt, common mode)} 160 -40 0 0 0.2 0.2 {}
+(pedestal -21 mV tt, common mode, mostly undone by CK).
+L at the minimum: the kit's LV NMOS leaks more at
+longer L (reverse short-channel effect)} 160 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MPC l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l6 lab=TRK}
@@ -132,19 +134,23 @@ C {devices/lab_pin.sym} 920 1630 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l59 lab=TRKB}
 C {devices/lab_pin.sym} 920 1600 0 0 {name=l60 lab=VSS}
 T {MNK1 0.5/0.13: half of MPK1} 1060 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPK2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1570 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1820 1630 0 0 {name=l62 lab=KB}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l63 lab=KA}
 C {devices/lab_pin.sym} 1820 1600 0 0 {name=l64 lab=VDD}
-T {MPK2 1/0.13 with MNK2: second inverter;
-KB rises 0 -> VDD once a sample} 1960 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1600 0 0 {name=MNK2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPK2 2/0.13 with MNK2: second inverter;
+KB rises 0 -> VDD once a sample. Twice
+MPK1's width: its gates load KA, which
+TRKB's edge kicks through MPK1/MNK1's
+gate-drain overlap (1/0.5 um here gave
+KA 0.115 V over VDD at slow_cold)} 1960 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1600 0 0 {name=MNK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1570 0 0 {name=l65 lab=KB}
 C {devices/lab_pin.sym} 2720 1630 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 2680 1600 0 0 {name=l67 lab=KA}
 C {devices/lab_pin.sym} 2720 1600 0 0 {name=l68 lab=VSS}
-T {MNK2 0.5/0.13: half of MPK2} 2860 1560 0 0 0.2 0.2 {}
+T {MNK2 1/0.13: half of MPK2} 2860 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CK model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l69 lab=VG}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l70 lab=KB}

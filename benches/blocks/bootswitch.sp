@@ -19,6 +19,8 @@
 *                          is vgs_max_v minus the kit's 1.65 V VGS rating (negative: within it)
 *   jfwd_max_v, jfwd_max_dev   largest forward bias of a source/drain-to-bulk junction
 *   cap_max_v              largest voltage across CB or CK; wsub_fwd_v: the TOP n-well over the substrate
+*   worst_pair_v, worst_pair_over_vdd_mv  the largest of vgs, vgd, vds and cap_max_v, and that minus
+*                          VDD; worst_sub_v: the largest of G and TOP over the p-substrate (VSS)
 *   ton_ps, toff_ps        TRK half-rise to Vgs(MS) at 90 % of its track value; TRK half-fall to
 *                          Vgs(MS) below 0.3 V (period 10, side p)
 *   vcb_loss_mv            VDD minus the boost cap voltage at the end of the last hold (recharge)
@@ -213,6 +215,7 @@ let vgb_max_v = 0
 let jfwd_max_v = -1
 let cap_max_v = 0
 let wsub_fwd_v = -1
+let wsub_v = 0
 let vgs_max_dev = 0
 let vgd_max_dev = 0
 let vds_max_dev = 0
@@ -378,9 +381,15 @@ while side < 2
   let cap_max_v = max(cap_max_v, vecmax(abs(top - bot)))
   let cap_max_v = max(cap_max_v, vecmax(abs(vg - kb)))
   let wsub_fwd_v = max(wsub_fwd_v, vecmax(-top))
+  let wsub_v = max(wsub_v, max(vecmax(abs(g)), vecmax(abs(top))))
   let side = side + 1
 end
 let vgs_over_rating_mv = (vgs_max_v - 1.65) * 1e3
+* the earlier summary figures: the largest voltage between two terminals of a device or across a
+* cap, over VDD; the largest net-to-substrate voltage (the boosted gate G or TOP)
+let worst_pair_v = max(max(vgs_max_v, vgd_max_v), max(vds_max_v, cap_max_v))
+let worst_pair_over_vdd_mv = (worst_pair_v - vdd0) * 1e3
+let worst_sub_v = wsub_v
 echo "vgs_max_v = $&vgs_max_v"
 echo "vgs_max_dev = $&vgs_max_dev"
 echo "vgd_max_v = $&vgd_max_v"
@@ -394,6 +403,9 @@ echo "jfwd_max_dev = $&jfwd_max_dev"
 echo "cap_max_v = $&cap_max_v"
 echo "wsub_fwd_v = $&wsub_fwd_v"
 echo "vgs_over_rating_mv = $&vgs_over_rating_mv"
+echo "worst_pair_v = $&worst_pair_v"
+echo "worst_pair_over_vdd_mv = $&worst_pair_over_vdd_mv"
+echo "worst_sub_v = $&worst_sub_v"
 
 * ---- turn-on and turn-off of the boosted gate (period 10, side p) ----
 let t0 = 10 * tper

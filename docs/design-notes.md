@@ -34,6 +34,32 @@ in the repository.
   rises at ss and falls at ff, partly cancelling the gate delays.
 - After: 2.19 / 2.77 / 1.93 ns (x1.26 / x0.88 of typical).
 
+### P4. GON fell only 0.088 ns after CLK's fall (DR15)
+- Seen: t_gon_fall_ns 0.116 / 0.167 / 0.088 at typical / slow_cold / fast_hot, blk_phasegen; the
+  held output is valid until GON falls and the ADC captures on CLK's fall.
+- Cause: GON = NOR(CKB, D2B) falls one gate after the first tap.
+- Fix: a delay line of four inverters (two at L 0.45 um, P/N 4:1 so both edges see one delay, one
+  at L 0.3 um, a driver) between CKB and the PON/GON taps; AT stays ahead of it, so T_trk does not
+  move, and becomes the third input of the track NAND: with GON now outlasting CLK, YY resets
+  (about 0.3 ns after CLK falls at ff) while GON is still high, and TRK would pulse at power-down.
+- After: t_gon_fall_ns 0.596 / 0.811 / 0.526 (typical / slow_cold / fast_hot), 0.929 / 0.676 /
+  0.435 at slow_cold --at temp=100 / fast_hot --at vdd=1.08 / fast_hot --at temp=0 (the fastest);
+  pon_width_err_ps -7.5 / 9.7 / -0.2 and 26.7 / -9.7 / -13.6; blk_phasegen, schematic.
+
+### P5. The later power-on cost settling at the slow, hot crossing
+- Seen: with the first delay line (L 0.55 um, GON falling 0.49 ns after CLK at ff, 1.32 V, 0 C)
+  settle at slow_cold --at temp=100 gave 0.603 mV, against 0.076 mV on the earlier cells (settle,
+  schematic; both with the pedestal compensation removed gave the same, scratch runs).
+- Cause: an inverter line is twice as slow at ss, 1.08 V, 100 C as at ff, 1.32 V, 0 C, which sets
+  it; GON rose 1.48 ns after CLK instead of 0.62 ns, and the follower and well tail that starts at
+  GON's rise (about 0.4 ns time constant there, differential through the two sides' unequal wells)
+  had 0.86 ns less before the 5 ns read. An RC line (rppd and MIM, two stages) spread as much in a
+  scratch run: its sensing inverters on slow ramps set the spread.
+- Fix: the line trimmed to L 0.45 um (35 ps over the 0.4 ns at ff, 1.32 V, 0 C) and the late tap
+  MP5/MN5 3/1.5 um (GON 56 to 130 ps after PON instead of 95 to 220 ps): GON rises 0.17 ns sooner
+  at the slow, hot crossing.
+- After: 0.374 mV there (settle, schematic); thr_gap_rise_ps 29.8 at ff, 1.32 V, 0 C.
+
 ## bootswitch
 
 ### B1. Bottom plate of the boost capacitor pulled below VSS
@@ -72,6 +98,31 @@ in the repository.
 - Cause: the bench's held nodes float with the switch off.
 - Fix: .nodeset on the bench's VGP and VGN.
 - After: a clean operating point at every corner.
+
+### B6. Switch off-leakage drooped the final value at fast_hot (R3-1)
+- Seen: settle 0.903 mV at fast_hot (this tree before the fix; 0.829 mV on earlier cells). A
+  scratch copy of the run with 0 V sources in series with each device on the held nodes: the
+  held node of the side at 0.025 V input sat at -6.3 mV, and MS pushed 11.4 nA into it from 5 to
+  50 ns (+0.71 mV), while the other side's MS gave 0.08 nA; MF's gate current (3 to 5 nA) and
+  SPD1's (1 nA) were alike on both sides.
+- Cause: the sampling pedestal (-27 mV at ff in blk_bootswitch) puts the low side's held node at
+  VSS, so MS, gate at VSS, sits at 0 V gate drive with 31 mV across it. A longer switch would not
+  help: the kit's LV NMOS leaks more at longer L (0.46 nA/um at L 0.13 um, 1.5 nA/um at 0.2 um,
+  ff, 100 C, 30 mV, gate at 0; scratch DC sweep), and a narrower one raises R_on.
+- Fix: pedestal compensation: CK (cap_cmim 2.8 x 2.8 um) from VG to KB, TRKB delayed by two
+  minimum inverters, so a fixed, linear kick of about CK VDD / C_VG lands after MS is off.
+- After: settle 0.167 / 0.087 / 0.036 mV at fast_hot / slow_cold / typical, 0.374 / 0.154 / 0.011 mV
+  at the three crossings (schematic); blk_bootswitch at fast_hot: pedestal -8.4 mV (was -27.5),
+  held-VG SFDR 81.5 dB (was 77.1).
+
+### B7. First compensation cap too small
+- Seen: CK 2.4 x 2.4 um left 0.398 mV at fast_hot (settle, schematic, with the new phase
+  generator): MS still 5.6 nA (scratch run as B6).
+- Cause: with the new phase generator the low side's held node came out 6 mV lower at 5 ns (its
+  track window is 0.37 ns shorter and TRK falls 3 ps slower at fast_hot; the two were not
+  separated), so 9 fF, which lifts it by about 19 mV, left it 12 mV under IN.
+- Fix: CK 2.8 x 2.8 um (about 12 fF).
+- After: 0.213 mV at fast_hot with the first delay line, MS 3.3 nA; 0.167 mV with the final one.
 
 ## th_core and bias
 
