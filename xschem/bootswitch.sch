@@ -111,7 +111,7 @@ T {bootswitch: bootstrapped NMOS sampling switch, IN to VG (one side of the pair
 T {Track (TRK=1): MPC lifts G toward VDD-Vth, MPS pulls P to BOT so MG joins TOP to G, MB ties BOT to IN: G = IN + V(CB).} 0 -265 0 0 0.3 0.3 {}
 T {Hold (TRK=0, TRKB=1): MPD1/MPD2 pull G to VSS (MS, MB off), MPU lifts P to VDD (MG off), MCT recharges TOP to VDD, MCB pulls BOT to VSS; then KB rises and CK lifts VG by a fixed step that undoes most of the pedestal.} 0 -230 0 0 0.3 0.3 {}
 T {Powered down (TRK=0, VG pulled to VDD): G held at VSS, MS off with Vgs = -IN.} 0 -195 0 0 0.3 0.3 {}
-T {Terminal pairs stay within VDD in steady state; edge transients reach up to ~0.1 V over VDD for tens of ps (P at TRK rise, BOT at turn-on). Pairs to the p-substrate: G reaches IN+VDD over the bulk of MS, MB, MPC, MPD1.} 0 -160 0 0 0.3 0.3 {}
+T {Terminal pairs stay within VDD in steady state; edges reach up to 0.07 V over VDD for tens of ps (BOT dips under VSS at turn-on: MPS, MPC; KA kicked by TRKB). G reaches IN+VDD over the p-substrate (MS, MB, MPC, MPD1). blk_bootswitch, schematic, 3 corners and 3 crossings: largest Vgs 1.39 V, Vgd 1.38 V, Vds 1.38 V, gate-to-bulk 1.50 V (ff, 1.32 V), junction forward bias 0.11 V (MCT, MPU: TOP under VDD, P over it, tens of ps); the kit's rating for its thin-oxide devices is VGS <= 1.65 V at 125 C (its process specification).} 0 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=TRK}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} -20 1600 0 0 {name=l55 lab=TRKB}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l56 lab=VDD}
 T {MPK1 1/0.13 with MNK1: first of two
 minimum inverters that delay TRKB by
-about 40 ps (tt), so the kick below
+two gate delays, so the kick below
 lands after MS is off (G is pulled
 down from TRKB's rise)} 160 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MNK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -144,7 +144,8 @@ KB rises 0 -> VDD once a sample. Twice
 MPK1's width: its gates load KA, which
 TRKB's edge kicks through MPK1/MNK1's
 gate-drain overlap (1/0.5 um here gave
-KA 0.115 V over VDD at slow_cold)} 1960 1560 0 0 0.2 0.2 {}
+KA 0.115 V over VDD, 2/1 um 0.058 V;
+blk_bootswitch, slow_cold and typical)} 1960 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1600 0 0 {name=MNK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1570 0 0 {name=l65 lab=KB}
 C {devices/lab_pin.sym} 2720 1630 0 0 {name=l66 lab=VSS}
