@@ -124,6 +124,23 @@ in the repository.
 - Fix: CK 2.8 x 2.8 um (about 12 fF).
 - After: 0.213 mV at fast_hot with the first delay line, MS 3.3 nA; 0.167 mV with the final one.
 
+### B8. The compensation inverter's output kicked over VDD (R3-4)
+- Seen: blk_bootswitch, now printing each device's largest Vgs, Vgd, Vds, gate-to-bulk and
+  junction forward bias from nets: KA (between the two compensation inverters) reached 0.115 V
+  over VDD at slow_cold, the largest junction forward bias of the cell (MPK1's drain), and 69 mV
+  over VDD at typical.
+- Cause: TRKB's 50 ps edge couples through MPK1/MNK1's gate-drain overlap into a node loaded only
+  by a minimum inverter.
+- Fix: the second inverter (MPK2/MNK2) 2/1 um, twice the load on KA.
+- After: KA 58 mV over VDD at typical; the largest forward bias is MPU's or MCT's again (TOP dips
+  under VDD and P overshoots it at the switch's edges, as before this change: 0.101 V at fast_hot
+  then, 0.100 V now). Over 3 corners and 3 crossings: Vgs 1.391 V, Vgd 1.378 V, Vds 1.378 V at most
+  (ff, 1.32 V, 0 C), gate-to-bulk 1.497 V (MS, fast_hot), forward bias 0.109 V (slow_cold), all
+  from blk_bootswitch on the schematic. The kit's rating for its thin-oxide devices is VGS <= 1.65 V
+  at 125 C (its process specification, sections 2.1 to 2.3); it gives no Vds rating, only drain
+  breakdown of at least 2.0 V (NMOS) and 2.2 V (PMOS). Not mended further: 0.26 V inside the
+  rating, and 0.11 V of forward bias for tens of ps passes no current worth a design change.
+
 ## th_core and bias
 
 ### T1. Current source in triode at the slow corner
