@@ -58,7 +58,7 @@ in the repository.
 - Fix: the line trimmed to L 0.45 um (35 ps over the 0.4 ns at ff, 1.32 V, 0 C) and the late tap
   MP5/MN5 3/1.5 um (GON 56 to 130 ps after PON instead of 95 to 220 ps): GON rises 0.17 ns sooner
   at the slow, hot crossing.
-- After: 0.374 mV there (settle, schematic); thr_gap_rise_ps 29.8 at ff, 1.32 V, 0 C.
+- After: 0.373 mV there (settle, schematic); thr_gap_rise_ps 29.8 at ff, 1.32 V, 0 C (blk_phasegen).
 
 ## bootswitch
 
@@ -111,9 +111,11 @@ in the repository.
   ff, 100 C, 30 mV, gate at 0; scratch DC sweep), and a narrower one raises R_on.
 - Fix: pedestal compensation: CK (cap_cmim 2.8 x 2.8 um) from VG to KB, TRKB delayed by two
   minimum inverters, so a fixed, linear kick of about CK VDD / C_VG lands after MS is off.
-- After: settle 0.167 / 0.087 / 0.036 mV at fast_hot / slow_cold / typical, 0.374 / 0.154 / 0.011 mV
-  at the three crossings (schematic); blk_bootswitch at fast_hot: pedestal -8.4 mV (was -27.5),
-  held-VG SFDR 81.5 dB (was 77.1).
+- After: settle 0.162 / 0.086 / 0.035 mV at fast_hot / slow_cold / typical, 0.373 / 0.150 / 0.012 mV
+  at slow_cold --at temp=100 / fast_hot --at vdd=1.08 / fast_hot --at temp=0 (schematic, with the
+  phase generator of P4 and P5); blk_bootswitch at fast_hot: pedestal -1.2 mV (was -27.5),
+  held-VG SFDR 83.1 dB (was 77.1); sfdr of the whole IP 79.9 dB at fast_hot (73.7 dB before),
+  101.3 dB at typical (86.0 dB before), schematic.
 
 ### B7. First compensation cap too small
 - Seen: CK 2.4 x 2.4 um left 0.398 mV at fast_hot (settle, schematic, with the new phase
@@ -122,7 +124,7 @@ in the repository.
   track window is 0.37 ns shorter and TRK falls 3 ps slower at fast_hot; the two were not
   separated), so 9 fF, which lifts it by about 19 mV, left it 12 mV under IN.
 - Fix: CK 2.8 x 2.8 um (about 12 fF).
-- After: 0.213 mV at fast_hot with the first delay line, MS 3.3 nA; 0.167 mV with the final one.
+- After: 0.213 mV at fast_hot with the first delay line, MS 3.3 nA; 0.162 mV with the final one.
 
 ### B8. The compensation inverter's output kicked over VDD (R3-4)
 - Seen: blk_bootswitch, now printing each device's largest Vgs, Vgd, Vds, gate-to-bulk and
