@@ -27,7 +27,8 @@ import tomllib
 # Figures shown for each bench: (figure, target text, test or None). A missed test marks the cell.
 FIGURES = {
     "blk_phasegen": [
-        ("d0_ns", "<= 0.3 (settling budget)", lambda v: v <= 0.3),
+        ("d0_ns", "- (PON delayed with GON, DR15)", None),
+        ("pon_width_err_ps", "-", None),
         ("t_trk_ns", "1.6 to 3.2 (Arch. 3)", lambda v: 1.6 <= v <= 3.2),
         ("trk_in_gon", "= 1 (Arch. 3)", lambda v: v == 1),
         ("thr_gap_rise_ps", "> 0 (SPD1, SPD2 apart)", lambda v: v > 0),
@@ -39,6 +40,10 @@ FIGURES = {
         ("hd3_dbc", "-", None),
         ("hd3_trk_dbc", "<= -76 (switch tracking budget)", lambda v: v <= -76),
         ("ron_ohm_275", "-", None),
+        ("vgs_max_v", "<= 1.65 (kit's VGS rating)", lambda v: v <= 1.65),
+        ("vgd_max_v", "-", None),
+        ("vds_max_v", "-", None),
+        ("vgb_max_v", "-", None),
         ("worst_pair_over_vdd_mv", "-", None),
         ("jfwd_max_v", "-", None),
     ],
@@ -55,7 +60,8 @@ FIGURES = {
         ("mcs_ids_ua", "-", None),
     ],
     "settle": [
-        ("error_mv", "<= 1 (row settling)", lambda v: v <= 1),
+        ("error_mv", "<= 0.5 (target; row settling <= 1)", lambda v: v <= 0.5),
+        ("t_settle_1mv_ns", "-", None),
         ("well_fwd_mv", "<= 200 (well budget)", lambda v: v <= 200),
         ("vbp_kick_mv", "<= 3 (VBP kick budget)", lambda v: v <= 3),
         ("vbp_drift_mv", "-", None),
