@@ -6,6 +6,7 @@
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
 #   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/
 #   make layout-png   docs/CELL_layout.png from those GDS (KLayout's Python module)
+#   make extract      the project's own extraction of those GDS, fingers merged, under build/extracted_own/
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -22,7 +23,7 @@ VENV     := build/venv
 BENCH    ?= function
 CORNER   ?= typical
 
-.PHONY: all netlist layout layout-png function sim test check crossings clean
+.PHONY: all netlist layout layout-png extract function sim test check crossings clean
 all: function
 
 netlist: $(NETLISTS)
@@ -48,6 +49,26 @@ build/layout/%.gds: layout/%.tcl
 	@grep '^$*: Magic DRC' build/layout/$*.log || true
 	@test -s $@ || (cat build/layout/$*.log; echo "$< wrote no GDS"; exit 1)
 
+# The project's own extraction, which every bench simulates (signoff/*.toml: extracted = ...):
+# Magic runs layout/extract.tcl on build/layout/CELL.gds with signoff's own extraction commands
+# (flat, capacitance only, cthresh 0) and the schematic's port order, then
+# scripts/merge_fingers.py makes each transistor's parallel fingers one device with m = N,
+# keeping each net's junction area and perimeter. The result must have the schematic's .subckt
+# line. build/extracted_own/CELL/ keeps Magic's files and its per-finger netlist.
+EXTRACTED := $(LAYOUTS:%=build/extracted_own/%.spice)
+extract: $(EXTRACTED)
+
+build/extracted_own/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	rm -f $@ build/extracted_own/$*/$*.fingers.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/extracted_own/$*.log 2>&1
+	@test -s build/extracted_own/$*/$*.fingers.spice || (cat build/extracted_own/$*.log; \
+	  echo "layout/extract.tcl wrote no netlist of $*"; exit 1)
+	$(PYTHON) scripts/merge_fingers.py build/extracted_own/$*/$*.fingers.spice $@
+	@a=$$(awk 'tolower($$1)==".subckt" {$$1=$$1; print; exit}' $@); \
+	  b=$$(awk 'tolower($$1)==".subckt" {$$1=$$1; print; exit}' build/xschem/$*.spice); \
+	  test "$$a" = "$$b" || (echo "$@: '$$a' is not the schematic's '$$b'"; rm -f $@; exit 1)
+
 # The layout plots of the datasheet (committed; scripts/plot_layout.py made them).
 layout-png: $(LAYOUTS:%=docs/%_layout.png)
 
@@ -71,8 +92,8 @@ sim: netlist
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# What .ci/run calls.
-check: netlist layout test
+# What .ci/run calls (signoff builds nothing: the GDS and the own extraction are made first).
+check: netlist layout extract test
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \

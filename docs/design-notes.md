@@ -288,6 +288,58 @@ Figures from `make layout` (Magic's DRC count it prints) and `signoff run signof
   --corner typical`, extracted th_core and bias, schematic phasegen and bootswitch): error_mv 0.009,
   vbp_kick_mv 1.77, vbp_drift_mv 0.593, well_fwd_mv 91.2.
 
+## Extraction
+
+Figures from `make extract` (layout/extract.tcl, then scripts/merge_fingers.py), `signoff run
+signoff/th_core.toml` and `signoff sim ... -j 1` runs of one bench at one corner (extracted
+th_core and bias, schematic phasegen and bootswitch, one ngspice thread, wall times from
+/usr/bin/time on this machine), as each entry says.
+
+### L9. Every finger its own device: the row benches too slow for CI
+- Seen: signoff's own extraction writes each finger as a device: th_core 142 devices (the
+  schematic 18), bias 205 (the schematic 3). On it, the sfdr bench of the whole IP at fast_hot
+  (`--samples 0`) took 862.7 s, settle at fast_hot 79.6 s and blk_th_core at typical 168.3 s; CI
+  has 25 minutes for all the row benches (sfdr with 5 samples, supply with 10 seeds at two
+  corners, offset with 40 seeds, ...).
+- Cause: every finger is a PSP instance of its own. Fingers in parallel with the same W and L on
+  the same four nets are one device with m = N for the kit's models: current, charge and
+  mismatch (delvto's sigma goes with 1/sqrt(m w l)) scale with m.
+- Fix: the project's own extraction, `make extract` (before `signoff run` in `make check`):
+  Magic with signoff's extraction commands (flattened GDS, no resistance, `ext2spice lvs`,
+  hierarchy off, cthresh 0) and the schematic's port order, then scripts/merge_fingers.py (L10);
+  both configurations simulate it (`extracted = "build/extracted_own/CELL.spice"`). th_core: 132
+  MOS fingers into 14 devices, 24 devices with the ten MIM units (not merged: cap_cmim's mismatch
+  does not scale with m); bias: 204 into 2, 3 with RL. The coupling capacitances are Magic's, 75 in
+  th_core, 306.76 fF, and 9 in bias, 604.75 fF, as in signoff's own. pex takes it (netgen matches
+  it to the schematic; a copy with both MF's m set to 29 was refused: "XMFP is sg13_lv_pmos
+  W=150 L=0.26 in the schematic and W=145 L=0.26 in the layout").
+- After: fast_hot, per finger against merged. settle 79.6 s against 23.1 s: held 0.242086 and
+  -0.242192 V against 0.242088 and -0.242193 V, error_mv 0.134 both, well_fwd_mv 85.726 against
+  85.79. sfdr 862.7 s against 194.6 s: sfdr_db 80.982 against 81.033, hd2_dbc -99.647 against
+  -101.81, hd3_dbc -80.982 against -81.033, mcs_vsd_min_v 0.69058 both; the 128 held values
+  differ by 3.1 uV rms (9.7 uV at most, 0.3 uV on average, no gain between them). The
+  simulator's own tolerance moves them more: the merged run at reltol 3e-5 instead of 1e-4 (a
+  scratch copy of the run folder) moved them by 12.7 uV rms (24.9 uV at most), to sfdr_db 80.482
+  and hd2_dbc -99.654. HD2 at -100 dBc is 2.4 uV on 243 mV, inside that spread.
+  blk_th_core at typical 168.3 s against 11.9 s: settled values within 1 uV; fwd_max_mv 107.96
+  against 108.29, and at reltol 1e-5 (scratch copies of both run folders) 108.29 against 108.36:
+  most of the 0.33 mV is the per-finger run's own timestep error at 1e-4. The whole `signoff run
+  signoff/th_core.toml` passes on the merged netlists (51 s): th_core_well_forward 108.29, 106.95
+  and 102.14 mV at typical, slow_cold and fast_hot.
+
+### L10. Magic's own merge lost the outer strips' junctions
+- Seen: `ext2spice merge conservative` (Magic 8.3.629) merged th_core's fingers but gave each
+  merged device the first finger's ad, as, pd and ps times m: against the per-finger netlist,
+  OUTP's and OUTN's junction area to VDD (the MCS drains) -21 %, OUTP's to WP -5 %, WP's and WN's
+  to VDD (MRCS) +34 %.
+- Cause: the fingers' junctions differ (the outer strips 0.34 um wide are a finger's own, the
+  inner ones are shared), and the merge keeps one finger's.
+- Fix: the merge is scripts/merge_fingers.py's: each merged device gets the mean area and
+  perimeter over its fingers on each of its nets, so m times them is the fingers' sum; it writes
+  pre_layout=0 on every MOS (as signoff's own netlists do) and ties a net that only coupling
+  capacitances touch to ground through 1e15 ohm, as signoff does (bias has one).
+- After: every net's junction area and perimeter equal to the per-finger netlist's (0.0 %).
+
 ## The row benches
 
 ### R1. Differential node in a measure
