@@ -77,7 +77,7 @@ docs/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 
 # The main job: the whole IP at typical, held samples against the input, and a plot.
 FUNC_RUN := build/signoff/anaswitch_hold.sim.function/spec/function/typical
-function: netlist $(VENV)/bin/python
+function: netlist layout extract $(VENV)/bin/python
 	signoff sim $(CONFIG) function --corner typical
 	$(VENV)/bin/python scripts/plot_function.py $(FUNC_RUN)/function_samples.txt build/function_typical.png
 
@@ -86,7 +86,7 @@ $(VENV)/bin/python: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 
-sim: netlist
+sim: netlist layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -111,7 +111,7 @@ CROSS_CORNERS  := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSS_CONFIG))
 CROSS_BENCHES  := blk_phasegen blk_bootswitch blk_th_core blk_th_core_devices settle sfdr
 CROSS_RUNS     := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)/$(c).rc))
 
-crossings: netlist
+crossings: netlist layout extract
 	rm -rf build/crossings
 	$(MAKE) build/crossings/summary.md
 
