@@ -1,7 +1,7 @@
 # anaswitch-hold: build, main job, tests.
 #
 #   make              netlist the leaf cells, run the function bench at typical, plot it
-#   make check        what CI runs: netlists, unit tests, then `signoff run` on each configuration
+#   make check        what CI runs: netlists, layouts, extraction, unit tests, then `signoff run` on each configuration
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
 #   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/

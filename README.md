@@ -5,39 +5,44 @@ front end of an 80 MS/s droop-sensing ADC in a processor's power-management tile
 PMOS source followers draw current only while CLK is high. A switch pulls each follower's gate to
 the supply, and a second switch lets the sampling capacitor float so that the pull-up charges only
 parasitics. Nothing sits in series with the follower, and the bias node is never switched. A
-stopped clock (CLK low) is a powered-down IP that draws only its IREF branch. This landing is the
-first cut at transistor level, on the schematic.
+stopped clock (CLK low) is a powered-down IP that draws only its IREF branch. Its core (th_core)
+and bias are drawn in Magic from the kit's device generators, and every row bench simulates their
+extracted netlists; the phase generator and the bootstrapped switches are simulated from their
+schematics.
 
 ## Block diagram
 
 ```
           +------------------------------- anaswitch_hold ---------------------------------+
  INP -50R-+-> bootswitch+ --VGP--+--> Cs+ (0.5 pF MIM) -- BP+ -- SPD2+ (GON) -- VSS          |
-          |                      +--> SPD1+ (PON) to VDD                                      |
-          |                      +--> MF+ gate    MF+: source OUTP, drain VSS, n-well W+      |
-          |                      +--> MR+ gate    MR+: replica 1/6, source = W+ (drives MF's |
-          |                                       well); MWP+ (PON) pulls W+ to VDD when off  |
-          |                      MCS+ (VBP): VDD -> OUTP; MRCS+ (VBP): VDD -> W+  ---------------> OUTP (1 pF)
- INN -50R-+-> bootswitch- --VGN--  mirror image of the + side   ----------------------------------> OUTN (1 pF)
- CLK -50R-+-> phasegen --> PON, GON to th_core; TRK, TRKB to both bootswitches                |
- IREF ----+-> bias ------> VBP (diode of MCS's L, 3200 um2 MOS decap to VDD)               |
+          |  (pedestal           +--> SPD1+ (PON) to VDD                                      |
+          |   compensation)      +--> MF+ gate    MF+: source OUTP, drain VSS, n-well WP      |
+          |                      +--> MR+ gate    MR+: replica 1/6, source = WP (drives MF's  |
+          |                                       well); MWP+ (PON) pulls WP to VDD when off  |
+          |                      MCS+ (VBP): VDD -> OUTP; MRCS+ (VBP): VDD -> WP  ---------------> OUTP (1 pF)
+          |                      WP: port, 0.10 pF MIM ballast inside, n-well diode at the top  |
+ INN -50R-+-> bootswitch- --VGN--  mirror image of the + side (well WN)  -----------------------> OUTN (1 pF)
+ CLK -50R-+-> phasegen --> PON, GON to th_core (after a delay line); TRK, TRKB to both switches |
+ IREF ----+-> bias ------> VBP (diode of MCS's L, 3200 um2 MOS decap to VDD)                  |
           +------------------------------------------------------------------------------------+
 ```
 
-One cycle (80 MS/s, CLK high 6.25 ns): PON rises 0.25 ns after CLK (SPD1 and MWP open); GON rises
-0.14 ns later (Cs's bottom plate grounds, VG falls back to about the last sample, MF turns on
-hard); TRK rises 0.13 ns after GON and falls at 2.19 ns, the sampling instant; the held output is
-read at 5.0 ns; GON falls 0.12 ns after CLK falls and PON 0.12 ns after that (VG and the wells go
-to VDD, MF cuts off, MCS lifts OUT to VDD). Figures at typical from the phase generator's block
-bench (blk_phasegen).
+One cycle (80 MS/s, CLK high 6.25 ns), at typical: PON rises 0.735 ns after CLK (SPD1 and MWP
+open); GON rises 0.082 ns later (Cs's bottom plate grounds, VG falls back to about the last
+sample, MF turns on hard); TRK rises 0.125 ns after GON and falls 2.233 ns after CLK, the sampling
+instant; the held output is read at 5.0 ns; GON falls 0.596 ns after CLK falls and PON 0.131 ns
+after that (VG and the wells go to VDD, MF cuts off, MCS lifts OUT to VDD). The held output is
+valid until GON falls, so an ADC that captures on CLK's fall has at least 0.4 ns at every corner
+(row gon_after_clk). Figures from the phase generator's block bench (blk_phasegen) in the CI run
+below, schematic.
 
 | cell | source | ports | contents |
 |---|---|---|---|
-| `anaswitch_hold` | spice/anaswitch_hold.spice (hand-written) | VDD VSS CLK INP INN IREF OUTP OUTN | the blocks below and estimated wiring between them |
-| `phasegen` | xschem/phasegen.sch | VDD VSS CLK PON GON TRK TRKB | static CMOS taps and an RC track delay (rppd, cap_cmim) |
-| `bootswitch` (x2) | xschem/bootswitch.sch | VDD VSS TRK TRKB IN VG | bootstrapped NMOS switch 16/0.13 um, 0.6 pF boost MIM |
-| `th_core` | xschem/th_core.sch | VDD VSS VBP PON GON VGP VGN OUTP OUTN | MF 150/0.26, MR 25/0.26, MCS 72/0.4, MRCS 12/0.4, SPD1, SPD2, MWP, Cs, per side |
-| `bias` | xschem/bias.sch | VDD VSS IREF VBP | PMOS diode 16/0.4 um at IREF, decap 1600/2 um to VDD |
+| `anaswitch_hold` | spice/anaswitch_hold.spice (hand-written) | VDD VSS CLK INP INN IREF OUTP OUTN | the blocks below, estimated wiring between them, the kit's n-well diode on WP and WN sized from the drawn wells |
+| `phasegen` | xschem/phasegen.sch | VDD VSS CLK PON GON TRK TRKB | static CMOS taps, a four-inverter delay line before PON and GON, an RC track delay (rppd, cap_cmim) |
+| `bootswitch` (x2) | xschem/bootswitch.sch | VDD VSS TRK TRKB IN VG | bootstrapped NMOS switch 16/0.13 um, 0.6 pF boost MIM, 12 fF pedestal compensation from a delayed TRKB |
+| `th_core` | xschem/th_core.sch, layout/th_core.tcl | VDD VSS VBP PON GON VGP VGN OUTP OUTN WP WN | MF 150/0.26, MR 25/0.26, MCS 72/0.4, MRCS 12/0.4, SPD1, SPD2, MWP, Cs (4 MIM units), CWM, per side; 2952 um2 drawn |
+| `bias` | xschem/bias.sch, layout/bias.tcl | VDD VSS IREF VBP | PMOS diode 16/0.4 um at IREF, decap 1600/2 um to VDD; 5780 um2 drawn |
 
 Pins: CLK 0 to VDD (80 MS/s, 6.25 ns high; 20 MS/s keeps the high time); INP, INN 0.5 Vpp
 differential around 0.15 V; IREF sinks 50 uA (I1 = 225 uA a follower while on); OUTP, OUTN valid
@@ -45,87 +50,172 @@ from 5.0 ns after CLK rises until GON falls after CLK's fall, each into 1 pF.
 
 ## Results
 
-Each figure is from the schematic (xschem netlists with estimated wire and well loads, the kit's
-models at the corner). "CI run" is the `signoff run signoff/anaswitch_hold.toml` inside
-`.ci/run`, on a fresh clone with an empty HOME at commit 507f53c (the cells, benches and configuration of this landing), 2026-12-23, 532 s on 8 cores; its figures are the
-worst over each row's corners or samples. "Bench run" is `make sim BENCH=... CORNER=...` on the
-same netlists. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res/cap wcs),
-fast_hot (ff, 1.32 V, 100 C, res/cap bcs).
+Two runs make the table, both on the cells of commit f6861e8, 2026-12-23, on this machine (8
+cores; the kit's models at each corner):
+- "CI run": `.ci/run` on a fresh clone with an empty HOME, 625 s for `make check`, green. Its
+  `signoff run signoff/anaswitch_hold.toml` simulates th_core and bias extracted from their layouts
+  (`make extract`) and phasegen and bootswitch from their schematics: the **extracted** columns.
+- "schematic run": `signoff sim signoff/anaswitch_hold.toml BENCH --schematic` for each row bench,
+  every corner and sample of its rows, all four cells from xschem (no wire estimates inside th_core
+  any more): the **schematic** columns.
 
-| row | limit | typical, schematic | slow_cold, schematic | fast_hot, schematic | mismatch, schematic | extracted |
-|---|---|---|---|---|---|---|
-| sfdr (dB) | >= 54 | 82.7 (bench run and CI run) | 76.1 (CI run) | 73.3 (CI run) | not yet run | not yet run (no layout) |
-| settling (mV) | <= 1 | 0.005 (bench run and CI run) | 0.012 (CI run) | 0.829 (CI run) | not yet run | not yet run |
-| supply_spur (dB, worst of 10 seeds) | >= 40 | 61.8 (bench run; typical is not a corner of the row) | 63.0 (bench run and CI run) | 62.0 (CI run) | the row is the worst of 10 seeds at each corner | not yet run |
-| power_80msps (mW) | <= 5 | 0.722 (bench run and CI run) | not a corner of the row | not a corner of the row | - | not yet run |
-| power_20msps (mW) | <= 1.6 | 0.227 (bench run and CI run) | not a corner of the row | not a corner of the row | - | not yet run |
-| offset_sigma (mV, 40 seeds) | <= 4 | 0.747 (bench run and CI run) | not a corner of the row | not a corner of the row | the row is a sigma over 40 seeds | not yet run |
-| function_typical (mV) | <= 15 | 9.40 (bench run and CI run) | - | - | not yet run | not yet run |
-| function (mV) | <= 15 | 9.40 (CI run) | 9.76 (CI run) | 10.02 (CI run) | not yet run | not yet run |
-| model_sfdr_match (dB) | <= 3 | not built (the model) | | | | |
-| model_sndr (dB, stretch) | >= 56 | not built (the model) | | | | |
-| logic_bench, logic_reset | 0 | not built (the logic) | | | | |
-| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 | not built (the flow) | | | | |
+Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res/cap wcs), fast_hot (ff, 1.32 V,
+100 C, res/cap bcs). "mismatch" is the worst of the fixed-seed samples where a row has them.
 
-More figures that the benches print (typical, schematic, bench runs): gain of the whole IP 0.9625
-(function); first sample after the 1 us stop 3.1 mV off (function; the gain error at its level);
-worst VSD margin of MCS at the held instants 306 mV (sfdr, function); VBP kick 2.0 mV and VBP
-drift from 5 to 50 ns 0.67 mV (settle); worst source-to-well forward bias of MF 140 mV (settle);
-idle current with CLK low 50.7 uA (power, from a transient). Block bench figures at all three
-corners are in docs/design-notes.md and docs/review.md.
+| row | limit | extracted typical | extracted slow_cold | extracted fast_hot | extracted mismatch | schematic typical | schematic slow_cold | schematic fast_hot | schematic mismatch |
+|---|---|---|---|---|---|---|---|---|---|
+| sfdr (dB) | >= 54 | 100.3 | 84.0 | 81.0 | - | 98.3 | 84.2 | 81.0 | - |
+| sfdr_mismatch (dB, 5 seeds, fast_hot) | >= 54 | - | - | - | 80.08 (80.08 to 80.95) | - | - | - | 79.73 (79.73 to 80.47) |
+| settling (mV) | <= 1 | 0.036 | 0.096 | 0.134 | - | 0.025 | 0.060 | 0.152 | - |
+| supply_spur (dB, worst of 10 seeds) | >= 40 | not a corner of the row | 57.4 | 58.3 | worst of the 10 seeds at each corner | not a corner of the row | 58.0 | 58.2 | worst of the 10 seeds at each corner |
+| power_80msps (mW) | <= 5 | 0.758 | - | - | - | 0.739 | - | - | - |
+| power_20msps (mW) | <= 1.6 | 0.236 | - | - | - | 0.231 | - | - | - |
+| offset_sigma (mV, 40 seeds) | <= 4 | - | - | - | 0.744 (typical) | - | - | - | 0.838 (typical) |
+| function_typical (mV) | <= 15 | 8.37 | - | - | - | 8.63 | - | - | - |
+| function (mV) | <= 15 | 8.37 | 9.07 | 8.38 | - | 8.63 | 9.30 | 8.69 | - |
+| gain (project's row) | >= 0.94 | 0.9687 | 0.9664 | 0.9688 | - | 0.9674 | 0.9652 | 0.9673 | - |
+| gon_after_clk (ns, project's row) | >= 0.4 | 0.596 | 0.811 | 0.526 | - | the same (phasegen is a schematic in both) | | | |
+| th_core_well_forward (mV, th_core.toml) | <= 200 | 108.3 | 107.0 | 102.1 | - | 103.0 | 104.2 | 94.9 | - |
+| model_sfdr_match (dB) | <= 3 | not built (the model) | | | | | | | |
+| model_sndr (dB, stretch) | >= 56 | not built (the model) | | | | | | | |
+| logic_bench, logic_reset | 0 | not built (the logic) | | | | | | | |
+| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 | not built (the flow) | | | | | | | |
+
+th_core_well_forward: extracted from the CI run's `signoff run signoff/th_core.toml`; schematic
+from `signoff sim signoff/anaswitch_hold.toml blk_th_core --corner C` runs at commit c288655 (th_core's
+schematic still with its wire estimates, before the layout). Planted faults in the CI
+run: fault_well_tied_vdd caught by the gain row (0.839 to 0.847 against 0.94, extracted);
+fault_layout_well_merged caught by lvs ("the ports VDD and WP are shorted").
+
+More figures (CI run, extracted, unless named): time from power-on to within 1 mV of the final
+value (settle, t_settle_1mv_ns) 2.22 / 3.20 / 1.87 ns at typical / slow_cold / fast_hot; MF's
+source-to-well forward bias in the whole IP (settle, well_fwd_mv) 89.4 / 83.4 / 85.8 mV; VBP kick
+at power-on 1.74 / 1.41 / 2.17 mV (settle); HD2 and HD3 of the sfdr row at fast_hot -101.8 and
+-81.0 dBc; gain of the whole IP 0.968 and the first sample after the 1 us stop 2.61 mV off
+(function, typical). The bootstrapped switch's largest terminal
+voltages (blk_bootswitch, schematic, 3 corners and 5 crossings): Vgs 1.391 V, Vgd 1.378 V, Vds
+1.378 V, gate to bulk 1.51 V, junction forward bias 0.113 V for tens of ps at its edges; the kit's
+rating for its thin-oxide devices is VGS <= 1.65 V at 125 C (its process specification, sections
+2.1 to 2.3), and it gives no Vds rating beyond drain breakdown of at least 2.0 V (NMOS) and 2.2 V
+(PMOS).
 
 ![function bench at typical](docs/function_typical.png)
 
 docs/function_typical.png is made by `make` (scripts/plot_function.py, from the record of the
-function bench at typical, schematic): held samples against the input and each sample's error.
+function bench at typical): held samples against the input and each sample's error.
 
-Open items, each listed in signoff/pending where it is a row, cell or fault:
-- Settling at fast_hot is 0.829 mV of the 1 mV limit. A settle run at fast_hot that also probed
-  VGP and VGN (scratch copy of the bench, schematic) shows why: the held node of the side near
-  0 V (about 4 mV below VSS after the switch's pedestal) rises 0.70 mV between 5 and 50 ns, while
-  the other side falls 0.16 mV; most likely the sampling switch's off-leakage, with its gate at
-  VSS and about 0 V from gate to held node (the leakage paths were not separated in that run). VBP's recovery after its kick moves both outputs by about
-  0.6 mV alike, which cancels. A longer or narrower switch, or a held node kept off VSS, would
-  cut it; not tried in this landing.
-- The phase generator's CLK-to-PON delay is 0.367 ns at slow_cold (0.3 ns budgeted) and its edges
-  there are 109 to 138 ps (block bench).
-- The MF source-to-well forward bias (140 mV at typical, up to 182 mV at ff, 1.32 V, 0 C in the
-  block bench) depends on the estimated well capacitance until the wells are drawn.
-- The bootstrapped switch lets some device pairs exceed VDD by up to 0.1 V for tens of ps at its
-  edges, and some junctions see up to 0.11 V forward bias there (block bench).
-- Not built yet: the th_core layout, the model, the logic, the flow and the faults.
+### Crossings
+
+`make crossings` on the cells of commit f6861e8 (th_core and bias extracted as in the CI run;
+blk_th_core_devices on the schematic, as it probes devices by name), one run each, `--samples 0`;
+the whole table with each run's wall time is build/crossings/summary.md. ss_hot: ss, 1.08 V,
+100 C, wcs; ff_hot_low: ff, 1.08 V, 100 C, bcs; ff_cold: ff, 1.32 V, 0 C, bcs; ss_bcs: ss, 1.08 V,
+0 C with bcs passives; ff_wcs: ff, 1.32 V, 100 C with wcs passives.
+
+| bench: figure | target | ss_hot | ff_hot_low | ff_cold | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| settle: error_mv | <= 0.5 (row 1) | 0.420 | 0.112 | 0.011 | 0.104 | 0.011 |
+| settle: t_settle_1mv_ns | - | 4.35 | 3.28 | 1.96 | 3.64 | 2.82 |
+| settle: well_fwd_mv | <= 200 | 74.3 | 73.3 | 94.8 | 86.0 | 84.3 |
+| sfdr: sfdr_db | >= 54 | 84.4 | 82.2 | 87.3 | 70.1 | 79.2 |
+| sfdr: hd2_dbc | - | -98.5 | -94.5 | -101.5 | -93.4 | -111.4 |
+| blk_th_core: fwd_max_mv | <= 200 | 102.5 | 91.7 | 109.9 | 108.3 | 102.9 |
+| blk_th_core: gain (core alone) | >= 0.97 (budget) | 0.9723 | 0.9733 | 0.9763 | 0.9712 | 0.9761 |
+| blk_th_core: vbp_kick_mv | <= 3 (budget) | 1.61 | 1.76 | 1.92 | 1.37 | 2.15 |
+| blk_th_core_devices: mcs_vsd_margin_mv (schematic) | >= 100 (budget) | 128.8 | 229.0 | 446.2 | 115.7 | 465.9 |
+| blk_phasegen: t_gon_fall_ns | >= 0.4 | 0.929 | 0.676 | 0.435 | 0.802 | 0.532 |
+| blk_phasegen: d0_ns (CLK to PON) | - | 1.114 | 0.815 | 0.536 | 0.990 | 0.632 |
+| blk_phasegen: pon_width_err_ps | - | 26.7 | -9.7 | -13.6 | 10.9 | -1.0 |
+| blk_phasegen: t_trk_ns | 1.6 to 3.2 | 2.86 | 2.03 | 1.83 | 2.24 | 2.63 |
+| blk_bootswitch: vgs_max_v | <= 1.65 (kit) | 1.154 | 1.131 | 1.391 | 1.167 | 1.375 |
+| blk_bootswitch: jfwd_max_v | - | 0.096 | 0.085 | 0.108 | 0.113 | 0.090 |
+
+Nothing stops working at a crossing and no row misses. The least margins: settling 0.420 mV at
+ss_hot (the R3-1 target is 0.5 mV): the later power-on that DR15 asks for leaves the follower and
+well tail less time before the 5 ns read (design notes P5). sfdr 70.1 dB at ss_bcs (HD3 -70.1 dBc,
+about 75 uV on 243 mV); not traced yet: incomplete settling at the 5 ns read is the likely cause
+(GON rises 1.0 ns after CLK there), but no run has separated it. t_gon_fall_ns 0.435 ns at ff_cold,
+35 ps over 0.4.
+
+### Open items
+
+Each is listed in signoff/pending where it is a row, cell or fault:
+- Not built yet: the real-number model (rows model_sfdr_match, model_sndr), the burst sequencer
+  and its benches (logic_bench, logic_reset, thctl_strobe_edge), its flow (flow_routed,
+  flow_setup, flow_hold), the second circuit fault and the logic fault, the datasheet.
+- phasegen and bootswitch have no layout; the row benches simulate their schematics.
+- With DR15's delay line PON rises 0.54 to 1.11 ns after CLK (crossings), over the plan's 0.3 ns
+  budget for that delay (Architecture, section 4); the settle and sfdr rows above carry it.
+- The bootstrapped switch forward-biases some junctions by up to 0.113 V for tens of ps at its
+  edges (blk_bootswitch, schematic); not mended (design notes B8).
 
 ## Two commands
 
-On a fresh machine with the tools of this kit's workplace (xschem, ngspice 45, the IHP SG13G2 kit
-under $PDK_ROOT, `signoff`, Python 3):
+On a fresh machine with the tools of this kit's workplace (xschem, Magic, ngspice 45, the IHP
+SG13G2 kit under $PDK_ROOT, `signoff`, Python 3):
 
-    make            # the main job: netlists, the function bench at typical, build/function_typical.png
-    make check      # the tests: netlists, unit tests, then `signoff run` on each configuration
+    make            # the main job: netlists, layouts, extraction, the function bench at typical, build/function_typical.png
+    make check      # the tests: netlists, layouts, extraction, unit tests, then `signoff run` on each configuration
 
-`.ci/run` installs what it uses and calls `make check`. While designing, `make sim BENCH=settle
-CORNER=fast_hot` runs one bench at one corner.
+`.ci/run` installs what it uses and calls `make check`. While designing: `make sim BENCH=settle
+CORNER=fast_hot` runs one bench at one corner; `make layout` draws th_core and bias
+(build/layout/CELL.gds, with Magic's DRC count); `make extract` extracts them with parallel fingers
+merged (build/extracted_own/CELL.spice); `make layout-png` redraws docs/CELL_layout.png; `make
+crossings` runs the block benches, settle and sfdr at the five crossings (build/crossings/summary.md).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). `make check` runs
-`signoff run` on each configuration in signoff/ (today signoff/anaswitch_hold.toml, kind models,
-which includes the specification's locked limits, signoff/anaswitch_hold.limits.toml) and prints
-signoff/pending. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF
-OPEN: the rows of the model, the logic and the flow are pending, with the parts not built yet.
+`signoff run` on each configuration in signoff/ and prints signoff/pending:
+- signoff/anaswitch_hold.toml (kind models, which includes the specification's locked limits,
+  signoff/anaswitch_hold.limits.toml): every row of the specification and of the project's own, on
+  th_core and bias extracted, and the fault fault_well_tied_vdd;
+- signoff/th_core.toml (kind analog): drc, lvs and pex of th_core and bias, the row
+  th_core_well_forward, and the fault fault_layout_well_merged.
 
-Wall time of each bench in the CI run above (8 cores; signoff runs the corners and seeds side by
-side; from each run folder's deck and log times): function 3 runs of about 190 s; sfdr 3 runs of
-about 170 s; settle 3 runs of about 16 s; supply 20 runs of about 89 s (351 s from first to last);
-offset 40 runs of about 8 s (79 s); power 1 run of 79 s. The sum over all runs is 55 CPU-minutes,
-so a 2-core machine would need about 28 minutes against the 30 minute aim.
+Only a last line of SIGNOFF PASS is signed off. In the CI run below th_core.toml ends in SIGNOFF
+PASS and anaswitch_hold.toml in SIGNOFF OPEN: the rows of the model, the logic and the flow fail
+because those parts are not built yet, and each stands in signoff/pending. signoff marks the rows
+of anaswitch_hold.toml "met on the schematic" because phasegen and bootswitch have no layout; the
+runs' netlists (cells.spice in each run folder) hold th_core and bias as extracted.
+
+Wall time of each bench in the CI run (8 cores; signoff runs the corners and seeds side by side;
+from each run folder's deck and log times): function 3 runs of about 211 s; sfdr 8 runs (3 corners
+and the 5 sfdr_mismatch seeds) of 175 to 195 s; settle 3 runs of 18 s; supply 20 runs of 91 to
+101 s; offset 43 runs (40 seeds and the gain row's 3 corners) of 9 to 10 s; power 1 run of 86 s;
+blk_phasegen 3 runs of 16 s; the fault fault_well_tied_vdd 12 s; signoff/th_core.toml 13 s in
+all. `make check` took 625 s (10.4 minutes) against the 25 minute aim; the runs add up to 77
+CPU-minutes.
+
+The extraction that the rows simulate is the project's own (`make extract`, set as `extracted` in
+both configurations): Magic with the commands and thresholds of signoff's own, then
+scripts/merge_fingers.py, which writes each transistor's parallel fingers as one device with
+m = N and keeps every net's junction area and perimeter (design notes L9, L10). signoff's pex
+check matches it to the schematic. On signoff's per-finger extraction the sfdr bench took 863 s
+at fast_hot, on the merged one 195 s, with the held values within 10 uV (L9).
+
+## Layout
+
+![th_core layout](docs/th_core_layout.png)
+
+th_core (layout/th_core.tcl, 2952 um2): the Cs units A B B A across the top (MIM, Metal5 and
+TopMetal1), the well ballasts at the ends; the follower row with MF+ and MF- each split in halves
+over four floating well islands, ABBA, MR at the ends; the current sources MCS and MRCS as 14 ABBA
+units in one VDD well with SPD1 and MWP, SPD2 at the ends; VGP and VGN at the top, VBP, PON and GON
+at the bottom. bias (layout/bias.tcl, docs/bias_layout.png): MD, RL and the decap as ten
+160/2 um units in one VDD well. Both images are made by `make layout-png` (scripts/plot_layout.py)
+from the GDS.
 
 ## Layout of the repository
 
     xschem/      leaf cells (schematics, the reason for each size beside each device)
+    layout/      th_core.tcl and bias.tcl (Magic, the kit's generators), extract.tcl (the own extraction)
     spice/       the hand-written top level
     benches/     the six row benches (dut.inc holds the common conditions) and blocks/ (block benches)
-    scripts/     measure.py (coherent spectrum, settling, offset and function figures), plot_function.py
-    tests/       unit tests of scripts/measure.py; tests/cases/ holds the test inputs we wrote
-    signoff/     the configuration, the locked limits copy, pending
+    scripts/     measure.py (coherent spectrum, settling, offset and function figures), merge_fingers.py,
+                 crossings_summary.py, plot_function.py, plot_layout.py
+    tests/       unit tests of the scripts; tests/cases/ holds the test inputs written here;
+                 tests/faults/ the planted faults (patches applied to a copy by signoff)
+    crossings/   the crossings' own corners (outside signoff/ and CI)
+    signoff/     the two configurations, the locked limits copy, pending
     docs/        review.md (the review table), design-notes.md (failures, causes, fixes), plots

@@ -1,8 +1,9 @@
 # Design notes: failures met on the way
 
 One entry a failure: what was seen (figure, bench, corner), the cause, the fix, the figure after.
-All figures here are from the schematic (xschem netlists with estimated wire and well loads),
-from the block benches (`make sim BENCH=blk_...`, i.e. `signoff sim signoff/anaswitch_hold.toml
+Each entry says whether its figures are from the schematic (xschem netlists; up to T7 with
+estimated wire and well loads, since removed) or from the extracted th_core and bias (the layout and
+extraction entries, L1 to L10), from the block benches (`make sim BENCH=blk_...`, i.e. `signoff sim signoff/anaswitch_hold.toml
 blk_CELL --corner C`) or from scratch runs of a block, as each entry says. Scratch runs are not
 in the repository.
 
