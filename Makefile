@@ -36,13 +36,13 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) $< >build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
 
-# The drawn cells: Magic runs layout/CELL.tcl (the kit's device generators and via procedures)
+# The drawn cells: Magic runs layout/CELL.tcl (the kit's device generators and via procedures, through layout/draw.tcl)
 # from the project's root and writes build/layout/CELL.gds. signoff builds nothing, so `check`
 # makes them first; a script that stops half-way leaves no GDS behind.
 LAYOUTS := th_core bias
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1

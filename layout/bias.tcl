@@ -32,60 +32,7 @@ set RL_W  1.0  ;# RL rsil 1 x 0.5 um: the link between the IREF and VBP pins
 set RL_L  0.5
 
 # ---- helpers: rectangles, wires, the kit's vias, the kit's generators ---------------------------
-# (the same as layout/th_core.tcl's)
-proc g {v} { expr {round($v/0.005)*0.005} }   ;# onto the 5 nm grid
-proc b {x1 y1 x2 y2} { box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um }
-proc rect {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
-proc hw {layer x1 x2 y {w 0.4}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {min($x1,$x2)}] [expr {$y-$h}] [expr {max($x1,$x2)}] [expr {$y+$h}]
-}
-proc vw {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {$x-$h}] [expr {min($y1,$y2)}] [expr {$x+$h}] [expr {max($y1,$y2)}]
-}
-proc via {n x y} {
-    b [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    sg13g2::via${n}_draw
-}
-proc stack {lo hi x y} {
-    for {set n $lo} {$n < $hi} {incr n} {
-        via $n $x $y
-        if {$n > $lo} { rect m$n [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
-    }
-}
-proc port {name layer x y} {
-    b [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
-    label $name c $layer
-}
-proc dev {inst gen params cx cy {orient 0}} {
-    b 0 0 0 0
-    magic::gencell sg13g2::$gen $inst {*}$params
-    set def [instance list celldef $inst]
-    select cell $inst
-    delete
-    box position ${cx}um ${cy}um
-    getcell $def $orient child 0 0
-    identify $inst
-    select clear
-}
-proc sx {cx nf l k} { expr {$cx + ($k - $nf/2.0) * ($l + 0.38)} }
-# x of the centre of finger j (0..nf-1): its gate contact
-proc fx {cx nf l j} { expr {$cx + ($j + 0.5 - $nf/2.0) * ($l + 0.38)} }
-proc bus {cx nf l ks y {w 0.4}} {
-    set xs {}
-    foreach k $ks { set x [sx $cx $nf $l $k]; via 2 $x $y; lappend xs $x }
-    hw m3 [expr {[tcl::mathfunc::min {*}$xs]-0.145}] [expr {[tcl::mathfunc::max {*}$xs]+0.145}] $y $w
-}
-proc evens {n} { set r {}; for {set k 0} {$k <= $n} {incr k 2} { lappend r $k }; return $r }
-proc odds {n}  { set r {}; for {set k 1} {$k <= $n} {incr k 2} { lappend r $k }; return $r }
-proc all {n}   { set r {}; for {set k 0} {$k <= $n} {incr k} { lappend r $k }; return $r }
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
-    rect $d $x1 $y1 $x2 $y2
-    rect $c [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
-    rect m1 [expr {$x1+0.02}] [expr {$y1+0.02}] [expr {$x2-0.02}] [expr {$y2-0.02}]
-}
+source layout/draw.tcl
 
 # ---- the cell ---------------------------------------------------------------------------------
 cellname rename (UNNAMED) bias
@@ -184,17 +131,5 @@ port VSS m1 [expr {$xRing/2.0}] 0.2
 port IREF m3 [expr {$xMDr + 1.0}] $yMDi
 port VBP m3 $xtM [lindex $vbpY end]
 
-select top cell
-drc catchup
-drc check
-drc catchup
-set n [drc listall count total]
-puts "bias: Magic DRC $n"
-foreach {why boxes} [drc listall why] { puts "  DRC: $why ([llength $boxes]) [lindex $boxes 0]" }
-
-file mkdir build/layout
-cd build/layout
-save bias
-gds write bias.gds
-cd ../..
+finish bias
 quit -noprompt

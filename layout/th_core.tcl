@@ -49,31 +49,8 @@ set CS_L 9.07
 set CWM_W 8.2  ;# CWM: well ballast 8.2 x 8.2 um = 0.10 pF on each well (xschem/th_core.sch)
 
 # ---- helpers: rectangles, wires, the kit's vias, the kit's generators ---------------------------
-proc g {v} { expr {round($v/0.005)*0.005} }   ;# onto the 5 nm grid
-proc b {x1 y1 x2 y2} { box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um }
-proc rect {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
-# horizontal and vertical wires of width w centred on y (or x)
-proc hw {layer x1 x2 y {w 0.4}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {min($x1,$x2)}] [expr {$y-$h}] [expr {max($x1,$x2)}] [expr {$y+$h}]
-}
-proc vw {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w/2.0}]
-    rect $layer [expr {$x-$h}] [expr {min($y1,$y2)}] [expr {$x+$h}] [expr {max($y1,$y2)}]
-}
-# a via n (Metal<n> to Metal<n+1>) centred at (x, y), drawn by the kit's procedure
-proc via {n x y} {
-    b [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    sg13g2::via${n}_draw
-}
-# a stack of vias from Metal<lo> to Metal<hi> at (x, y); the metals between get a 0.4 um pad
-# (minimum area 0.144 um2)
-proc stack {lo hi x y} {
-    for {set n $lo} {$n < $hi} {incr n} {
-        via $n $x $y
-        if {$n > $lo} { rect m$n [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
-    }
-}
+source layout/draw.tcl
+# (th_core's own: the MIM plates' vias)
 # Metal3 to Metal5 at x: via3 at y3, via4 at y4 (outside the MIM: no Via4 under it), Metal4 between
 proc up35 {x y3 y4} {
     via 3 $x $y3
@@ -86,41 +63,6 @@ proc down64 {x y} {
     sg13g2::via5_draw
     rect m5 [expr {$x-0.31}] [expr {$y-0.95}] [expr {$x+0.31}] [expr {$y-0.2}]
     via 4 $x [expr {$y-0.8}]
-}
-# a label (a port of th_core) on a metal at (x, y)
-proc port {name layer x y} {
-    b [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
-    label $name c $layer
-}
-# a device from the kit's generator with its own origin (the device's centre) at (cx, cy);
-# orient 0 (gates on top) or 180 (gates at the bottom)
-proc dev {inst gen params cx cy {orient 0}} {
-    b 0 0 0 0
-    magic::gencell sg13g2::$gen $inst {*}$params
-    set def [instance list celldef $inst]
-    select cell $inst
-    delete
-    box position ${cx}um ${cy}um
-    getcell $def $orient child 0 0
-    identify $inst
-    select clear
-}
-# x of source/drain strip k (0..nf) of a device of nf fingers of length l centred at cx
-proc sx {cx nf l k} { expr {$cx + ($k - $nf/2.0) * ($l + 0.38)} }
-# via2 on the strips k of a device (list ks) at height y, and a Metal3 bus over them
-proc bus {cx nf l ks y {w 0.4}} {
-    set xs {}
-    foreach k $ks { set x [sx $cx $nf $l $k]; via 2 $x $y; lappend xs $x }
-    hw m3 [expr {[tcl::mathfunc::min {*}$xs]-0.145}] [expr {[tcl::mathfunc::max {*}$xs]+0.145}] $y $w
-}
-proc evens {n} { set r {}; for {set k 0} {$k <= $n} {incr k 2} { lappend r $k }; return $r }
-proc odds {n}  { set r {}; for {set k 1} {$k <= $n} {incr k 2} { lappend r $k }; return $r }
-# a tap strip: diffusion (nsd in a well, psd in the substrate), one contact strip, Metal1 over it
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
-    rect $d $x1 $y1 $x2 $y2
-    rect $c [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
-    rect m1 [expr {$x1+0.02}] [expr {$y1+0.02}] [expr {$x2-0.02}] [expr {$y2-0.02}]
 }
 
 # ---- the cell ---------------------------------------------------------------------------------
@@ -350,17 +292,5 @@ port OUTN m3 0 $yON
 port WP m3 0 $yWP
 port WN m3 0 $yWN
 
-select top cell
-drc catchup
-drc check
-drc catchup
-set n [drc listall count total]
-puts "th_core: Magic DRC $n"
-foreach {why boxes} [drc listall why] { puts "  DRC: $why ([llength $boxes]) [lindex $boxes 0]" }
-
-file mkdir build/layout
-cd build/layout
-save th_core
-gds write th_core.gds
-cd ../..
+finish th_core
 quit -noprompt
