@@ -209,7 +209,8 @@ from the GDS.
 ## Layout of the repository
 
     xschem/      leaf cells (schematics, the reason for each size beside each device)
-    layout/      th_core.tcl and bias.tcl (Magic, the kit's generators), extract.tcl (the own extraction)
+    layout/      th_core.tcl and bias.tcl (Magic, the kit's generators; draw.tcl their shared procedures),
+                 extract.tcl (the own extraction)
     spice/       the hand-written top level
     benches/     the six row benches (dut.inc holds the common conditions) and blocks/ (block benches)
     scripts/     measure.py (coherent spectrum, settling, offset and function figures), merge_fingers.py,
