@@ -349,3 +349,27 @@ th_core and bias, schematic phasegen and bootswitch, one ngspice thread, wall ti
 - Cause: ngspice's meas does not take a two-node voltage here.
 - Fix: the benches form vout_d = v(OUTP) - v(OUTN) with let, and measure that.
 - After: all six benches run.
+
+## The burst sequencer thctl (logic)
+
+Figures from `sh benches/logic/run.sh` (Icarus 13, zero delay) against a throw-away stand-in of the
+track-and-hold's model with the same interface (not in the repository), unless an entry says otherwise.
+
+### G1. th_clk unknown at the first edge
+- Seen: failures = 2 (logic bench): "th_clk unknown" and "extra window at edge 1" at 6.25 ns.
+- Cause: the bench held rst_n at 0 from time zero by its declaration, which gives no negedge in
+  simulation: the reset synchroniser cleared only at the first rising edge of clk, and the flops
+  behind it saw an unknown reset through that edge, so GATE and th_clk were x.
+- Fix: the bench starts rst_n unknown and drives it to 0 at 1 ns, as a reset really arrives;
+  the reset test starts from every input unknown, rst_n included, and asserts it while clk is
+  still unknown.
+- After: failures = 0, unknown_outputs = 0.
+
+### G2. Held samples compared with the wrong window
+- Seen: the held-sample check read "edge 0" for every window (logic bench, before the fix).
+- Cause: a fork ... join_none call of the check took its argument (the burst's k-th window edge)
+  when the forked process started, after the index had moved on; Icarus 13 does not take an
+  automatic declaration inside the fork.
+- Fix: the held-sample check is its own always block on th_clk's rise, which takes the edge
+  first and then waits the 5.0 ns (a second rise within that time is the width check's).
+- After: failures = 0; a gate enable delayed by one cycle (a scratch copy) gives 185 held misses.
