@@ -14,10 +14,11 @@
 //   rises, at the edge where done falls).
 // Reset: rst_n asserts asynchronously (every flop cleared at once, th_clk low from the next fall
 //   of clk at the latest, no runt: a window under way when rst_n falls keeps its whole high time,
-//   since the clock gate's latch is closed while clk is high); it is released through two flops,
-//   so the logic leaves reset on the second rising edge of clk after rst_n rises. clk must be
-//   known (running or low) for th_clk to be known: the clock gate's latch loads its 0 while clk
-//   is low.
+//   since the clock gate's latch is closed while clk is high); it is released through two flops:
+//   the second rising edge of clk after rst_n rises still resets, and the third is the first
+//   that can take a request. clk must be known (running or low) for th_clk to be known: the
+//   clock gate's latch loads its 0 while clk is low. Out of reset, req must be known at each
+//   rising edge while idle (an unknown request makes busy unknown).
 // The clock gate is the kit's sg13g2_lgcp_1 (latch transparent while clk is low, then AND),
 // instantiated by name: its GATE (en_q) comes from a rising-edge flop, so it changes only while
 // clk is high and the latch holds it through each low phase: th_clk has no glitch and no runt.
