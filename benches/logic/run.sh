@@ -15,10 +15,9 @@ MODEL=model/anaswitch_hold.sv
 PARAMS=model/params/typical.txt
 mkdir -p "$OUT" || exit 1
 
-for f in $RTL $MODEL $PARAMS $CELLS/sg13g2_stdcell.v $CELLS/sg13g2_udp.v \
-         benches/logic/thctl_tb.sv benches/logic/thctl_reset_tb.sv; do
-  test -s "$f" || { echo "logic bench: missing $f"; exit 1; }
-done
+need() {
+  for f in "$@"; do test -s "$f" || { echo "logic bench: missing $f"; exit 1; }; done
+}
 
 # compile TB: the kit's cell file draws a 'sorry: ifnone' line for each edge-sensitive path that
 # Icarus leaves out of its specify blocks (no delays here) and warnings of implicit wires; the
@@ -43,7 +42,10 @@ run() {
   grep "^$fig = " "$OUT/$tb.log"
 }
 
-compile thctl_tb $MODEL
+# the reset test first: it needs no model
+need $RTL $CELLS/sg13g2_stdcell.v $CELLS/sg13g2_udp.v benches/logic/thctl_reset_tb.sv
 compile thctl_reset_tb ""
-run thctl_tb "logic bench: end" failures +params=$PARAMS +noise=0 +seed=1
 run thctl_reset_tb "reset test: end" unknown_outputs
+need $MODEL $PARAMS benches/logic/thctl_tb.sv
+compile thctl_tb $MODEL
+run thctl_tb "logic bench: end" failures +params=$PARAMS +noise=0 +seed=1
