@@ -30,7 +30,6 @@ module thctl_tb;
   localparam real HELD_TOL   = 0.015;    // V, the function row's bound
   localparam real VCM        = 0.15;     // input common mode
   localparam int  MAX_CYCLES = 4000;     // time-out, by count of cycles
-  localparam int  QN         = 512;
 
   logic clk = 1'b0, rst_n = 1'bx, req = 1'b0, slow = 1'b0;
   logic [7:0] nwin = 8'd0;
@@ -193,6 +192,10 @@ module thctl_tb;
     wait_idle();
   endtask
 
+  task automatic note(input string what);
+    $display("at %0.3f ns, edge %0d: %s", $realtime, edge_n, what);
+  endtask
+
   int lengths[4] = '{1, 2, 7, 64};
   initial begin
     #1.0 rst_n = 1'b0;                   // an edge, so the asynchronous reset acts before clk rises
@@ -200,11 +203,14 @@ module thctl_tb;
     rst_n = 1'b1;
     at_low(4);
     // 80 MS/s and 20 MS/s, several lengths
+    note("bursts of 1, 2, 7, 64 windows at 80 MS/s, then at 20 MS/s");
     foreach (lengths[i]) burst(lengths[i], 1'b0);
     foreach (lengths[i]) burst(lengths[i], 1'b1);
+    note("nwin 0 at both rates");
     burst(0, 1'b0);                      // nwin = 0: busy one cycle, done, no window
     burst(0, 1'b1);
     // a request during a burst is ignored (other nwin and rate, so any take-over shows)
+    note("requests during bursts");
     request(7, 1'b0);
     at_low(3);
     req = 1'b1; nwin = 8'd2; slow = 1'b1;
@@ -218,6 +224,7 @@ module thctl_tb;
     req = 1'b0;
     wait_idle();
     // a request held high: back-to-back bursts, one idle cycle between
+    note("a request held high");
     at_low();
     req = 1'b1; nwin = 8'd2; slow = 1'b0;
     at_low(12);
@@ -227,17 +234,20 @@ module thctl_tb;
     request(64, 1'b0);
     repeat (10) @(posedge clk);
     #3.0 rst_n = 1'b0;
+    note("reset in the high phase of a window");
     at_low(2);
     rst_n = 1'b1;
     at_low(4);
     burst(2, 1'b0);
     // reset mid-burst at 20 MS/s, asserted in a low phase just before a window
     request(64, 1'b1);
-    wait (dut.u_cg.GATE === 1'b1);            // enabled: a window is due at the next edge
+    @(posedge dut.u_cg.GATE);            // the second window enabled: due at the next edge
     @(negedge clk) #2.0 rst_n = 1'b0;
+    note("reset in the low phase before a window");
     at_low(2);
     rst_n = 1'b1;
     // a request held through the release is taken at the third edge after it
+    note("a request held through the reset's release");
     req = 1'b1; nwin = 8'd3; slow = 1'b0;
     at_low(3);
     req = 1'b0;
