@@ -143,10 +143,15 @@ module thctl_tb;
   end
   always @(th_clk) if (th_clk !== 1'b0 && th_clk !== 1'b1) fail("th_clk unknown");
 
+  real held_worst = 0.0;                 // V, the largest |held - input| met
+  int  held_n = 0;
   task automatic check_held(input int e);
     real held;
     #(5.0);
     held = outp - outn;
+    held_n++;
+    if (held - level(e) > held_worst) held_worst = held - level(e);
+    if (level(e) - held > held_worst) held_worst = level(e) - held;
     if (th_clk !== 1'b1) fail("th_clk low 5.0 ns after its rise");
     if (held - level(e) > HELD_TOL || level(e) - held > HELD_TOL)
       fail($sformatf("held %0.4f V at edge %0d, input %0.4f V", held, e, level(e)));
@@ -256,6 +261,8 @@ module thctl_tb;
     at_low(4);
     if (exp_q.size() != 0) fail($sformatf("%0d expected windows never came", exp_q.size()));
     $display("cycles = %0d", edge_n);
+    $display("held_samples = %0d", held_n);
+    $display("held_error_max_mv = %0.3f", held_worst * 1e3);
     $display("failures = %0d", failures);
     $display("logic bench: end");
     $finish;
