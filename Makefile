@@ -7,6 +7,8 @@
 #   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/
 #   make layout-png   docs/CELL_layout.png from those GDS (KLayout's Python module)
 #   make extract      the project's own extraction of those GDS, fingers merged, under build/extracted_own/
+#   make model-test   the real-number model in Icarus and in Verilator on one short record, compared
+#   make model-params model/params/typical.txt refitted from the model_fit bench's block runs at typical
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -128,6 +130,17 @@ build/crossings/%.rc:
 	  signoff sim $(CROSS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 $(if $(filter \
 	  blk_th_core_devices,$(*D)),--schematic) --out build/crossings/$* >build/crossings/$*.log 2>&1; \
 	  rc=$$?; echo $$(( $$(date +%s) - t0 )) >build/crossings/$*.seconds; echo $$rc >$@
+
+# The real-number model (model/anaswitch_hold.sv). Its parameters come from the block runs of the
+# model_fit bench (model/bench.py, model/fit.py); model/params/typical.txt is that bench's file at
+# typical, committed for the logic bench.
+MODEL_RUN := build/signoff/anaswitch_hold.sim.model_fit/spec/model_fit/typical
+model-test:
+	$(PYTHON) model/modeltest.py build/model-test model/params/typical.txt
+
+model-params: netlist layout extract
+	signoff sim $(CONFIG) model_fit --corner typical
+	cp $(MODEL_RUN)/model_params.txt model/params/typical.txt
 
 clean:
 	rm -rf build

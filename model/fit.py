@@ -188,10 +188,11 @@ def lstsq(columns, y, what):
     return c, y - a @ c
 
 
-def static_fit(u, u_prev, held):
-    """held = c0 + c1 u + c2 u^2 + c3 u^3 + mem u_prev: (c0, c1, c2, c3, mem), rms residue."""
-    c, e = lstsq([np.ones_like(u), u, u ** 2, u ** 3, u_prev], held, "static fit")
-    return c, float(np.sqrt(np.mean(e ** 2)))
+def static_fit(u, u_prev, held, shift):
+    """held = c0 + c1 u + c2 u^2 + c3 u^3 + mem u_prev + kb shift: ((c0, c1, c2, c3, mem), kb,
+    rms residue, largest residue)."""
+    c, e = lstsq([np.ones_like(u), u, u ** 2, u ** 3, u_prev, shift], held, "static fit")
+    return c[:5], float(c[5]), float(np.sqrt(np.mean(e ** 2))), float(np.max(np.abs(e)))
 
 
 def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, iterations=60):
@@ -334,7 +335,8 @@ def bias_shift(rises_ns, q, tau):
 def bias_fit(rises_ns, vbp_held, vbp_before):
     """VBP at the held instants = VBP before the first window + kick + shift(q, tau): the in-window
     kick at 5 ns, the lasting kick q per window and its recovery tau (ns) through the bias diode;
-    tau by a search over 5 to 2000 ns, the rest by least squares. Returns kick, q, tau, rms."""
+    tau by a search over 5 to 2000 ns (a grid, then golden sections), the rest by least squares.
+    Returns kick, q, tau, rms."""
     best = None
     for tau in np.exp(np.linspace(math.log(5.0), math.log(2000.0), 600)):
         unit = bias_shift(rises_ns, 1.0, tau)
@@ -342,14 +344,29 @@ def bias_fit(rises_ns, vbp_held, vbp_before):
         rms = float(np.sqrt(np.mean(e ** 2)))
         if best is None or rms < best[3]:
             best = (float(c[0]), float(c[1]), float(tau), rms)
-    for _ in range(40):                       # refine tau by golden-section steps around the best
-        kick, q, tau, rms = best
-        for t2 in (tau * 0.995, tau * 1.005):
-            unit = bias_shift(rises_ns, 1.0, t2)
-            c, e = lstsq([np.ones_like(unit), unit], vbp_held - vbp_before, "bias fit")
-            r2 = float(np.sqrt(np.mean(e ** 2)))
-            if r2 < best[3]:
-                best = (float(c[0]), float(c[1]), float(t2), r2)
+    def rms_at(tau):
+        unit = bias_shift(rises_ns, 1.0, tau)
+        c, e = lstsq([np.ones_like(unit), unit], vbp_held - vbp_before, "bias fit")
+        return float(np.sqrt(np.mean(e ** 2))), float(c[0]), float(c[1])
+
+    # golden-section search on log(tau) between the grid's neighbours of the best
+    lo, hi = math.log(best[2]) - 0.02, math.log(best[2]) + 0.02
+    g = (math.sqrt(5) - 1) / 2
+    x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
+    f1, f2 = rms_at(math.exp(x1))[0], rms_at(math.exp(x2))[0]
+    for _ in range(60):
+        if f1 < f2:
+            hi, x2, f2 = x2, x1, f1
+            x1 = hi - g * (hi - lo)
+            f1 = rms_at(math.exp(x1))[0]
+        else:
+            lo, x1, f1 = x1, x2, f2
+            x2 = lo + g * (hi - lo)
+            f2 = rms_at(math.exp(x2))[0]
+    tau = math.exp((lo + hi) / 2)
+    rms, kick, q = rms_at(tau)
+    if rms <= best[3]:
+        best = (kick, q, tau, rms)
     if not best[2] < 1999.0:
         raise FitError(f"bias fit: no recovery time below 2 us ({best})")
     return best
@@ -376,14 +393,12 @@ def fit_levels(path, vdd):
     for side, src in (("p", "inps"), ("n", "inns")):
         u = at(w, src, th) - VCM
         held = at(w, "OUT" + side.upper(), th)
-        c, e = lstsq([np.ones(len(every)), u[every], u[every] ** 2, u[every] ** 3, u[every - 1],
-                      shift[every]], held[every], "static fit")
+        c, kb, rms, worst = static_fit(u[every], u[every - 1], held[every], shift[every])
         t_on = rises[a] + p["t_gon_on_ns"] * 1e-9 + 0.05e-9
         alpha, beta, theta, crms = coth_fit(w, side.upper(), t_on, th[a], vdd)
         tau0 = switch_tau(w, side.upper(), rises, p["t_trk_on_ns"], p["t_trk_off_ns"], a)
         res["sides"][side] = {
-            "static": c[:5], "kb": float(c[5]), "static_rms_v": float(np.sqrt(np.mean(e ** 2))),
-            "static_max_v": float(np.max(np.abs(e))), "alpha": alpha, "beta": beta,
+            "static": c, "kb": kb, "static_rms_v": rms, "static_max_v": worst, "alpha": alpha, "beta": beta,
             "theta": theta, "coth_rms": crms, "tau0": tau0}
     return res
 

@@ -6,7 +6,7 @@
 *   burst A  27 cycles at 80 MS/s from t = 2 ns: 3 lead-in cycles at 0 V, then 24 levels +-k/12 of
 *            the full scale (k = 12, 6, 9, 3, 11, 1, 7, 4, 10, 2, 8, 5), each followed by its
 *            negative (odd-symmetric pairs: they set the even terms apart from the odd ones)
-*   stop     1 us with CLK low (powered down)
+*   stop     400 ns with CLK low (powered down; the fit takes VBP's recovery time from the whole run)
 *   burst B  4 cycles at 80 MS/s: +FS, -FS, 0, +FS/2 (the first is the bias step after a long stop)
 *   burst C  6 cycles at 20 MS/s, the same 6.25 ns high time: -FS, +FS, 0, -FS/2, +FS/2, 0
 * Each level is set 3 ns before its CLK rise, while the IP is powered down. CLK edges 125 ps
@@ -29,10 +29,10 @@ vclk clks 0 pwl(
 + 214.5000n 0 214.6250n {vdd} 220.7500n {vdd} 220.8750n 0 227.0000n 0 227.1250n {vdd} 233.2500n {vdd} 233.3750n 0 239.5000n 0 239.6250n {vdd} 245.7500n {vdd} 245.8750n 0
 + 252.0000n 0 252.1250n {vdd} 258.2500n {vdd} 258.3750n 0 264.5000n 0 264.6250n {vdd} 270.7500n {vdd} 270.8750n 0 277.0000n 0 277.1250n {vdd} 283.2500n {vdd} 283.3750n 0
 + 289.5000n 0 289.6250n {vdd} 295.7500n {vdd} 295.8750n 0 302.0000n 0 302.1250n {vdd} 308.2500n {vdd} 308.3750n 0 314.5000n 0 314.6250n {vdd} 320.7500n {vdd} 320.8750n 0
-+ 327.0000n 0 327.1250n {vdd} 333.2500n {vdd} 333.3750n 0 1339.5000n 0 1339.6250n {vdd} 1345.7500n {vdd} 1345.8750n 0 1352.0000n 0 1352.1250n {vdd} 1358.2500n {vdd} 1358.3750n 0
-+ 1364.5000n 0 1364.6250n {vdd} 1370.7500n {vdd} 1370.8750n 0 1377.0000n 0 1377.1250n {vdd} 1383.2500n {vdd} 1383.3750n 0 1427.0000n 0 1427.1250n {vdd} 1433.2500n {vdd} 1433.3750n 0
-+ 1477.0000n 0 1477.1250n {vdd} 1483.2500n {vdd} 1483.3750n 0 1527.0000n 0 1527.1250n {vdd} 1533.2500n {vdd} 1533.3750n 0 1577.0000n 0 1577.1250n {vdd} 1583.2500n {vdd} 1583.3750n 0
-+ 1627.0000n 0 1627.1250n {vdd} 1633.2500n {vdd} 1633.3750n 0 1677.0000n 0 1677.1250n {vdd} 1683.2500n {vdd} 1683.3750n 0)
++ 327.0000n 0 327.1250n {vdd} 333.2500n {vdd} 333.3750n 0 739.5000n 0 739.6250n {vdd} 745.7500n {vdd} 745.8750n 0 752.0000n 0 752.1250n {vdd} 758.2500n {vdd} 758.3750n 0
++ 764.5000n 0 764.6250n {vdd} 770.7500n {vdd} 770.8750n 0 777.0000n 0 777.1250n {vdd} 783.2500n {vdd} 783.3750n 0 827.0000n 0 827.1250n {vdd} 833.2500n {vdd} 833.3750n 0
++ 877.0000n 0 877.1250n {vdd} 883.2500n {vdd} 883.3750n 0 927.0000n 0 927.1250n {vdd} 933.2500n {vdd} 933.3750n 0 977.0000n 0 977.1250n {vdd} 983.2500n {vdd} 983.3750n 0
++ 1027.0000n 0 1027.1250n {vdd} 1033.2500n {vdd} 1033.3750n 0 1077.0000n 0 1077.1250n {vdd} 1083.2500n {vdd} 1083.3750n 0)
 vinp inps 0 pwl(
 + 0 {cm+(0.000000)/2} 11.5000n {cm+(0.000000)/2} 12.0000n {cm+(0.000000)/2} 24.0000n {cm+(0.000000)/2} 24.5000n {cm+(0.000000)/2}
 + 36.5000n {cm+(0.000000)/2} 37.0000n {cm+(0.250000)/2} 49.0000n {cm+(0.250000)/2} 49.5000n {cm+(-0.250000)/2} 61.5000n {cm+(-0.250000)/2} 62.0000n {cm+(0.125000)/2}
@@ -43,10 +43,10 @@ vinp inps 0 pwl(
 + 224.0000n {cm+(0.083333)/2} 224.5000n {cm+(-0.083333)/2} 236.5000n {cm+(-0.083333)/2} 237.0000n {cm+(0.208333)/2} 249.0000n {cm+(0.208333)/2} 249.5000n {cm+(-0.208333)/2}
 + 261.5000n {cm+(-0.208333)/2} 262.0000n {cm+(0.041667)/2} 274.0000n {cm+(0.041667)/2} 274.5000n {cm+(-0.041667)/2} 286.5000n {cm+(-0.041667)/2} 287.0000n {cm+(0.166667)/2}
 + 299.0000n {cm+(0.166667)/2} 299.5000n {cm+(-0.166667)/2} 311.5000n {cm+(-0.166667)/2} 312.0000n {cm+(0.104167)/2} 324.0000n {cm+(0.104167)/2} 324.5000n {cm+(-0.104167)/2}
-+ 1336.5000n {cm+(-0.104167)/2} 1337.0000n {cm+(0.250000)/2} 1349.0000n {cm+(0.250000)/2} 1349.5000n {cm+(-0.250000)/2} 1361.5000n {cm+(-0.250000)/2} 1362.0000n {cm+(0.000000)/2}
-+ 1374.0000n {cm+(0.000000)/2} 1374.5000n {cm+(0.125000)/2} 1424.0000n {cm+(0.125000)/2} 1424.5000n {cm+(-0.250000)/2} 1474.0000n {cm+(-0.250000)/2} 1474.5000n {cm+(0.250000)/2}
-+ 1524.0000n {cm+(0.250000)/2} 1524.5000n {cm+(0.000000)/2} 1574.0000n {cm+(0.000000)/2} 1574.5000n {cm+(-0.125000)/2} 1624.0000n {cm+(-0.125000)/2} 1624.5000n {cm+(0.125000)/2}
-+ 1674.0000n {cm+(0.125000)/2} 1674.5000n {cm+(0.000000)/2})
++ 736.5000n {cm+(-0.104167)/2} 737.0000n {cm+(0.250000)/2} 749.0000n {cm+(0.250000)/2} 749.5000n {cm+(-0.250000)/2} 761.5000n {cm+(-0.250000)/2} 762.0000n {cm+(0.000000)/2}
++ 774.0000n {cm+(0.000000)/2} 774.5000n {cm+(0.125000)/2} 824.0000n {cm+(0.125000)/2} 824.5000n {cm+(-0.250000)/2} 874.0000n {cm+(-0.250000)/2} 874.5000n {cm+(0.250000)/2}
++ 924.0000n {cm+(0.250000)/2} 924.5000n {cm+(0.000000)/2} 974.0000n {cm+(0.000000)/2} 974.5000n {cm+(-0.125000)/2} 1024.0000n {cm+(-0.125000)/2} 1024.5000n {cm+(0.125000)/2}
++ 1074.0000n {cm+(0.125000)/2} 1074.5000n {cm+(0.000000)/2})
 vinn inns 0 pwl(
 + 0 {cm-(0.000000)/2} 11.5000n {cm-(0.000000)/2} 12.0000n {cm-(0.000000)/2} 24.0000n {cm-(0.000000)/2} 24.5000n {cm-(0.000000)/2}
 + 36.5000n {cm-(0.000000)/2} 37.0000n {cm-(0.250000)/2} 49.0000n {cm-(0.250000)/2} 49.5000n {cm-(-0.250000)/2} 61.5000n {cm-(-0.250000)/2} 62.0000n {cm-(0.125000)/2}
@@ -57,15 +57,15 @@ vinn inns 0 pwl(
 + 224.0000n {cm-(0.083333)/2} 224.5000n {cm-(-0.083333)/2} 236.5000n {cm-(-0.083333)/2} 237.0000n {cm-(0.208333)/2} 249.0000n {cm-(0.208333)/2} 249.5000n {cm-(-0.208333)/2}
 + 261.5000n {cm-(-0.208333)/2} 262.0000n {cm-(0.041667)/2} 274.0000n {cm-(0.041667)/2} 274.5000n {cm-(-0.041667)/2} 286.5000n {cm-(-0.041667)/2} 287.0000n {cm-(0.166667)/2}
 + 299.0000n {cm-(0.166667)/2} 299.5000n {cm-(-0.166667)/2} 311.5000n {cm-(-0.166667)/2} 312.0000n {cm-(0.104167)/2} 324.0000n {cm-(0.104167)/2} 324.5000n {cm-(-0.104167)/2}
-+ 1336.5000n {cm-(-0.104167)/2} 1337.0000n {cm-(0.250000)/2} 1349.0000n {cm-(0.250000)/2} 1349.5000n {cm-(-0.250000)/2} 1361.5000n {cm-(-0.250000)/2} 1362.0000n {cm-(0.000000)/2}
-+ 1374.0000n {cm-(0.000000)/2} 1374.5000n {cm-(0.125000)/2} 1424.0000n {cm-(0.125000)/2} 1424.5000n {cm-(-0.250000)/2} 1474.0000n {cm-(-0.250000)/2} 1474.5000n {cm-(0.250000)/2}
-+ 1524.0000n {cm-(0.250000)/2} 1524.5000n {cm-(0.000000)/2} 1574.0000n {cm-(0.000000)/2} 1574.5000n {cm-(-0.125000)/2} 1624.0000n {cm-(-0.125000)/2} 1624.5000n {cm-(0.125000)/2}
-+ 1674.0000n {cm-(0.125000)/2} 1674.5000n {cm-(0.000000)/2})
++ 736.5000n {cm-(-0.104167)/2} 737.0000n {cm-(0.250000)/2} 749.0000n {cm-(0.250000)/2} 749.5000n {cm-(-0.250000)/2} 761.5000n {cm-(-0.250000)/2} 762.0000n {cm-(0.000000)/2}
++ 774.0000n {cm-(0.000000)/2} 774.5000n {cm-(0.125000)/2} 824.0000n {cm-(0.125000)/2} 824.5000n {cm-(-0.250000)/2} 874.0000n {cm-(-0.250000)/2} 874.5000n {cm-(0.250000)/2}
++ 924.0000n {cm-(0.250000)/2} 924.5000n {cm-(0.000000)/2} 974.0000n {cm-(0.000000)/2} 974.5000n {cm-(-0.125000)/2} 1024.0000n {cm-(-0.125000)/2} 1024.5000n {cm-(0.125000)/2}
++ 1074.0000n {cm-(0.125000)/2} 1074.5000n {cm-(0.000000)/2})
 .control
 set num_threads=1
 save v(clks) v(inps) v(inns) v(OUTP) v(OUTN) v(VDD) v(xdut.PON) v(xdut.GON) v(xdut.TRK) v(xdut.VGP) v(xdut.VGN) v(xdut.VBP)
-* the last CLK rise is at 1677 ns; the run ends with its powered-down half
-tran 10p 1689.5n
+* the last CLK rise is at 1077 ns; the run ends with its powered-down half
+tran 10p 1089.5n
 wrdata levels_wave.txt v(clks) v(inps) v(inns) v(OUTP) v(OUTN) v(VDD) v(xdut.PON) v(xdut.GON) v(xdut.TRK) v(xdut.VGP) v(xdut.VGN) v(xdut.VBP)
 .endc
 .end

@@ -7,7 +7,10 @@
 * (bin 31, near but not at the row's 38.125 MHz), 4 lead-in cycles from the operating point with
 * CLK low, as benches/sfdr.sp. The run writes the nodes that the fit reads to tracking_wave.txt
 * (wrdata, 11 digits); the fit takes the held outputs 5.0 ns after each CLK rise (50 %).
+* Tolerances ten times tighter than the configuration's (after the header, so they win): the
+* terms fitted here are a few microvolts, which reltol 1e-4 does not resolve.
 .include header.spice
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-16
 .include cells.spice
 .param T=12.5n tr=125p pw={6.25n-tr} td=2n fin=38.75meg cm=0.15 amp=0.125
 .include $ROOT/benches/dut.inc
