@@ -9,6 +9,7 @@
 #   make extract      the project's own extraction of those GDS, fingers merged, under build/extracted_own/
 #   make model-test   the real-number model in Icarus and in Verilator on one short record, compared
 #   make model-params model/params/typical.txt refitted from the model_fit bench's block runs at typical
+#   make logic        the burst sequencer's Icarus bench and reset test (benches/logic/run.sh), under build/logic/
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -141,6 +142,12 @@ model-test:
 model-params: netlist layout extract
 	signoff sim $(CONFIG) model_fit --corner typical
 	cp $(MODEL_RUN)/model_params.txt model/params/typical.txt
+
+# The burst sequencer rtl/thctl.sv: its self-checking bench around the model and its reset test,
+# the same command as the logic bench of signoff/anaswitch_hold.toml.
+.PHONY: logic
+logic:
+	sh benches/logic/run.sh
 
 clean:
 	rm -rf build

@@ -19,7 +19,9 @@
 //  - the held differential output, read 5.0 ns after each th_clk rise, is within HELD_TOL = 15 mV
 //    (the function row's error bound) of the input level of the expected window's cycle; levels
 //    of any two cycles up to eight apart differ by at least 60 mV, so a missing or shifted
-//    window also misses here.
+//    window also misses here;
+//  - at adc_strobe's fall (the ADC's capture) each output still equals its held sample within
+//    CAPTURE_TOL = 1 mV: the strobe comes before the model's GON fall (DR15; zero logic delay).
 // Prints `failures = N`; ends with `logic bench: end`. A time-out (MAX_CYCLES clk cycles) or a
 // missing parameter file ends it with $fatal and no figure.
 `timescale 1ns/1ps
@@ -28,6 +30,7 @@ module thctl_tb;
   localparam real TH         = 6.25;     // its high time: every window's width
   localparam real TOL        = 0.01;     // 10 ps, the cell model's time precision
   localparam real HELD_TOL   = 0.015;    // V, the function row's bound
+  localparam real CAPTURE_TOL = 0.001;   // V, the settle row's 1 mV: the tail after 5.0 ns
   localparam real VCM        = 0.15;     // input common mode
   localparam int  MAX_CYCLES = 4000;     // time-out, by count of cycles
 
@@ -145,11 +148,14 @@ module thctl_tb;
 
   real held_worst = 0.0;                 // V, the largest |held - input| met
   int  held_n = 0;
+  real held_p, held_n_v;                 // the latest held sample of each side, for the ADC's capture
+  bit  held_valid = 0;
   task automatic check_held(input int e);
     real held;
     #(5.0);
     held = outp - outn;
     held_n++;
+    held_p = outp; held_n_v = outn; held_valid = 1;
     if (held - level(e) > held_worst) held_worst = held - level(e);
     if (level(e) - held > held_worst) held_worst = level(e) - held;
     if (th_clk !== 1'b1) fail("th_clk low 5.0 ns after its rise");
@@ -158,6 +164,16 @@ module thctl_tb;
   endtask
 
   // ---- adc_strobe, GATE, busy, done ----------------------------------------------------------
+  // the ADC captures on adc_strobe's fall: each output must still be its held sample there (valid
+  // until GON falls, the model's t_gon_off after CLK's fall; DR15), within CAPTURE_TOL; each side,
+  // since both sides leave together toward VDD once GON falls
+  always @(negedge adc_strobe) begin
+    if (held_valid && (outp - held_p > CAPTURE_TOL || held_p - outp > CAPTURE_TOL
+                       || outn - held_n_v > CAPTURE_TOL || held_n_v - outn > CAPTURE_TOL))
+      fail($sformatf("ADC capture %0.4f / %0.4f V at the strobe's fall, held %0.4f / %0.4f V",
+                     outp, outn, held_p, held_n_v));
+    held_valid = 0;
+  end
   always @(adc_strobe or th_clk) #0 if (adc_strobe !== th_clk) fail("adc_strobe differs from th_clk");
   always @(dut.u_cg.GATE)
     if (rst_n === 1'b1 && clk !== 1'b1) fail("clock-gate GATE changed while clk is low");
