@@ -10,6 +10,7 @@
 #   make model-test   the real-number model in Icarus and in Verilator on one short record, compared
 #   make model-params model/params/typical.txt refitted from the model_fit bench's block runs at typical
 #   make logic        the burst sequencer's Icarus bench and reset test (benches/logic/run.sh), under build/logic/
+#   make logic-png    docs/thctl_burst.png: two bursts of the logic bench, thctl and the model's outputs
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -145,9 +146,15 @@ model-params: netlist layout extract
 
 # The burst sequencer rtl/thctl.sv: its self-checking bench around the model and its reset test,
 # the same command as the logic bench of signoff/anaswitch_hold.toml.
-.PHONY: logic
+.PHONY: logic logic-png
 logic:
 	sh benches/logic/run.sh
+
+# the datasheet's plot of two bursts: the logic bench once more with +trace (50 ps samples)
+logic-png: logic $(VENV)/bin/python
+	vvp -n build/logic/thctl_tb.vvp +params=model/params/typical.txt +noise=0 +seed=1 \
+	  +trace=build/logic/trace.txt >build/logic/trace.log
+	$(VENV)/bin/python scripts/plot_logic.py build/logic/trace.txt docs/thctl_burst.png
 
 clean:
 	rm -rf build

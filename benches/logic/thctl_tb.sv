@@ -22,6 +22,7 @@
 //    window also misses here;
 //  - at adc_strobe's fall (the ADC's capture) each output still equals its held sample within
 //    CAPTURE_TOL = 1 mV: the strobe comes before the model's GON fall (DR15; zero logic delay).
+// +trace=FILE writes the waveforms every 50 ps for the datasheet's plot.
 // Prints `failures = N`; ends with `logic bench: end`. A time-out (MAX_CYCLES clk cycles) or a
 // missing parameter file ends it with $fatal and no figure.
 `timescale 1ns/1ps
@@ -185,6 +186,22 @@ module thctl_tb;
   always @(negedge rst_n) begin
     #0.1;
     if (busy !== 1'b0 || done !== 1'b0) fail("busy or done not cleared by reset");
+  end
+
+  // ---- +trace=FILE: every 50 ps, for the datasheet's plot (scripts/plot_logic.py); no check reads it
+  initial begin : trace
+    string file;
+    int fd;
+    if ($value$plusargs("trace=%s", file)) begin
+      fd = $fopen(file, "w");
+      if (fd == 0) $fatal(1, "logic bench: can't write %s", file);
+      $fdisplay(fd, "# t_ns clk th_clk req busy done outp_v outn_v inp_v inn_v");
+      forever begin
+        $fdisplay(fd, "%0.3f %b %b %b %b %b %0.5f %0.5f %0.5f %0.5f", $realtime, clk, th_clk, req,
+                  busy, done, outp, outn, inp, inn);
+        #0.05;
+      end
+    end
   end
 
   // ---- time-out ---------------------------------------------------------------------------
