@@ -7,6 +7,7 @@
 #   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/
 #   make layout-png   docs/CELL_layout.png from those GDS (KLayout's Python module)
 #   make extract      the project's own extraction of those GDS, fingers merged, under build/extracted_own/
+#   make flow         rtl/thctl.sv through the kit's stock OpenROAD flow and its slow and fast STA (flow/run.sh), under build/flow/
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -23,7 +24,7 @@ VENV     := build/venv
 BENCH    ?= function
 CORNER   ?= typical
 
-.PHONY: all netlist layout layout-png extract function sim test check crossings clean
+.PHONY: all netlist layout layout-png extract function sim test check crossings flow clean
 all: function
 
 netlist: $(NETLISTS)
@@ -128,6 +129,12 @@ build/crossings/%.rc:
 	  signoff sim $(CROSS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 $(if $(filter \
 	  blk_th_core_devices,$(*D)),--schematic) --out build/crossings/$* >build/crossings/$*.log 2>&1; \
 	  rc=$$?; echo $$(( $$(date +%s) - t0 )) >build/crossings/$*.seconds; echo $$rc >$@
+
+# The burst sequencer through OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2): synthesis to
+# route and final under build/flow/, then static timing at the slow and at the fast corner; prints
+# route_violations, the slacks and strobe_skew_ns. signoff runs the same script as the bench 'flow'.
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
