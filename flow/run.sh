@@ -21,6 +21,8 @@ rm -rf "$OUT"
 mkdir -p "$OUT/home"
 # The tools' own settings and caches stay in the build too (CI runs with an empty HOME).
 export HOME="$ROOT/$OUT/home"
+mkdir -m 700 "$OUT/runtime"
+export XDG_RUNTIME_DIR="$ROOT/$OUT/runtime"
 
 t0=$(date +%s)
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" PROJECT_DIR="$ROOT" \

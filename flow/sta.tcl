@@ -26,17 +26,23 @@ read_spef $results/6_final.spef
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set_propagated_clock [all_clocks]
+# Every driver's net must carry the extraction's parasitics, or its delay would be a guess.
+with_output_to_variable annotation { report_parasitic_annotation }
+if {![regexp {Found 0 unannotated drivers} $annotation] || ![regexp {Found 0 partially unannotated drivers} $annotation]} {
+  error "nets without parasitics from 6_final.spef:\n$annotation"
+}
 
 # The falling edge (CLK's fall, DR15) at an output port: the latest (max) or earliest (min) arrival
-# of clk's falling source edge, less the edge's time, with the path's pins.
+# of a clock path from a falling source edge (clk's, or a clock generated from it), less that
+# edge's time, with the path's pins.
 proc fall_arrival {pin side} {
   set vertex [lindex [$pin vertices] 0]
   set best ""
   set paths [$vertex path_iterator fall $side]
   while {[$paths has_next]} {
     set path [$paths next]
-    if {![regexp {^\S+ \S+ \S+ clk v \(clock prop\)} [$path tag]]} continue
-    set t [expr {[$path arrival] - [[sta::find_clock clk] time fall]}]
+    if {![regexp {^\S+ \S+ \S+ (\S+) v \(clock prop\)} [$path tag] -> clock]} continue
+    set t [expr {[$path arrival] - [[sta::find_clock $clock] time fall]}]
     if {$best eq "" || ($side eq "max" ? $t > [lindex $best 0] : $t < [lindex $best 0])} {
       set best [list $t [$path pins]]
     }
@@ -45,7 +51,7 @@ proc fall_arrival {pin side} {
   return $best
 }
 
-# The same edge at an inner pin: either transition there, as long as clk's fall launched it.
+# The same edge at an inner pin: either transition there, as long as a clock's fall launched it.
 proc pin_arrival {pin side} {
   set vertex [lindex [$pin vertices] 0]
   set best ""
@@ -53,8 +59,8 @@ proc pin_arrival {pin side} {
     set paths [$vertex path_iterator $edge $side]
     while {[$paths has_next]} {
       set path [$paths next]
-      if {![regexp {^\S+ \S+ \S+ clk v \(clock prop\)} [$path tag]]} continue
-      set t [expr {[$path arrival] - [[sta::find_clock clk] time fall]}]
+      if {![regexp {^\S+ \S+ \S+ (\S+) v \(clock prop\)} [$path tag] -> clock]} continue
+      set t [expr {[$path arrival] - [[sta::find_clock $clock] time fall]}]
       if {$best eq "" || ($side eq "max" ? $t > $best : $t < $best)} { set best $t }
     }
     $paths finish
@@ -102,3 +108,4 @@ close $f
 report_checks -path_delay max -format full_clock_expanded -digits 4 -fields {slew cap fanout}
 report_checks -path_delay min -format full_clock_expanded -digits 4 -fields {slew cap fanout}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+check_setup -verbose

@@ -30,5 +30,7 @@ set_input_delay {*}$outside -min 0.1 $inputs
 set outputs [get_ports {busy done}]
 set_output_delay {*}$outside -max 2.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
-# th_clk and adc_strobe are clk through the clock gate, sent on as clocks with no flop: no data
-# budget; flow/sta.tcl measures their falling edges' arrival (strobe_skew_ns).
+# th_clk and adc_strobe leave the block as clocks: clk through the clock gate (sg13g2_lgcp_1,
+# whose only arc to GCLK is from CLK), sent on with no flop. No check here counts from them, so
+# neither needs a generated clock; they are the two unconstrained endpoints that check_setup
+# lists. flow/sta.tcl measures their falling edges at the ports (strobe_skew_ns).

@@ -373,3 +373,27 @@ track-and-hold's model with the same interface (not in the repository), unless a
 - Fix: the held-sample check is its own always block on th_clk's rise, which takes the edge
   first and then waits the 5.0 ns (a second rise within that time is the width check's).
 - After: failures = 0; a gate enable delayed by one cycle (a scratch copy) gives 185 held misses.
+
+## The burst sequencer's flow (flow/run.sh)
+
+Figures from `signoff sim signoff/anaswitch_hold.toml flow` or `sh flow/run.sh` (OpenROAD-flow-scripts'
+stock flow on ihp-sg13g2, then flow/sta.tcl at the slow and the fast corner, routed design,
+OpenRCX parasitics), on rtl/thctl.sv unless an entry says otherwise.
+
+### F1. The flow wrote outside the project
+- Seen: the final stage's log read "XDG_RUNTIME_DIR not set, defaulting to '/tmp/runtime-root'",
+  and KLayout and the GUI left .klayout and .local in HOME (a scratch run on a throw-away stand-in
+  of thctl with the same ports, not in the repository).
+- Cause: the stock flow's last stage renders its report images through Qt, which makes a runtime
+  folder in /tmp when XDG_RUNTIME_DIR is unset; KLayout keeps its settings in HOME.
+- Fix: flow/run.sh sets HOME and XDG_RUNTIME_DIR to folders under build/flow/.
+- After: a fresh clone run with an empty HOME writes nothing outside build/flow/.
+
+### F2. The strobe's edge not found once the forwarded clocks were generated clocks
+- Seen: flow/sta.tcl stopped at slow with "no falling edge of clk reaches th_clk".
+- Cause: a generated clock on each of the ports th_clk and adc_strobe (tried so that neither would
+  be an unconstrained endpoint) makes the paths at the port carry the generated clock's tag, and
+  the measurement looked for clk's alone; check_setup still listed both ports as unconstrained.
+- Fix: no generated clocks, since no check counts from th_clk or adc_strobe (the SDC says so);
+  flow/sta.tcl takes the falling edge of any clock path at a port, less that clock's fall time.
+- After: strobe_skew_ns = 0.0156 (slow), 0.0064 (fast).
