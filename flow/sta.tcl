@@ -104,8 +104,8 @@ foreach {side name} {max late min early} {
 }
 close $f
 
-# For the reader: the worst paths, the checks that fail, and the electrical limits.
+# For the reader: the worst paths, the electrical limits and pulse widths that fail, and what is unconstrained.
 report_checks -path_delay max -format full_clock_expanded -digits 4 -fields {slew cap fanout}
 report_checks -path_delay min -format full_clock_expanded -digits 4 -fields {slew cap fanout}
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
 check_setup -verbose
