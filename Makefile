@@ -11,6 +11,7 @@
 #   make model-params model/params/typical.txt refitted from the model_fit bench's block runs at typical
 #   make logic        the burst sequencer's Icarus bench and reset test (benches/logic/run.sh), under build/logic/
 #   make logic-png    docs/thctl_burst.png: two bursts of the logic bench, thctl and the model's outputs
+#   make flow         rtl/thctl.sv through the kit's stock OpenROAD flow and its slow and fast STA (flow/run.sh), under build/flow/
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -27,7 +28,7 @@ VENV     := build/venv
 BENCH    ?= function
 CORNER   ?= typical
 
-.PHONY: all netlist layout layout-png extract function sim test check crossings clean
+.PHONY: all netlist layout layout-png extract function sim test check crossings flow clean
 all: function
 
 netlist: $(NETLISTS)
@@ -155,6 +156,12 @@ logic-png: logic $(VENV)/bin/python
 	vvp -n build/logic/thctl_tb.vvp +params=model/params/typical.txt +noise=0 +seed=1 \
 	  +trace=build/logic/trace.txt >build/logic/trace.log
 	$(VENV)/bin/python scripts/plot_logic.py build/logic/trace.txt docs/thctl_burst.png
+
+# The burst sequencer through OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2): synthesis to
+# route and final under build/flow/, then static timing at the slow and at the fast corner; prints
+# route_violations, the slacks and strobe_skew_ns. signoff runs the same script as the bench 'flow'.
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
