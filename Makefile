@@ -142,5 +142,11 @@ model-params: netlist layout extract
 	signoff sim $(CONFIG) model_fit --corner typical
 	cp $(MODEL_RUN)/model_params.txt model/params/typical.txt
 
+# The datasheet's model plots (build/model_spectrum.png, build/model_settling.png) from a run of the
+# model bench at typical (signoff sim ... model --corner typical)
+MODEL_BENCH_RUN := build/signoff/anaswitch_hold.sim.model/spec/model/typical
+model-plots: $(VENV)/bin/python
+	$(VENV)/bin/python model/plot_model.py $(MODEL_BENCH_RUN) build
+
 clean:
 	rm -rf build

@@ -128,13 +128,15 @@ def run_ngspice(name, deck, folder, header, netlist, minutes=30):
 
 
 def block_runs(names, runs, header, netlist):
-    """The runs, at most three at once (the longest first). Returns {name: wall seconds}."""
+    """The runs, at most three at once (MODEL_JOBS, if set, lowers it; the longest first).
+    Returns {name: wall seconds}."""
     jobs = {}
     for n in names:
         src = os.path.join(ROOT, "benches", "sfdr.sp") if n == "sfdr" else os.path.join(MODEL, "decks", n + ".sp")
         jobs[n] = deck_text(src)
     walls = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    jobs_at_once = min(3, max(1, int(os.environ.get("MODEL_JOBS", "3"))))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_at_once) as pool:
         futs = {pool.submit(run_ngspice, n, jobs[n], os.path.join(runs, n), header, netlist): n for n in names}
         errors = []
         for f in concurrent.futures.as_completed(futs):

@@ -243,8 +243,9 @@ def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, iterations=60):
 
 
 def switch_tau(wave, side, rises, t_on_ns, t_off_ns, ks):
-    """tau0 of the switch (ns) from the held node's steps in the DC windows: the time from 90 % to
-    10 % of the step in V(VG), over ln 9, median over the windows whose step exceeds 0.1 V."""
+    """tau0 of the switch (ns) from the held node's steps in the DC windows: the time from 80 % to
+    30 % of the step in V(VG), over ln(8/3), median over the windows whose step exceeds 0.1 V
+    (30 %, not 10 %: a slow switch still gets there inside the track phase)."""
     t, vg = wave["t"], wave["VG" + side]
     taus = []
     for k in ks:
@@ -256,10 +257,10 @@ def switch_tau(wave, side, rises, t_on_ns, t_off_ns, ks):
         if abs(step) < 0.1:
             continue
         e = (v - final) / step
-        t90 = crossings(tt, e, 0.9, False)
-        t10 = crossings(tt, e, 0.1, False)
-        if len(t90) and len(t10) and t10[0] > t90[0]:
-            taus.append((t10[0] - t90[0]) * 1e9 / math.log(9))
+        t80 = crossings(tt, e, 0.8, False)
+        t30 = crossings(tt, e, 0.3, False)
+        if len(t80) and len(t30) and t30[0] > t80[0]:
+            taus.append((t30[0] - t80[0]) * 1e9 / math.log(8 / 3))
     if len(taus) < 3:
         raise FitError(f"switch tau of side {side}: {len(taus)} steps found, 3 or more expected")
     return float(np.median(taus))
@@ -377,7 +378,11 @@ def steady_shift(q, tau, period):
     return q / math.expm1(period / tau)
 
 
-def fit_levels(path, vdd):
+def fit_levels(path, vdd, t_sample=None):
+    """Timing, bias, static terms, coth and the switch's tau0 from the levels run. The static fit
+    takes each sample as the model's switch holds it (tracked from the last sample with tau0 up
+    to t_sample, TRK's fall until the tracking fit gives the aperture), so that a slow switch's
+    residue is not counted twice (in the switch and in mem)."""
     w = read_wave(path, LEVELS_NAMES)
     rises, falls = clock_edges(w, vdd, LEVELS_CYCLES)
     a = np.array(LEVELS_A)
@@ -391,12 +396,15 @@ def fit_levels(path, vdd):
     shift = bias_shift(r_ns, q, tau) - steady_shift(q, tau, res["t80_ns"])
     every = np.arange(1, LEVELS_CYCLES)       # each cycle but the first (no last sample before it)
     for side, src in (("p", "inps"), ("n", "inns")):
-        u = at(w, src, th) - VCM
+        tau0 = switch_tau(w, side.upper(), rises, p["t_trk_on_ns"], p["t_trk_off_ns"], a)
+        ts = t_sample[side] if t_sample else p["t_trk_off_ns"]
+        source = w[src] - VCM
+        u_of_t = lambda tn, source=source: np.interp(tn * 1e-9, w["t"], source)
+        u = tracked_fast(u_of_t, r_ns + p["t_trk_on_ns"], r_ns + ts, np.array([tau0, 0.0, 0.0]))
         held = at(w, "OUT" + side.upper(), th)
         c, kb, rms, worst = static_fit(u[every], u[every - 1], held[every], shift[every])
         t_on = rises[a] + p["t_gon_on_ns"] * 1e-9 + 0.05e-9
         alpha, beta, theta, crms = coth_fit(w, side.upper(), t_on, th[a], vdd)
-        tau0 = switch_tau(w, side.upper(), rises, p["t_trk_on_ns"], p["t_trk_off_ns"], a)
         res["sides"][side] = {
             "static": c, "kb": kb, "static_rms_v": rms, "static_max_v": worst, "alpha": alpha, "beta": beta,
             "theta": theta, "coth_rms": crms, "tau0": tau0}
@@ -512,8 +520,15 @@ def dominant_pole_noise(path):
 
 def fit_all(runs, vdd):
     """Every block run's fit: (parameters, diagnostics)."""
-    lv = fit_levels(os.path.join(runs, "levels", "levels_wave.txt"), vdd)
-    tr = fit_tracking(os.path.join(runs, "tracking", "tracking_wave.txt"), vdd, lv)
+    levels = os.path.join(runs, "levels", "levels_wave.txt")
+    tracking = os.path.join(runs, "tracking", "tracking_wave.txt")
+    # two passes: the static terms with the sampling instant at TRK's fall, the tracking terms
+    # (and the aperture), then both again with the fitted sampling instant
+    lv = fit_levels(levels, vdd)
+    tr = fit_tracking(tracking, vdd, lv)
+    t_sample = {s: lv["timing"]["t_trk_off_ns"] + tr[s]["aperture"] for s in "pn"}
+    lv = fit_levels(levels, vdd, t_sample)
+    tr = fit_tracking(tracking, vdd, lv)
     lv["t_sample_ns"] = {s: lv["timing"]["t_trk_off_ns"] + tr[s]["aperture"] for s in "pn"}
     su = fit_supply(os.path.join(runs, "supply", "supply_wave.txt"), vdd, lv)
     fol = read_pairs(os.path.join(runs, "noise", "noise.txt"), ["fol_p", "fol_n"])

@@ -349,3 +349,64 @@ th_core and bias, schematic phasegen and bootswitch, one ngspice thread, wall ti
 - Cause: ngspice's meas does not take a two-node voltage here.
 - Fix: the benches form vout_d = v(OUTP) - v(OUTN) with let, and measure that.
 - After: all six benches run.
+
+## The model
+
+Figures from the model's block runs (model/decks/*.sp) at typical with th_core and bias extracted,
+run by hand through the header and netlist of `signoff sim ... --corner typical` (scratch folders,
+not in the repository) unless an entry names a bench run; the transistor sfdr record is the sfdr
+row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
+
+### M1. The static fit missed by 160 uV a side
+- Seen: held = c0 + c1 u + c2 u^2 + c3 u^3 + mem u_prev over the levels run left 159 uV (P) and
+  160 uV (N) rms a side; the differential fit left 5 uV.
+- Cause: VBP drifts by about 1 mV over the first 300 ns of clocking (the operating point is the
+  powered-down state), so each side's common mode drifts by about 0.6 mV; the sides share it.
+- Fix: the bias step as the model's equation: VBP at each held instant is its value before the
+  first window, plus a kick inside the window, plus the lasting kicks of the earlier windows,
+  q per window, recovering with tau (q 0.200 mV, tau 70.8 ns; 1.9 uV rms over the run); the
+  static fit takes kb (shift - shift80) as a term of its own.
+- After: 17.4 uV (P) and 19.7 uV (N) rms a side.
+
+### M2. The tracking fit found a negative switch time constant
+- Seen: the Gauss-Newton fit of tau0 on the 38.75 MHz run went singular; a linear fit put the
+  effective sampling instant 0.138 ns after TRK's 50 % fall, which a first-order switch's delay
+  (tau0 > 0) can't give.
+- Cause: the bootstrapped switch opens after TRK's midpoint; the delay of the switch and that
+  aperture can't be told apart on one sine.
+- Fix: tau0 from the held node's steps in the levels run (80 % to 30 % of each step in V(VG);
+  0.092 ns), the aperture fitted on the sine (sampling instant 2.439 ns after CLK's rise against
+  TRK's fall at 2.210 ns).
+- After: the tracking fit converges; 3.0 uV (P), 3.6 uV (N) rms on the sine.
+
+### M3. Spurs below the simulator's resolution
+- Seen: with the tracking run at the configuration's tolerances (reltol 1e-4) the model put HD3
+  (bin 55) at -100.1 dBc beside HD2 (bin 6) at -100.0 dBc on the sfdr record: the largest spur's
+  bin rested on 0.1 dB. The lead's tolerance study (the transistor sfdr record at typical with
+  reltol, abstol, vntol ten times tighter) found HD3 of the transistors unresolved at 1e-4
+  (-104.1 dBc, -107.9 dBc tight) and HD2 real (bin 6 in both, 0.5 dB apart).
+- Cause: the terms fitted from the 64-point run are a few microvolts; at reltol 1e-4 the run's
+  own error is of that size.
+- Fix: the tracking run (and only it) at reltol 1e-5, abstol 1e-13, vntol 1e-7, chgtol 1e-16
+  (.options after the header): 4.5 minutes instead of 1.7.
+- After: model HD2 -99.1 dBc (bin 6), HD3 -100.8 dBc (bin 55), against the transistors' -100.3
+  and -104.1 dBc: sfdr delta 1.2 dB, the same bin (the model with the scratch fit, Icarus). HD3 of
+  the 38.75 MHz run itself is -100.8 dBc at the tight tolerances, so the model carries it to
+  38.125 MHz, where the transistors give less: open, see M6.
+
+### M4. Verilator read no parameter
+- Seen: the model stopped at time 0 in Verilator with "garbled line 'vdd_v 1.2'"; Icarus read it.
+- Cause: Verilator's $sscanf returns -1, not 2, when a line ends before the format's third field.
+- Fix: the model and its bench split each line into words and read each number on its own.
+- After: make model-test: Icarus and Verilator give the same held samples (0 V apart), with the
+  noise off and on.
+
+### M5. kT/C from .noise read 148 uV a side
+- Seen: the track-state .noise at VGP integrated from 1 kHz to 1 THz gave 148 uV rms, where
+  kT/C of the 0.5 pF sampling capacitor is 91 uV.
+- Cause: above the switch's pole (1.9 GHz) the density stays at 0.2 to 0.4 nV/sqrt(Hz) up to
+  100 GHz (the series resistance of the capacitors): noise across a resistance, not charge held
+  when the switch opens.
+- Fix: kT/C from the dominant pole, S0^2 (pi/2) f3 (S0 the density at low frequency, f3 where it
+  has fallen by 3 dB), the value one resistance on one capacitance gives; marked as an estimate.
+- After: 75.1 uV (P), 75.3 uV (N).
