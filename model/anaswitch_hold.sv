@@ -4,7 +4,9 @@
 // One cycle, per side (the architecture, section 3; the reference notes, Section III):
 //   CLK rises                 the power-on window opens; the output still sits at VDD
 //   + t_gon_on                GON grounds the sampling capacitor's bottom plate: the held node
-//                             returns to the last sample and the follower turns on hard
+//                             returns near the last sample, u = lam u_prev + ustart (the charge
+//                             that the bottom plate kept while VG sat at VDD), and the follower
+//                             turns on hard
 //   + t_trk_on .. t_sample    the bootstrapped switch tracks: a first-order switch whose time
 //                             constant depends on the input, du/dt = (u_in - u)/tau(u_in),
 //                             tau(u) = tau0 + tau1 u + tau2 u^2 (u = V(IN) - vcm)
@@ -56,6 +58,7 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
   real c0 [0:1], c1 [0:1], c2 [0:1], c3 [0:1];     // P(u) (V, V/V, 1/V, 1/V^2)
   real mem [0:1];                     // V/V
   real tau0 [0:1], tau1 [0:1], tau2 [0:1];          // ns, ns/V, ns/V^2
+  real lam [0:1], ustart [0:1];       // the held node at GON's rise: lam u_prev + ustart (V/V, V)
   real alpha [0:1], beta [0:1];       // I1/C_L (V/ns) and k/C_L (1/(V ns)) of equation (2)
   real kb [0:1];                      // held output per volt of VBP shift
   real kvdd [0:1], kvdds [0:1];       // per volt on VDD, at the output and at the sampling instant
@@ -226,6 +229,7 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
       c2[s] = par({"c2_", x}); c3[s] = par({"c3_", x});
       mem[s] = par({"mem_", x});
       tau0[s] = par({"tau0_", x, "_ns"}); tau1[s] = par({"tau1_", x, "_ns"}); tau2[s] = par({"tau2_", x, "_ns"});
+      lam[s] = par({"lam_", x}); ustart[s] = par({"ustart_", x, "_v"});
       alpha[s] = par({"alpha_", x}); beta[s] = par({"beta_", x});
       kb[s] = par({"kb_", x});
       kvdd[s] = par({"kvdd_", x}); kvdds[s] = par({"kvdds_", x});
@@ -266,7 +270,7 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
     real held [0:1];                  // the held value's terms besides P(u_s)
     realtime t_last;
     bit sampled [0:1];
-    bit first, off;
+    bit first, off, gon;
     v_out[0] = 0.0; v_out[1] = 0.0;
     first = 1;
     shift = 0.0;
@@ -286,11 +290,12 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
       u_in[1] = INN - vcm_v;
       for (int s = 0; s < 2; s++) begin
         v_out[s] = VDD;                             // each output starts the window at VDD
-        u_prev[s] = u_state[s];                     // the held node returns to the last sample
+        u_prev[s] = u_state[s];                     // the last sample
         held[s] = mem[s] * u_prev[s] + kb[s] * (shift - shift80);
         sampled[s] = 0;
       end
       off = 0;
+      gon = 0;
       t = 0.0;
       // step on the fine grid, landing exactly on the phase edges
       while (!rise_pending) begin
@@ -316,6 +321,11 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
               held[s] += fol_uv[s] * 1e-6 * gauss();
             end
           end
+        end
+        if (t >= t_gon_on && !gon) begin
+          // GON grounds the bottom plate: the held node comes back near the last sample
+          gon = 1;
+          for (int s = 0; s < 2; s++) u_state[s] = lam[s] * u_prev[s] + ustart[s];
         end
         if (t >= t_end) off = 1;
         for (int s = 0; s < 2; s++) begin

@@ -223,6 +223,28 @@ def function_record(q, vdd):
     return lines, d
 
 
+def levels_record(wave_path, vdd, window):
+    """model/decks/levels.sp's stimulus, read back from its run: the CLK edges (50 %) and each
+    cycle's DC levels (at its held instant), set 3 ns before each rise; the model's outputs are
+    drawn from one window (`window`, a cycle index) for the settling plot."""
+    try:
+        w = fit.read_wave(wave_path, fit.LEVELS_NAMES)
+        rises, falls = fit.clock_edges(w, vdd, fit.LEVELS_CYCLES)
+        th = rises + fit.HELD_NS * 1e-9
+        up, un = fit.at(w, "inps", th), fit.at(w, "inns", th)
+    except fit.FitError as exc:
+        raise BenchError(f"the levels run: {exc}") from exc
+    r, f = rises * 1e9, np.array([falls[falls > x][0] for x in rises]) * 1e9
+    lines = [f"vdd {vdd}", "step_ps 10", f"pwl 0 {up[0]:.10g} {un[0]:.10g}"]
+    for k in range(1, len(r)):
+        lines += [f"pwl {r[k] - 3.0:.6f} {up[k - 1]:.10g} {un[k - 1]:.10g}",
+                  f"pwl {r[k] - 2.5:.6f} {up[k]:.10g} {un[k]:.10g}"]
+    lines += [f"clock {a:.6f} {b:.6f}" for a, b in zip(r, f)]
+    lines += [f"sample {x + fit.HELD_NS:.6f}" for x in r]
+    lines += [f"wave {r[window] - 0.5:.6f} {r[window] + 6.0:.6f}", f"end {r[-1] + 12.5:.6f}"]
+    return lines
+
+
 def supply_record(q, vdd):
     """The supply row's record: 36.25 MHz full scale (bin 29 of 64), 20 mV 10 MHz on VDD,
     benches/sfdr.sp's clock, 4 lead-in cycles."""
@@ -308,6 +330,9 @@ def bench_model():
         sn = spectrum.sndr(n, SNDR_BIN)
     except spectrum.SpectrumError as exc:
         raise BenchError(f"sndr spectrum: {exc}") from exc
+    # the model's own settling in the levels run's window 3 (+full scale after 0 V), for the plot
+    run_model(vvp, mdir, "levels", levels_record(os.path.join(d, "runs", "levels", "levels_wave.txt"), vdd, 3),
+              params, wave=True)
     print("# model: the real-number model (model/anaswitch_hold.sv, Icarus) with parameters fitted at this corner")
     print("# transistor: benches/sfdr.sp on the extracted th_core and bias, in this bench")
     print(f"sfdr_db = {s_m:.3f}")

@@ -130,35 +130,36 @@ def tau_of(taus, u):
     return np.maximum(taus[0] + u * (taus[1] + u * taus[2]), 1e-6)
 
 
-def tracked(u_of_t, t_on, t_off, taus, u_first=0.0, dt=MODEL_DT_NS):
+def tracked(u_of_t, t_on, t_off, taus, u_first=0.0, dt=MODEL_DT_NS, start=(1.0, 0.0)):
     """The held input-equivalent u_s of each window, as the model's switch gives it.
 
     u_of_t(t) is the input (V from vcm) at absolute times t (ns); t_on and t_off are arrays of
-    each window's TRK edges (ns). The state starts each window at the last window's u_s (the
-    first at u_first) and follows du/dt = (u_in - u)/tau(u_in) exactly for an input held over
-    each dt step (the input taken at the step's middle, as the model's benches feed it).
+    each window's TRK edges (ns). Each window starts from start[0] u_prev + start[1] (the held
+    node back near the last sample u_prev, the first window's u_prev being u_first) and follows
+    du/dt = (u_in - u)/tau(u_in) exactly for an input held over each dt step (the input taken at
+    the step's middle, as the model's benches feed it).
     """
     n = len(t_on)
     u_s = np.empty(n)
-    state = u_first
+    prev = u_first
     steps = int(round((t_off[0] - t_on[0]) / dt))
     for k in range(n):
+        state = start[0] * prev + start[1]
         edges = np.linspace(t_on[k], t_off[k], steps + 1)
         mids = 0.5 * (edges[:-1] + edges[1:])
         u_in = u_of_t(mids)
         decay = np.exp(-np.diff(edges) / tau_of(taus, u_in))
         for j in range(steps):
             state = u_in[j] + (state - u_in[j]) * decay[j]
-        u_s[k] = state
+        u_s[k] = prev = state
     return u_s
 
 
-def tracked_fast(u_of_t, t_on, t_off, taus, u_first=0.0, dt=MODEL_DT_NS):
-    """tracked() vectorised over windows: each window from its own start value.
+def tracked_fast(u_of_t, t_on, t_off, taus, u_first=0.0, dt=MODEL_DT_NS, start=(1.0, 0.0)):
+    """tracked() vectorised over windows, each from its own start value.
 
-    The start of window k is the u_s of window k-1; since the tracking residue e^(-T_trk/tau)
-    is far below a microvolt, one pass from the inputs' own values at t_on and a second pass
-    from the first pass's u_s give the same result as tracked() (checked in tests/)."""
+    The start of window k is start[0] u_s[k-1] + start[1]: the windows' drives are summed at
+    once, then chained in order (the same result as tracked(), checked in tests/)."""
     steps = int(round((t_off[0] - t_on[0]) / dt))
     frac = (np.arange(steps) + 0.5) / steps
     mids = t_on[:, None] + frac[None, :] * (t_off - t_on)[:, None]
@@ -170,10 +171,11 @@ def tracked_fast(u_of_t, t_on, t_off, taus, u_first=0.0, dt=MODEL_DT_NS):
     after = np.concatenate([tail[:, 1:], np.ones((len(t_on), 1))], axis=1)   # prod_{i>j}
     drive = np.sum(u_in * (1 - decay) * after, axis=1)
     whole = tail[:, 0]
-    start = np.concatenate([[u_first], u_in[:-1, -1]])
-    u_s = drive + start * whole
-    start = np.concatenate([[u_first], u_s[:-1]])
-    return drive + start * whole
+    u_s = np.empty(len(t_on))
+    prev = u_first
+    for k in range(len(t_on)):
+        u_s[k] = prev = drive[k] + (start[0] * prev + start[1]) * whole[k]
+    return u_s
 
 
 # ---- fits ------------------------------------------------------------------------------------
@@ -195,7 +197,7 @@ def static_fit(u, u_prev, held, shift):
     return c[:5], float(c[5]), float(np.sqrt(np.mean(e ** 2))), float(np.max(np.abs(e)))
 
 
-def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, iterations=60):
+def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, start=(1.0, 0.0), iterations=60):
     """Levenberg-Marquardt on the model's own switch: (aperture, tau1, tau2, c2, c3), rms residue.
 
     held[k] = c0 + n0 + (c1 + g) u_s + c2 u_s^2 + c3 u_s^3 + mem u_s[k-1], u_s the switch's state
@@ -207,7 +209,7 @@ def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, iterations=60):
     p = np.zeros(7)   # aperture tau1 tau2 c2 c3 n0 g
 
     def residue(p):
-        u = tracked_fast(u_of_t, t_on, t_off + p[0], np.array([tau0, p[1], p[2]]))
+        u = tracked_fast(u_of_t, t_on, t_off + p[0], np.array([tau0, p[1], p[2]]), start=start)
         model = (c0 + p[5] + (c1 + p[6]) * u + p[3] * u ** 2 + p[4] * u ** 3
                  + mem * np.concatenate([[0.0], u[:-1]]))
         return (held - model)[1:]
@@ -240,6 +242,23 @@ def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, iterations=60):
     else:
         raise FitError(f"tracking fit: no convergence in {iterations} steps")
     return p[:5], float(np.sqrt(np.mean(r ** 2))), p[5:]
+
+
+def switch_start(wave, side, src, rises, t_on_ns, ks):
+    """Where the held node starts tracking: V(VG) just before TRK's rise against the last held
+    V(VG), both input-equivalent (V(VG) = VG0 + g u over the held instants), fitted as
+    start = lam u_prev + b. Returns lam, b (V), rms (V)."""
+    th = rises + HELD_NS * 1e-9
+    vg_h = at(wave, "VG" + side, th)
+    u = at(wave, src, th) - VCM
+    c, _ = lstsq([np.ones_like(u[ks]), u[ks]], vg_h[ks], "held node against input")
+    vg0, g = c
+    before = at(wave, "VG" + side, rises + (t_on_ns - 0.02) * 1e-9)
+    k = np.array([x for x in ks if x >= 1])
+    start = (before[k] - vg0) / g
+    prev = (vg_h[k - 1] - vg0) / g
+    c, e = lstsq([prev, np.ones_like(prev)], start, "switch start")
+    return float(c[0]), float(c[1]), float(np.sqrt(np.mean(e ** 2)))
 
 
 def switch_tau(wave, side, rises, t_on_ns, t_off_ns, ks):
@@ -397,17 +416,19 @@ def fit_levels(path, vdd, t_sample=None):
     every = np.arange(1, LEVELS_CYCLES)       # each cycle but the first (no last sample before it)
     for side, src in (("p", "inps"), ("n", "inns")):
         tau0 = switch_tau(w, side.upper(), rises, p["t_trk_on_ns"], p["t_trk_off_ns"], a)
+        lam, b, srms = switch_start(w, side.upper(), src, rises, p["t_trk_on_ns"], a)
         ts = t_sample[side] if t_sample else p["t_trk_off_ns"]
         source = w[src] - VCM
         u_of_t = lambda tn, source=source: np.interp(tn * 1e-9, w["t"], source)
-        u = tracked_fast(u_of_t, r_ns + p["t_trk_on_ns"], r_ns + ts, np.array([tau0, 0.0, 0.0]))
+        u = tracked_fast(u_of_t, r_ns + p["t_trk_on_ns"], r_ns + ts, np.array([tau0, 0.0, 0.0]),
+                         start=(lam, b))
         held = at(w, "OUT" + side.upper(), th)
         c, kb, rms, worst = static_fit(u[every], u[every - 1], held[every], shift[every])
         t_on = rises[a] + p["t_gon_on_ns"] * 1e-9 + 0.05e-9
         alpha, beta, theta, crms = coth_fit(w, side.upper(), t_on, th[a], vdd)
         res["sides"][side] = {
             "static": c, "kb": kb, "static_rms_v": rms, "static_max_v": worst, "alpha": alpha, "beta": beta,
-            "theta": theta, "coth_rms": crms, "tau0": tau0}
+            "theta": theta, "coth_rms": crms, "tau0": tau0, "start": (lam, b), "start_rms": srms}
     return res
 
 
@@ -428,7 +449,7 @@ def fit_tracking(path, vdd, lv):
         L = lv["sides"][side]
         held = at(w, "OUT" + side.upper(), th)[k] - L["kb"] * shift
         c = L["static"]
-        q, rms, nuis = tracking_fit(u_of_t, t_on[k], t_off[k], held, c[0], c[1], c[4], L["tau0"])
+        q, rms, nuis = tracking_fit(u_of_t, t_on[k], t_off[k], held, c[0], c[1], c[4], L["tau0"], L["start"])
         res[side] = {"aperture": q[0], "tau": [L["tau0"], q[1], q[2]], "c2": q[3], "c3": q[4],
                      "rms_v": rms, "n0": nuis[0], "g": nuis[1]}
     return res
@@ -545,6 +566,7 @@ def fit_all(runs, vdd):
         p[f"c0_{s}"], p[f"c1_{s}"], p[f"c2_{s}"], p[f"c3_{s}"] = c[0], c[1], T["c2"], T["c3"]
         p[f"mem_{s}"] = c[4]
         p[f"tau0_{s}_ns"], p[f"tau1_{s}_ns"], p[f"tau2_{s}_ns"] = T["tau"]
+        p[f"lam_{s}"], p[f"ustart_{s}_v"] = L["start"]
         p[f"alpha_{s}"], p[f"beta_{s}"] = L["alpha"], L["beta"]
         p[f"kb_{s}"] = L["kb"]
         p[f"kvdd_{s}"], p[f"kvdds_{s}"] = S["kvdd"], S["kvdds"]
@@ -553,7 +575,8 @@ def fit_all(runs, vdd):
             "static_rms_uv": L["static_rms_v"] * 1e6, "static_max_uv": L["static_max_v"] * 1e6,
             "tracking_rms_uv": T["rms_v"] * 1e6, "tracking_n0_uv": T["n0"] * 1e6, "tracking_g": T["g"],
             "supply_rms_uv": S["rms_v"] * 1e6, "coth_rms_v_per_ns": L["coth_rms"], "theta_v": L["theta"],
-            "c2_levels": c[2], "c3_levels": c[3], "ktc_f3_ghz": ktc[s][1] * 1e-9}.items()})
+            "c2_levels": c[2], "c3_levels": c[3], "ktc_f3_ghz": ktc[s][1] * 1e-9,
+            "start_rms_uv": L["start_rms"] * 1e6}.items()})
     return {k: float(v) for k, v in p.items()}, {k: float(v) for k, v in diag.items()}
 
 
@@ -575,6 +598,8 @@ SIDE = [
     ("c3_{s}", "P(u): u^3, 1/V^2"), ("mem_{s}", "trace of the last sample, V/V"),
     ("tau0_{s}_ns", "switch time constant"), ("tau1_{s}_ns", "its slope in u, ns/V"),
     ("tau2_{s}_ns", "its curvature in u, ns/V^2"),
+    ("lam_{s}", "the held node at TRK's rise: lam u_prev + ustart (V/V)"),
+    ("ustart_{s}_v", "the held node at TRK's rise: its offset, input-equivalent"),
     ("alpha_{s}", "I1/C_L, V/ns"), ("beta_{s}", "k/C_L, 1/(V ns)"),
     ("kb_{s}", "held output per volt of VBP shift, V/V"),
     ("kvdd_{s}", "held output per volt on VDD at the held instant, V/V"),

@@ -9,7 +9,8 @@ row), model_params.txt and runs/levels/levels_wave.txt. Writes into OUT_DIR:
   model_spectrum.png   the held-output spectra of the 128-point record, model and transistors
   model_settling.png   one window of the levels block run (OUTP, OUTN from CLK's rise) against
                        the coth branch of the fit, V = a + s coth(r t + arcoth((VDD - a)/s)) from
-                       GON's rise, with a + s each side's held value at 5 ns
+                       GON's rise, with a + s each side's held value at 5 ns, and against the
+                       model's own outputs in that window (model/levels_wave.txt, if the run has it)
 """
 import os
 import sys
@@ -60,8 +61,13 @@ def settling(run, out):
         tc = np.linspace(0, 6.0 - p["t_gon_on_ns"], 600)
         vc = fit.coth_curve(tc, vdd, held - s, alpha, beta)
         ax.plot(t_ns, v, color=color, lw=1.2, label=f"OUT{side.upper()}, levels block run")
-        ax.plot(tc + p["t_gon_on_ns"], vc, "--", color=color, lw=1,
+        ax.plot(tc + p["t_gon_on_ns"], vc, ":", color=color, lw=1,
                 label=f"coth branch from VDD at GON's rise (a + s = {held:.4f} V)")
+    mw = os.path.join(run, "model", "levels_wave.txt")
+    if os.path.isfile(mw):
+        m = np.loadtxt(mw, ndmin=2)
+        ax.plot(m[:, 0] - r * 1e9, m[:, 1], "--", color="C0", lw=1, label="OUTP, the model")
+        ax.plot(m[:, 0] - r * 1e9, m[:, 2], "--", color="C1", lw=1, label="OUTN, the model")
     ax.axvline(fit.HELD_NS, color="grey", lw=0.8, ls=":")
     ax.set_xlabel("time from CLK's rise (ns)")
     ax.set_ylabel("V")
