@@ -163,5 +163,11 @@ logic-png: logic $(VENV)/bin/python
 flow:
 	sh flow/run.sh
 
+# The datasheet's model plots (build/model_spectrum.png, build/model_settling.png) from a run of the
+# model bench at typical (signoff sim ... model --corner typical)
+MODEL_BENCH_RUN := build/signoff/anaswitch_hold.sim.model/spec/model/typical
+model-plots: $(VENV)/bin/python
+	$(VENV)/bin/python model/plot_model.py $(MODEL_BENCH_RUN) build
+
 clean:
 	rm -rf build
