@@ -1,7 +1,7 @@
 # anaswitch-hold: build, main job, tests.
 #
 #   make              netlist the leaf cells, run the function bench at typical, plot it
-#   make check        what CI runs: netlists, layouts, extraction, unit tests, then `signoff run` on each configuration
+#   make check        what CI runs: netlists, layouts, extraction, unit tests, the model in Icarus and Verilator, then `signoff run` on each configuration
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
 #   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/
@@ -28,7 +28,7 @@ VENV     := build/venv
 BENCH    ?= function
 CORNER   ?= typical
 
-.PHONY: all netlist layout layout-png extract function sim test check crossings flow clean
+.PHONY: all netlist layout layout-png extract function sim test check crossings flow clean model-test model-params model-plots
 all: function
 
 netlist: $(NETLISTS)
@@ -98,7 +98,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # What .ci/run calls (signoff builds nothing: the GDS and the own extraction are made first).
-check: netlist layout extract test
+check: netlist layout extract test model-test
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \

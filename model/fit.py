@@ -197,7 +197,7 @@ def static_fit(u, u_prev, held, shift):
     return c[:5], float(c[5]), float(np.sqrt(np.mean(e ** 2))), float(np.max(np.abs(e)))
 
 
-def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, start=(1.0, 0.0), iterations=60):
+def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, start=(1.0, 0.0), iterations=200):
     """Levenberg-Marquardt on the model's own switch: (aperture, tau1, tau2, c2, c3), rms residue.
 
     held[k] = c0 + n0 + (c1 + g) u_s + c2 u_s^2 + c3 u_s^3 + mem u_s[k-1], u_s the switch's state
@@ -217,7 +217,11 @@ def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, start=(1.0, 0.0),
     steps = np.array([1e-4, 1e-4, 1e-3, 1e-4, 1e-4, 1e-6, 1e-6])
     r = residue(p)
     lam = 1e-3
+    history = [np.sum(r ** 2)]
     for _ in range(iterations):
+        # a long, slow descent has converged when 20 steps gained less than 0.1 %
+        if len(history) > 20 and history[-21] - history[-1] < 1e-3 * history[-1]:
+            break
         jac = np.empty((len(r), len(p)))
         for i in range(len(p)):
             q = p.copy()
@@ -231,8 +235,9 @@ def tracking_fit(u_of_t, t_on, t_off, held, c0, c1, mem, tau0, start=(1.0, 0.0),
         dp = np.linalg.solve(a + lam * np.diag(np.diag(a)), -js.T @ r) / scale
         r_new = residue(p + dp)
         if np.sum(r_new ** 2) < np.sum(r ** 2):
-            done = np.sum(r ** 2) - np.sum(r_new ** 2) < 1e-10 * np.sum(r ** 2)
+            done = np.sum(r ** 2) - np.sum(r_new ** 2) < 1e-7 * np.sum(r ** 2)
             p, r, lam = p + dp, r_new, max(lam / 10, 1e-12)
+            history.append(np.sum(r ** 2))
             if done:
                 break
         else:

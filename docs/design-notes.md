@@ -458,3 +458,50 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
 - Fix: kT/C from the dominant pole, S0^2 (pi/2) f3 (S0 the density at low frequency, f3 where it
   has fallen by 3 dB), the value one resistance on one capacitance gives; marked as an estimate.
 - After: 75.1 uV (P), 75.3 uV (N).
+
+### M6. The model's HD3 at 38.125 MHz is the 38.75 MHz run's
+- Seen: `signoff sim signoff/anaswitch_hold.toml model --corner typical` (7.5 min wall with two
+  ngspice runs at once, MODEL_JOBS=2): sfdr_db 99.126 (model), transistor_sfdr_db 100.310,
+  sfdr_delta_db 1.183, spur_bin 6 and transistor_spur_bin 6 (HD2); but hd3_dbc -100.77 (model)
+  against -104.09 (transistors), 1.6 dB under the model's HD2. The tracking run's own HD3 is
+  -100.8 dBc at 38.75 MHz with the tight tolerances, and -104.1 dBc (-107.9 dBc tight, the lead's
+  tolerance study) at 38.125 MHz on the transistors: HD3 moves by 3 to 7 dB over 1.6 % of frequency.
+- Cause (not shown yet): a term that changes with the step from the last sample (near Nyquist
+  the last sample is nearly the negative of this one, and pi - omega T is 5.6 degrees at
+  38.75 MHz against 8.4 at 38.125 MHz); the model's static c3 and switch tau2 are fitted at one
+  frequency and can't carry it.
+- Fix, not done: a second tracking run at another frequency near Nyquist (36.25 MHz, bin 29 of
+  64) and a cubic memory term u_prev u^2 fitted from both; it costs one more 4.5-minute run at
+  each corner.
+- After: open; the row model_sfdr_match holds (1.2 dB of 3) and the bins agree, on 1.6 dB.
+
+### M7. The second circuit fault: the model's fit gives up on the slow switch
+- Seen: the fault tests/faults/bootswitch_narrow_switch.patch (MS at w=1.6u for 16u) on a scratch
+  copy, `signoff sim signoff/anaswitch_hold.toml model_fit --corner slow_cold`: the bench exits 1,
+  "tracking fit: no convergence in 60 steps" (and in 200 steps with the stopping rule that the fit
+  now has, the same run's records refitted in a scratch script). Worked out beforehand from the levels block run of
+  patched copies (static, memory, start and tau0 terms refitted, the rest from the good design's
+  typical fit; scratch): tau0 0.58 ns against 0.09 ns, mem 0.18 against -0.002, the model's
+  function_error_mv 90.2 mV at slow_cold and 20.3 mV at typical, against 8.3 mV for the good design
+  at typical; the static fit of the patched copy leaves 30 mV rms a side at slow_cold, so the
+  model follows that circuit only roughly. MS at w=4u moved it the other way (4.8 mV at slow_cold).
+- Cause: with the held node 1 to 2 % from its input at the sampling instant the tracking run's
+  held samples carry terms the model's switch (one time constant, quadratic in u) does not have;
+  the Levenberg-Marquardt fit creeps on without meeting its stopping rule.
+- Fix: not planted. A bench that can't fit exits 1, and signoff counts a crash as no catch, so
+  this slip would not show that the model follows the circuit; the fault planted is the wider
+  switch of M8, whose fit converges.
+- After: see M8.
+
+### M8. The second circuit fault: a wider switch, which the fit follows
+- Seen: on scratch copies (th_core and bias extracted; `signoff sim signoff/anaswitch_hold.toml
+  model_fit --corner typical` after `make netlist`, the fit before M7's stopping rule), MS of
+  bootswitch at w=4u raised the fitted gain (c1 0.988, function_gain 0.996) and lowered
+  function_error_mv to 4.23 mV; at w=64u (4 fingers) it read 16.71 mV (gain 0.933), over the
+  row's 15 mV but a move of 8.4 mV, under twice the good design's margin (2 x 6.7 mV).
+- Cause: the switch's channel charge, dumped on the held node at TRK's fall, falls with the input,
+  and it takes about 0.03 of the gain of switch and core at 16 um; it scales with the width.
+- Fix: the fault fault_switch_too_wide (tests/faults/switch_too_wide.patch) widens MS to 128 um in
+  8 fingers: function_error_mv 27.26 mV (gain 0.891, c1 0.893 on the P side), a move of 19.0 mV
+  from 8.30 mV, with the fit converging (same scratch run, typical, 252 s).
+- After: caught by the row model_function in the CI run named in the README.
