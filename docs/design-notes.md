@@ -504,4 +504,5 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
 - Fix: the fault fault_switch_too_wide (tests/faults/switch_too_wide.patch) widens MS to 128 um in
   8 fingers: function_error_mv 27.26 mV (gain 0.891, c1 0.893 on the P side), a move of 19.0 mV
   from 8.30 mV, with the fit converging (same scratch run, typical, 252 s).
-- After: caught by the row model_function in the CI run named in the README.
+- After: caught by the row model_function_typical (the same figure at typical, so that the fault
+  reruns one model_fit run) in the CI run named in the README.
