@@ -8,7 +8,11 @@ parasitics. Nothing sits in series with the follower, and the bias node is never
 stopped clock (CLK low) is a powered-down IP that draws only its IREF branch. Its core (th_core)
 and bias are drawn in Magic from the kit's device generators, and every row bench simulates their
 extracted netlists; the phase generator and the bootstrapped switches are simulated from their
-schematics.
+schematics. A real-number SystemVerilog model (model/anaswitch_hold.sv), fitted from block runs at
+each corner, stands in for it in chip simulations, and the burst sequencer thctl (rtl/thctl.sv,
+through the kit's stock OpenROAD flow) gates CLK for the ADC's bursts. The datasheet is
+[docs/datasheet.md](docs/datasheet.md): pins, timing and the ADC's aperture budget, every row
+against schematic, extracted and model, and the error budget at each corner.
 
 ## Block diagram
 
@@ -50,12 +54,13 @@ from 5.0 ns after CLK rises until GON falls after CLK's fall, each into 1 pF.
 
 ## Results
 
-Two runs make the table, both on the cells of commit f6861e8, 2026-12-23, on this machine (8
-cores; the kit's models at each corner):
-- "CI run": `.ci/run` on a fresh clone with an empty HOME, 625 s for `make check`, green. Its
+Two runs make the table, on this machine (8 cores; the kit's models at each corner); the cells
+(phasegen, bootswitch, th_core, bias) are those of commit f6861e8 in both:
+- "CI run": `.ci/run` on a fresh clone of commit 4ecf632 with an empty HOME, green (its wall time
+  below). Its
   `signoff run signoff/anaswitch_hold.toml` simulates th_core and bias extracted from their layouts
   (`make extract`) and phasegen and bootswitch from their schematics: the **extracted** columns.
-- "schematic run": `signoff sim signoff/anaswitch_hold.toml BENCH --schematic` for each row bench,
+- "schematic run", at f6861e8: `signoff sim signoff/anaswitch_hold.toml BENCH --schematic` for each row bench,
   every corner and sample of its rows, all four cells from xschem (no wire estimates inside th_core
   any more): the **schematic** columns.
 
@@ -76,16 +81,24 @@ Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, res/cap wcs), fa
 | gain (project's row) | >= 0.94 | 0.9687 | 0.9664 | 0.9688 | - | 0.9674 | 0.9652 | 0.9673 | - |
 | gon_after_clk (ns, project's row) | >= 0.4 | 0.596 | 0.811 | 0.526 | - | the same (phasegen is a schematic in both) | | | |
 | th_core_well_forward (mV, th_core.toml) | <= 200 | 108.3 | 107.0 | 102.1 | - | 103.0 | 104.2 | 94.9 | - |
-| model_sfdr_match (dB) | <= 3 | not built (the model) | | | | | | | |
-| model_sndr (dB, stretch) | >= 56 | not built (the model) | | | | | | | |
-| logic_bench, logic_reset | 0 | not built (the logic) | | | | | | | |
-| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 | not built (the flow) | | | | | | | |
+| model_sfdr_match (dB; model 99.13, transistors 100.31) | <= 3 | 1.18 | - | - | - | - | - | - | - |
+| model_spur_bin (project's row) | 0 | 0 (bin 6, HD2, both) | - | - | - | - | - | - | - |
+| model_sndr (dB, stretch; noise from .noise, an estimate) | >= 56 | 60.3 (model) | - | - | - | - | - | - | - |
+| model_function_typical, model_function (mV, project's rows, the model) | <= 15 | 8.30 | 8.96 | 8.33 | - | - | - | - | - |
+| logic_bench, logic_reset (Icarus, thctl and the model) | 0, 0 | 0, 0 | - | - | - | - | - | - | - |
+| flow_routed; flow_setup, flow_hold (ns, worst of slow and fast) | 0, >= 0, >= 0 | 0; 8.696, 0.106 | - | - | - | - | - | - | - |
+| thctl_strobe_edge (ns, project's row, routed thctl) | <= 0.1 | 0.0156 | - | - | - | - | - | - | - |
+
+The model rows' "extracted" column is the model (model/anaswitch_hold.sv) with parameters fitted
+from block runs of the extracted core at that corner (benches `model` and `model_fit`); the
+logic and flow rows are thctl's.
 
 th_core_well_forward: extracted from the CI run's `signoff run signoff/th_core.toml`; schematic
 from `signoff sim signoff/anaswitch_hold.toml blk_th_core --corner C` runs at commit c288655 (th_core's
 schematic still with its wire estimates, before the layout). Planted faults in the CI
 run: fault_well_tied_vdd caught by the gain row (0.839 to 0.847 against 0.94, extracted);
-fault_layout_well_merged caught by lvs ("the ports VDD and WP are shorted").
+fault_switch_too_wide (bootswitch's MS at 128 um) caught by model_function_typical (27.26 mV
+against 15, model); fault_logic_enable_phase caught by logic_bench (193 failures); fault_layout_well_merged caught by lvs ("the ports VDD and WP are shorted").
 
 More figures (CI run, extracted, unless named): time from power-on to within 1 mV of the final
 value (settle, t_settle_1mv_ns) 2.22 / 3.20 / 1.87 ns at typical / slow_cold / fast_hot; MF's
@@ -140,9 +153,11 @@ about 75 uV on 243 mV); not traced yet: incomplete settling at the 5 ns read is 
 ### Open items
 
 Each is listed in signoff/pending where it is a row, cell or fault:
-- Not built yet: the real-number model (rows model_sfdr_match, model_sndr), the burst sequencer
-  and its benches (logic_bench, logic_reset, thctl_strobe_edge), its flow (flow_routed,
-  flow_setup, flow_hold), the second circuit fault and the logic fault, the datasheet.
+- signoff/pending is empty: every row, cell and fault is built and met in the CI run.
+- The model's SFDR at fast_hot is 68.1 dB against the transistors' 81.0 dB (design notes M9; the
+  match row is at typical, as the specification's); its HD3 at typical comes from a 38.75 MHz run
+  (M6). The transistor SFDR at typical moved 0.51 dB with every tolerance ten times tighter, over
+  the 0.5 dB aim (datasheet, "What is not characterised").
 - phasegen and bootswitch have no layout; the row benches simulate their schematics.
 - With DR15's delay line PON rises 0.54 to 1.11 ns after CLK (crossings), over the plan's 0.3 ns
   budget for that delay (Architecture, section 4); the settle and sfdr rows above carry it.
@@ -155,13 +170,17 @@ On a fresh machine with the tools of this kit's workplace (xschem, Magic, ngspic
 SG13G2 kit under $PDK_ROOT, `signoff`, Python 3):
 
     make            # the main job: netlists, layouts, extraction, the function bench at typical, build/function_typical.png
-    make check      # the tests: netlists, layouts, extraction, unit tests, then `signoff run` on each configuration
+    make check      # the tests: netlists, layouts, extraction, unit tests, the model in Icarus and Verilator, then `signoff run` on each configuration
 
 `.ci/run` installs what it uses and calls `make check`. While designing: `make sim BENCH=settle
 CORNER=fast_hot` runs one bench at one corner; `make layout` draws th_core and bias
 (build/layout/CELL.gds, with Magic's DRC count); `make extract` extracts them with parallel fingers
 merged (build/extracted_own/CELL.spice); `make layout-png` redraws docs/CELL_layout.png; `make
-crossings` runs the block benches, settle and sfdr at the five crossings (build/crossings/summary.md).
+crossings` runs the block benches, settle and sfdr at the five crossings (build/crossings/summary.md);
+`make model-test` runs the model in Icarus and Verilator and compares them; `make model-params`
+refits model/params/typical.txt; `make model-plots` draws the model's plots from a model bench run;
+`make logic` runs thctl's bench and reset test; `make logic-png` redraws docs/thctl_burst.png;
+`make flow` runs thctl through OpenROAD-flow-scripts ($FLOW_HOME).
 
 ## Sign-off
 
@@ -169,23 +188,28 @@ The project needs `signoff`, the machine's sign-off command (`signoff help`). `m
 `signoff run` on each configuration in signoff/ and prints signoff/pending:
 - signoff/anaswitch_hold.toml (kind models, which includes the specification's locked limits,
   signoff/anaswitch_hold.limits.toml): every row of the specification and of the project's own, on
-  th_core and bias extracted, and the fault fault_well_tied_vdd;
+  th_core and bias extracted, the model benches, the logic bench and the flow, and the faults
+  fault_well_tied_vdd, fault_switch_too_wide and fault_logic_enable_phase;
 - signoff/th_core.toml (kind analog): drc, lvs and pex of th_core and bias, the row
   th_core_well_forward, and the fault fault_layout_well_merged.
 
-Only a last line of SIGNOFF PASS is signed off. In the CI run below th_core.toml ends in SIGNOFF
-PASS and anaswitch_hold.toml in SIGNOFF OPEN: the rows of the model, the logic and the flow fail
-because those parts are not built yet, and each stands in signoff/pending. signoff marks the rows
-of anaswitch_hold.toml "met on the schematic" because phasegen and bootswitch have no layout; the
+Only a last line of SIGNOFF PASS is signed off. In the CI run both configurations end in SIGNOFF
+PASS: `SIGNOFF PASS anaswitch_hold: 3 passed; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals` (spec 21 of 21 items, faults 3 of 3, lock) and `SIGNOFF PASS th_core: 6 passed;
+not applicable: lef, rebuilt, goals`; signoff/pending is empty. signoff marks the rows of
+anaswitch_hold.toml "met on the schematic" because phasegen and bootswitch have no layout; the
 runs' netlists (cells.spice in each run folder) hold th_core and bias as extracted.
 
 Wall time of each bench in the CI run (8 cores; signoff runs the corners and seeds side by side;
-from each run folder's deck and log times): function 3 runs of about 211 s; sfdr 8 runs (3 corners
-and the 5 sfdr_mismatch seeds) of 175 to 195 s; settle 3 runs of 18 s; supply 20 runs of 91 to
-101 s; offset 43 runs (40 seeds and the gain row's 3 corners) of 9 to 10 s; power 1 run of 86 s;
-blk_phasegen 3 runs of 16 s; the fault fault_well_tied_vdd 12 s; signoff/th_core.toml 13 s in
-all. `make check` took 625 s (10.4 minutes) against the 25 minute aim; the runs add up to 77
-CPU-minutes.
+from each run folder's deck and log times): function 3 runs of 262 to 273 s; sfdr 8 runs (3 corners
+and the 5 sfdr_mismatch seeds) of 196 to 240 s; settle 3 runs of 21 to 26 s; supply 20 runs of 90
+to 111 s; offset 43 runs (40 seeds and the gain row's 3 corners) of 9 to 16 s; power 1 run of 91 s;
+blk_phasegen 3 runs of 23 to 32 s; model 1 run of 449 s (its transistor record 236 s of it);
+model_fit 3 runs of 271 to 281 s; logic 6 s; flow 99 s. The spec check took 959 s and the faults
+259 s after it (fault_switch_too_wide 257 s, fault_well_tied_vdd 21 s, fault_logic_enable_phase
+4 s, side by side); signoff/th_core.toml 3 s for its fault. `make check` took 1257 s (21 minutes)
+against the 30 minute limit; a first CI run of this change, with the switch fault aimed at the
+every-corner row, took about 30 minutes (faults 573 s), which is why it aims at the typical row.
 
 The extraction that the rows simulate is the project's own (`make extract`, set as `extracted` in
 both configurations): Magic with the commands and thresholds of signoff's own, then
@@ -212,11 +236,17 @@ from the GDS.
     layout/      th_core.tcl and bias.tcl (Magic, the kit's generators; draw.tcl their shared procedures),
                  extract.tcl (the own extraction)
     spice/       the hand-written top level
-    benches/     the six row benches (dut.inc holds the common conditions) and blocks/ (block benches)
+    model/       anaswitch_hold.sv (the real-number model), bench.py and fit.py (the model benches: block
+                 runs, fit, spectra), decks/ (the block runs), params/typical.txt (generated: make model-params)
+    rtl/         thctl.sv, the burst sequencer
+    flow/        run.sh (OpenROAD-flow-scripts on thctl), its config, SDC and per-corner STA script
+    benches/     the six row benches (dut.inc holds the common conditions), blocks/ (block benches),
+                 logic/ (thctl's self-checking Icarus bench and reset test)
     scripts/     measure.py (coherent spectrum, settling, offset and function figures), merge_fingers.py,
-                 crossings_summary.py, plot_function.py, plot_layout.py
+                 crossings_summary.py, plot_function.py, plot_layout.py, plot_logic.py, flow_figures.py (the
+                 flow's figures from its reports)
     tests/       unit tests of the scripts; tests/cases/ holds the test inputs written here;
                  tests/faults/ the planted faults (patches applied to a copy by signoff)
     crossings/   the crossings' own corners (outside signoff/ and CI)
     signoff/     the two configurations, the locked limits copy, pending
-    docs/        review.md (the review table), design-notes.md (failures, causes, fixes), plots
+    docs/        datasheet.md, review.md (the review table), design-notes.md (failures, causes, fixes), plots

@@ -506,3 +506,16 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
   from 8.30 mV, with the fit converging (same scratch run, typical, 252 s).
 - After: caught by the row model_function_typical (the same figure at typical, so that the fault
   reruns one model_fit run) in the CI run named in the README.
+
+### M9. The model's SFDR at fast_hot is 12.9 dB under the transistors'
+- Seen: model_fit at fast_hot (CI run named in the README): the model's sfdr_db 68.1 dB on the sfdr
+  row's record against 81.0 dB for the transistors (sfdr row, extracted core); its largest spurs
+  in bins 56 and 62 (-68.1 and -68.2 dBc), then 51 and 57, beside the signal's bin 61, with HD2
+  -87.6 and HD3 -82.1 dBc (the model's held record of that run, read with numpy).
+- Cause: not traced. Spurs beside the signal are an amplitude modulation over the record; the
+  model starts powered down for long (no VBP shift) and builds VBP's shift over the first windows
+  (tau_vbp about 70 ns, the record's lead-in four cycles), which would modulate the gain through
+  kb; this has not been run apart.
+- Fix: none yet. The row model_sfdr_match is at typical (1.18 dB); the datasheet says the model is
+  pessimistic at fast_hot.
+- After: open.
