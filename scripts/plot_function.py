@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import measure  # noqa: E402
+import plotting  # noqa: E402
 
 
 def main(argv):
@@ -43,11 +44,7 @@ def main(argv):
     a2.set_ylabel("error (mV), limit +-15")
     a2.set_title(f"largest {worst * 1e3:.2f} mV at sample {k}", fontsize=9)
     fig.suptitle("function bench, typical, schematic", fontsize=10)
-    fig.text(0.99, 0.01, "made by scripts/plot_function.py from the function bench record",
-             fontsize=6, ha="right", color="grey")
-    fig.tight_layout()
-    fig.savefig(argv[2])
-    print(f"wrote {argv[2]}")
+    plotting.finish(fig, argv[2], "made by scripts/plot_function.py from the function bench record")
     return 0
 
 

@@ -14,6 +14,9 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, __file__.rsplit("/", 1)[0])
+import plotting  # noqa: E402
 from matplotlib.transforms import blended_transform_factory  # noqa: E402
 
 T = 12.5          # ns, the master clock's period
@@ -92,11 +95,7 @@ def main(argv):
         bottom.legend(fontsize=7, loc="lower right")
     fig.suptitle("thctl and the track-and-hold's model (logic bench, Icarus, model parameters at "
                  "typical)", fontsize=10)
-    fig.text(0.99, 0.01, "made by scripts/plot_logic.py from the logic bench's trace",
-             fontsize=6, ha="right", color="grey")
-    fig.tight_layout()
-    fig.savefig(argv[2])
-    print(f"wrote {argv[2]}")
+    plotting.finish(fig, argv[2], "made by scripts/plot_logic.py from the logic bench's trace")
     return 0
 
 

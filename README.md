@@ -243,7 +243,8 @@ from the GDS.
     benches/     the six row benches (dut.inc holds the common conditions), blocks/ (block benches),
                  logic/ (thctl's self-checking Icarus bench and reset test)
     scripts/     measure.py (coherent spectrum, settling, offset and function figures), merge_fingers.py,
-                 crossings_summary.py, plot_function.py, plot_layout.py, plot_logic.py, flow_figures.py (the
+                 crossings_summary.py, plot_function.py, plot_layout.py, plot_logic.py, plotting.py (their
+                 shared ending), flow_figures.py (the
                  flow's figures from its reports)
     tests/       unit tests of the scripts; tests/cases/ holds the test inputs written here;
                  tests/faults/ the planted faults (patches applied to a copy by signoff)
