@@ -103,7 +103,8 @@ hw m3 [expr {$xMDr-0.2}] $xRi $yMDi
 stack 2 4 $xRv $yMDi
 rect m3 [expr {$xRv-0.2}] [expr {$yMDi-0.2}] [expr {$xRv+0.2}] [expr {$yMDi+0.2}]  ;# M3.d: area
 # the VBP spine: Metal4 from RL to the top row's VBP line, a via3 on each row's line
-vw m4 $xRv $yMDi [lindex $vbpY end]
+# (and on to the cell's top edge: VBP's pin for the macro)
+vw m4 $xRv $yMDi $yRing 0.4
 foreach y $vbpY { via 3 $xRv $y }
 
 # -- the VDD well and its n-taps ------------------------------------------------------------------
@@ -118,6 +119,19 @@ for {set r 0} {$r < $nRows} {incr r} {           ;# 0.46 um below each row's dif
     set yt [expr {$yR0 + $r*$pitchR - $W_DC/2 - 0.095 - 0.46}]
     tap n [expr {$xtL-0.15}] [expr {$yt-0.3}] [expr {$xtR+0.15}] $yt
 }
+
+# -- the ports at the cell's edges, for the macro (layout/anaswitch_hold.tcl) ----------------------
+# VDD rises on Metal4 over both n-tap end columns, from the lowest row's VDD bus (a via3 on each
+# row's bus) to the top edge; IREF drops on Metal4 from its plate to the bottom edge; VBP is the
+# spine's top end (above).
+foreach x [list $xtL $xtR] {
+    set y0 [expr {$yR0 - 0.1}]
+    vw m4 $x $y0 $yRing 0.4
+    for {set r 0} {$r < $nRows} {incr r} { via 3 $x [expr {$y0 + $r*$pitchR}] }
+}
+set xIr [expr {([fx $xMD $NF_MD $L_MD 0] + $xMDr)/2.0}]
+via 3 $xIr 2.7
+vw m4 $xIr 2.7 0 0.4
 
 # -- substrate ties (VSS): a ring round the cell ---------------------------------------------------
 tap p 0 0 $xRing 0.4

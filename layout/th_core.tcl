@@ -207,10 +207,22 @@ hw m3 -23.08 23.08 $yPON                         ;# PON: SPD1+-, MWP+-
 hw m3 -28.54 28.54 $yGON                         ;# GON: SPD2+-
 hw m3 -22.12 22.12 $yOP                          ;# OUTP: MF+ a, b and the MCS+ units
 hw m3 -22.12 22.12 $yON                          ;# OUTN
-hw m3 -31.99 26.61 $yWP                          ;# WP: MR+, MF+ taps, MRCS+, MWP+, CWM+
-hw m3 -26.61 31.99 $yWN                          ;# WN: the mirror image
-hw m3 -29.63 20.62 $yVGP                         ;# VGP: MF+, MR+, SPD1+, Cs+
-hw m3 -20.62 29.63 $yVGN                         ;# VGN
+hw m3 -$xRing 26.61 $yWP                         ;# WP: MR+, MF+ taps, MRCS+, MWP+, CWM+; out at the left edge
+hw m3 -26.61 $xRing $yWN                         ;# WN: the mirror image, out at the right edge
+hw m3 -$xRing 20.62 $yVGP                        ;# VGP: MF+, MR+, SPD1+, Cs+; out at the left edge
+hw m3 -20.62 $xRing $yVGN                        ;# VGN: out at the right edge
+
+# -- the ports at the cell's edges, for the macro (layout/anaswitch_hold.tcl) ----------------------
+# VGP, WP leave on the left edge and VGN, WN on the right (the tracks above, Metal3); OUTP and OUTN
+# rise on Metal4 to the top edge at x = -+14.7, between the row-A units' links (x = -13.23, -16.17)
+# and clear of the followers' links and the wells' taps, under their own side's Cs column; VDD, VBP,
+# PON and GON drop on Metal4 from their buses to the bottom edge at x = 0, -8.82, -4.41 and 4.41,
+# below row A's links (which start at y 3.925). Each pin's Metal4 ends on the ring's outer edge.
+foreach {net x y0 y1} [list OUTP -14.7 $yOP $yRing OUTN 14.7 $yON $yRing \
+                           VDD 0 $yAhi 0 VBP -8.82 $yVBP 0 PON -4.41 $yPON 0 GON 4.41 $yGON 0] {
+    via 3 $x $y0
+    vw m4 $x $y0 $y1 0.4
+}
 
 # -- capacitors: CWM+ | Cs A | Cs B | Cs B | Cs A | CWM- ------------------------------------------
 # Cs units 9.08 x 9.07 um (Metal5 plates 10.28 x 10.27), two a column; columns A (Cs+) outer,
