@@ -1,0 +1,2 @@
+.subckt leafa A B VSS W
+.ends leafa

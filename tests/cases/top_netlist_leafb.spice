@@ -1,0 +1,2 @@
+.subckt leafb VDD VSS X
+.ends leafb
