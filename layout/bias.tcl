@@ -140,10 +140,11 @@ tap p 0 0 0.4 $yRing
 tap p [expr {$xRing-0.4}] 0 $xRing $yRing
 
 # -- ports, labelled on metal --------------------------------------------------------------------
-port VDD m3 $xtM [expr {$yR0 - 0.1}]
+# (on the edge pins: VDD's left column and VBP at the top edge, IREF at the bottom edge)
+port VDD m4 $xtL [expr {$yRing - 0.2}]
 port VSS m1 [expr {$xRing/2.0}] 0.2
-port IREF m3 [expr {$xMDr + 1.0}] $yMDi
-port VBP m3 $xtM [lindex $vbpY end]
+port IREF m4 $xIr 0.2
+port VBP m4 $xRv [expr {$yRing - 0.2}]
 
 finish bias
 quit -noprompt
