@@ -30,10 +30,13 @@
 //                             zero after a long stop, q/(exp(T80/tau_vbp) - 1) at 80 MS/s
 //   inside the window         plus kvdd dVDD(t): the supply's coupling to the output
 //   CLK falls + t_gon_off     the output is valid until GON falls; then the follower is off and
-//                             MCS charges the output back toward VDD at I1/C_L
+//                             MCS charges the output back toward VDD at I1/C_L (alpha); it
+//                             goes on charging into the next window until GON rises there
 // The outputs change on a fine time grid (dt_ps, default 10 ps) inside the window, so the
-// settling can be drawn; while powered down each output is VDD. At time 0 the IP is taken as
-// powered down for long (no last window: shift = 0).
+// settling can be drawn; each window's phases count from its CLK rise, also when the last
+// window's final step ends after that rise. Once both outputs are back at VDD the IP is powered
+// down and each output is VDD. At time 0 the IP is taken as powered down for long (no last
+// window: shift = 0).
 //
 // Plusargs: +params=FILE (required: `name value` lines written by model/fit.py; '#' lines are its
 // header), +noise=0|1 (default 0: the SFDR record), +seed=N (default 1), +dt_ps=N (default 10).
@@ -270,9 +273,10 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
     real held [0:1];                  // the held value's terms besides P(u_s)
     realtime t_last;
     bit sampled [0:1];
-    bit first, off, gon;
+    bit first, off, gon, charging;
     v_out[0] = 0.0; v_out[1] = 0.0;
     first = 1;
+    charging = 0;
     shift = 0.0;
     t_last = 0;
     #0;
@@ -289,14 +293,18 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
       u_in[0] = INP - vcm_v;
       u_in[1] = INN - vcm_v;
       for (int s = 0; s < 2; s++) begin
-        v_out[s] = VDD;                             // each output starts the window at VDD
+        // each output starts the window at VDD, or where MCS has charged it to when this rise
+        // came before it was back (it goes on charging until GON turns the follower on)
+        if (!charging) v_out[s] = VDD;
         u_prev[s] = u_state[s];                     // the last sample
         held[s] = mem[s] * u_prev[s] + kb[s] * (shift - shift80);
         sampled[s] = 0;
       end
       off = 0;
       gon = 0;
-      t = 0.0;
+      // time since CLK's rise: the last window's final step may have ended after it
+      t = $realtime - t_rise;
+      charging = 1;
       // step on the fine grid, landing exactly on the phase edges
       while (!rise_pending) begin
         next = t + dt;
@@ -329,10 +337,11 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
         end
         if (t >= t_end) off = 1;
         for (int s = 0; s < 2; s++) begin
-          if (off) begin
-            // GON has fallen: the follower is off, MCS charges the output toward VDD
+          if (off || t <= t_gon_on) begin
+            // GON has fallen, or not risen yet: the follower is off, MCS charges the output
+            // toward VDD at I1/C_L
             v_out[s] = v_out[s] + alpha[s] * h;
-          end else if (t >= t_gon_on) begin
+          end else begin
             // the held value a + s of this window, and the follower's a = V_G + V_TH
             target = poly(s, u_state[s]) + held[s];
             if (!sampled[s]) target += kvdds[s] * (VDD - vdd_v);
@@ -342,11 +351,17 @@ module anaswitch_hold (input real VDD, input real VSS, input wire CLK, input rea
           if (v_out[s] > VDD) v_out[s] = VDD;
         end
         drive();
-        if (off && v_out[0] >= VDD && v_out[1] >= VDD) break;
+        if (off && v_out[0] >= VDD && v_out[1] >= VDD) begin
+          charging = 0;
+          break;
+        end
       end
-      powered = 0;
       tracking[0] = 0; tracking[1] = 0;
-      drive();
+      // back at VDD: powered down; else the next window has begun with the outputs still charging
+      if (!charging) begin
+        powered = 0;
+        drive();
+      end
     end
   end
 
