@@ -18,9 +18,10 @@ the run; model/anaswitch_hold.sv reads it. Each fit follows the model's equation
              switch with tau(u) = tau0 + tau1 u + tau2 u^2, integrated as the model does) with
              c0 and c1 from the levels; tau0, tau1, tau2, c2 and c3 by Gauss-Newton, with an
              offset and a gain of the sine run's own (left out of the model)
-  coth       per side, C_L dV/dt = I1 - k (V - V_G - V_TH)^2 over the windows: dV/dt against
-             w = V(OUT) - V(VG) is a parabola, alpha - beta (w - theta)^2, with alpha = I1/C_L
-             and beta = k/C_L (linear least squares)
+  coth       per side, C_L dV/dt = I1 - k (V - V_G - V_TH)^2: alpha = I1/C_L from the output's
+             rise just above its held value once GON has fallen (MF off: MCS alone charges C_L);
+             then over the windows dV/dt against w = V(OUT) - V(VG) is the parabola
+             alpha - beta (w - theta)^2, beta = k/C_L and theta by least squares with alpha given
   bias step  per side, held minus the 80 MS/s model: the first sample after the long stop
              (stepstop), the mean of the 20 MS/s samples (step20), each at its measured gap
   supply     per side, held = const + kvdd dVDD(held) + kvdds dVDD(sampling instant) + a term in
@@ -290,10 +291,34 @@ def switch_tau(wave, side, rises, t_on_ns, t_off_ns, ks):
     return float(np.median(taus))
 
 
-def coth_fit(wave, side, t_start, t_stop, vdd):
-    """alpha = I1/C_L (V/ns), beta = k/C_L (1/(V ns)), theta (V) of one side from the windows
-    [t_start, t_stop] (s): dV/dt = alpha - beta (w - theta)^2 with w = V(OUT) - V(VG), over the
-    points where the follower is on (OUT more than 50 mV below VDD)."""
+RECHARGE_FROM_V, RECHARGE_TO_V = 0.02, 0.10   # the span above the held value where alpha is read
+
+
+def recharge_alpha(wave, side, held_times, gon_falls, next_rises):
+    """alpha = I1/C_L (V/ns) of one side: the output's rise from 20 to 100 mV above its held value
+    after GON has fallen (MF off, MCS in saturation charging C_L at the held level's current),
+    median over the windows. held_times, gon_falls and next_rises (s) give each window's held
+    instant, GON's fall and the next CLK rise, before which the span must be crossed."""
+    t, out = wave["t"], wave["OUT" + side]
+    rates = []
+    for th, gf, nr in zip(held_times, gon_falls, next_rises):
+        held = float(np.interp(th, t, out))
+        m = (t >= gf) & (t <= nr)
+        t1 = crossings(t[m], out[m], held + RECHARGE_FROM_V, True)
+        t2 = crossings(t[m], out[m], held + RECHARGE_TO_V, True)
+        if len(t1) and len(t2) and t2[0] > t1[0]:
+            rates.append((RECHARGE_TO_V - RECHARGE_FROM_V) / (t2[0] - t1[0]) * 1e-9)
+    if len(rates) < 3:
+        raise FitError(f"recharge of side {side}: {len(rates)} windows crossed the span, 3 or more expected")
+    return float(np.median(rates))
+
+
+def coth_fit(wave, side, t_start, t_stop, vdd, alpha):
+    """beta = k/C_L (1/(V ns)) and theta (V) of one side with alpha = I1/C_L given, from the
+    windows [t_start, t_stop] (s): dV/dt = alpha - beta (w - theta)^2 with w = V(OUT) - V(VG),
+    over the points where the follower is on (OUT more than 50 mV below VDD). For each theta,
+    beta is linear (least squares); theta by a 2 mV grid over the span of w, then golden sections.
+    Returns beta, theta, rms (V/ns)."""
     t = wave["t"]
     out, vg = wave["OUT" + side], wave["VG" + side]
     ws, ys = [], []
@@ -309,15 +334,29 @@ def coth_fit(wave, side, t_start, t_stop, vdd):
         ws.append((mid_v - mid_g)[on])
         ys.append(dv[on])
     w, y = np.concatenate(ws), np.concatenate(ys)
-    c, e = lstsq([np.ones_like(w), w, w ** 2], y, "coth fit")
-    beta = -c[2]
+    if len(w) < 20:
+        raise FitError(f"coth fit of side {side}: {len(w)} points with the follower on")
+
+    def at_theta(theta):
+        x = (w - theta) ** 2
+        beta = -float(np.sum(x * (y - alpha)) / np.sum(x * x))
+        return float(np.sqrt(np.mean((y - alpha + beta * x) ** 2))), beta
+
+    grid = np.arange(float(np.min(w)) - 0.5, float(np.max(w)) + 0.002, 0.002)
+    k = int(np.argmin([at_theta(x)[0] for x in grid]))
+    lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)]
+    g = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
+        if at_theta(x1)[0] < at_theta(x2)[0]:
+            hi = x2
+        else:
+            lo = x1
+    theta = (lo + hi) / 2
+    rms, beta = at_theta(theta)
     if not beta > 0:
         raise FitError(f"coth fit of side {side}: k/C_L = {beta:g} is not positive")
-    theta = c[1] / (2 * beta)
-    alpha = c[0] + beta * theta ** 2
-    if not alpha > 0:
-        raise FitError(f"coth fit of side {side}: I1/C_L = {alpha:g} is not positive")
-    return alpha, beta, theta, float(np.sqrt(np.mean(e ** 2)))
+    return beta, theta, rms
 
 
 def coth_curve(t_ns, v0, a, alpha, beta):
@@ -430,7 +469,9 @@ def fit_levels(path, vdd, t_sample=None):
         held = at(w, "OUT" + side.upper(), th)
         c, kb, rms, worst = static_fit(u[every], u[every - 1], held[every], shift[every])
         t_on = rises[a] + p["t_gon_on_ns"] * 1e-9 + 0.05e-9
-        alpha, beta, theta, crms = coth_fit(w, side.upper(), t_on, th[a], vdd)
+        gon_falls = np.array([falls[falls > x][0] for x in rises[a]]) + p["t_gon_off_ns"] * 1e-9
+        alpha = recharge_alpha(w, side.upper(), th[a], gon_falls, rises[a + 1])
+        beta, theta, crms = coth_fit(w, side.upper(), t_on, th[a], vdd, alpha)
         res["sides"][side] = {
             "static": c, "kb": kb, "static_rms_v": rms, "static_max_v": worst, "alpha": alpha, "beta": beta,
             "theta": theta, "coth_rms": crms, "tau0": tau0, "start": (lam, b), "start_rms": srms}

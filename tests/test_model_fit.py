@@ -1,6 +1,6 @@
-"""Tests of the model's fitting code (model/fit.py), its spectra (model/spectrum.py) and the
-bench's deck reading (model/bench.py): signals with known answers, tight enough to catch a
-factor of 2 or a swapped sign, and missing or garbled records, which must fail."""
+"""Tests of the model's fitting code (model/fit.py) and the bench's deck reading (model/bench.py):
+signals with known answers, tight enough to catch a factor of 2 or a swapped sign, and missing or
+garbled records, which must fail. The bench's spectra are scripts/spectrum.py's (test_spectrum.py)."""
 import math
 import os
 import sys
@@ -13,7 +13,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench      # noqa: E402
 import fit        # noqa: E402
-import spectrum   # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -70,6 +69,56 @@ class CothBranch(unittest.TestCase):
         v0 = a + 2 * s
         arg = -1 + 2 * s / (a + s - v0)
         self.assertLess(arg, -1)
+
+
+class FollowerFit(unittest.TestCase):
+    """alpha = I1/C_L from the recharge once GON has fallen; beta and theta with alpha given."""
+    alpha, beta, theta, vdd = 0.26, 16.0, 0.24, 1.32
+
+    def windows(self, n=6):
+        """n windows 12.5 ns apart: from VDD at GON's rise (0.7 ns) the coth branch to a + s, held;
+        GON falls at 6.8 ns, then the output dips 5 mV for 0.1 ns and ramps at alpha to VDD."""
+        t = np.arange(0, 12.5 * n, 0.001)                 # ns
+        out, vg = np.full_like(t, self.vdd), np.full_like(t, self.vdd)
+        s = math.sqrt(self.alpha / self.beta)
+        held = []
+        for k in range(n):
+            r = 12.5 * k
+            target = 0.45 + 0.02 * k
+            a = target - s
+            on = (t >= r + 0.7) & (t < r + 6.8)
+            out[on] = fit.coth_curve(t[on] - r - 0.7, self.vdd, a, self.alpha, self.beta)
+            vg[on] = a - self.theta
+            v_end = out[on][-1]
+            off = (t >= r + 6.8) & (t < r + 12.5)
+            tt = t[off] - r - 6.8
+            ramp = v_end - 0.005 + self.alpha * np.maximum(tt - 0.1, 0)
+            out[off] = np.minimum(np.where(tt < 0.1, v_end - 0.05 * tt, ramp), self.vdd)
+            held.append(r + 5.0)
+        wave = {"t": t * 1e-9, "OUTP": out, "VGP": vg}
+        rises = 12.5 * np.arange(n)
+        return wave, rises, np.array(held)
+
+    def test_recharge_reads_alpha(self):
+        wave, rises, held = self.windows()
+        got = fit.recharge_alpha(wave, "P", held * 1e-9, (rises + 6.8) * 1e-9, (rises + 12.5) * 1e-9)
+        self.assertAlmostEqual(got, self.alpha, delta=1e-3)   # not half, not twice
+
+    def test_recharge_needs_three_windows(self):
+        wave, rises, held = self.windows(2)
+        with self.assertRaises(fit.FitError):
+            fit.recharge_alpha(wave, "P", held * 1e-9, (rises + 6.8) * 1e-9, (rises + 12.5) * 1e-9)
+
+    def test_beta_and_theta_with_alpha_given(self):
+        wave, rises, held = self.windows()
+        beta, theta, rms = fit.coth_fit(wave, "P", (rises + 0.75) * 1e-9, held * 1e-9, self.vdd, self.alpha)
+        self.assertAlmostEqual(beta, self.beta, delta=0.05)
+        self.assertAlmostEqual(theta, self.theta, delta=1e-3)
+        self.assertLess(rms, 0.01)
+        # a wrong alpha (half) fits worse and moves beta
+        beta2, _, rms2 = fit.coth_fit(wave, "P", (rises + 0.75) * 1e-9, held * 1e-9, self.vdd, self.alpha / 2)
+        self.assertGreater(rms2, 2 * rms)
+        self.assertGreater(abs(beta2 - self.beta), 0.5)
 
 
 class StaticFit(unittest.TestCase):
@@ -204,34 +253,6 @@ class Records(unittest.TestCase):
     def test_committed_params_read(self):
         p = fit.read_params(os.path.join(ROOT, "model", "params", "typical.txt"))
         self.assertEqual(set(p), set(fit.param_names()))
-
-
-class Spectra(unittest.TestCase):
-    def test_known_tone_and_spur(self):
-        n, b = 128, 61
-        k = np.arange(n)
-        x = 0.25 * np.sin(2 * np.pi * b * k / n + 0.3) + 2.5e-6 * np.cos(2 * np.pi * 6 * k / n) + 1e-3
-        db, spur, amp = spectrum.sfdr(x, b)
-        self.assertAlmostEqual(amp, 0.25, places=12)
-        self.assertEqual(spur, 6)
-        self.assertAlmostEqual(db, 20 * math.log10(0.25 / 2.5e-6), places=6)
-        self.assertEqual(spectrum.folded_bin(2, 61, 128), 6)
-        self.assertEqual(spectrum.folded_bin(3, 61, 128), 55)
-        h2, _ = spectrum.harmonic_dbc(x, b, 2)
-        self.assertAlmostEqual(h2, -db, places=6)
-
-    def test_sndr_of_known_noise(self):
-        n, b = 4096, 1951
-        k = np.arange(n)
-        rng = np.random.default_rng(2)
-        noise = rng.normal(0, 1e-3, n)
-        x = 0.25 * np.sin(2 * np.pi * b * k / n) + noise
-        want = 10 * math.log10(0.25 ** 2 / 2 / np.var(noise))
-        self.assertAlmostEqual(spectrum.sndr(x, b), want, delta=0.1)
-
-    def test_short_record_fails(self):
-        with self.assertRaises(spectrum.SpectrumError):
-            spectrum.amplitudes([0.1, 0.2, 0.3])
 
 
 class Decks(unittest.TestCase):
