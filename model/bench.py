@@ -1,37 +1,43 @@
 #!/usr/bin/env python3
-"""The model benches: block runs, the fit, the model, and (model) the transistors beside it.
+"""The model bench: block runs, the fit, the model, and the transistors beside it.
 
-    bench.py model       signoff command bench `model`: at its corner, the block runs and the fit,
-                         the model (Icarus) on the sfdr row's record with noise off, the
-                         transistors on that same record (benches/sfdr.sp through the run's header
-                         and netlist), both spectra; then the model's SNDR over 4096 samples with
-                         its noise on (an estimate from .noise)
-    bench.py model_fit   signoff command bench `model_fit`: the block runs and the fit, the
-                         parameters, the error budget at 38.125 MHz full scale from the model, and
-                         the function row's record through the model (function_error_mv); writes
-                         the parameter file model_params.txt into $SIGNOFF_DIR
+    bench.py model       signoff command bench `model`, at each corner: the block runs
+                         (model/decks/*.sp: levels, tracking, supply, noise) and the sfdr row's
+                         record on the transistors (benches/sfdr.sp through the run's header and
+                         netlist); the fit (model/fit.py), whose parameter file model_params.txt
+                         goes into $SIGNOFF_DIR and whose parameters are printed (par_*); the model
+                         (Icarus) on the sfdr row's record with its noise off, both spectra side by
+                         side (sfdr_delta_db, spur bins); the error budget at 38.125 MHz full scale
+                         from the model; the function row's record through the model
+                         (function_error_mv); the model's SNDR over 4096 samples with its noise on
+                         (an estimate from .noise); the wall and CPU time of each block run and of
+                         the bench
 
-Both read signoff's environment (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
-SIGNOFF_CORNER) and start in the project's root. The ngspice runs (model/decks/*.sp, and
-benches/sfdr.sp for `model`) go into $SIGNOFF_DIR/runs/NAME/, at most three at once, one thread
-each; the model's runs into $SIGNOFF_DIR/model/. Figures are printed as `name = number`; every
-other line goes to standard error or starts with '#'. Any run, fit or record that fails ends the
-bench with exit status 1 and no figure.
+It reads signoff's environment (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
+SIGNOFF_CORNER) and starts in the project's root. The ngspice runs go into $SIGNOFF_DIR/runs/NAME/,
+at most three at once (MODEL_JOBS lowers it), one thread each; the model's runs into
+$SIGNOFF_DIR/model/. Spectra are scripts/spectrum.py's, the row benches' own routine. Figures are
+printed as `name = number`; every other line goes to standard error or starts with '#'. Any run,
+fit or record that fails ends the bench with exit status 1 and no figure.
 """
 import concurrent.futures
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
 import fit                                  # noqa: E402
-import spectrum                             # noqa: E402
+import spectrum                             # noqa: E402  (scripts/spectrum.py)
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "model")
@@ -39,7 +45,7 @@ DECKS = ["levels", "tracking", "supply", "noise"]
 OUTPUTS = {"levels": ["levels_wave.txt"], "tracking": ["tracking_wave.txt"], "supply": ["supply_wave.txt"],
            "noise": ["noise.txt", "noise_vgp.txt", "noise_vgn.txt"], "sfdr": ["held.txt"]}
 SFDR_POINTS, SFDR_LEAD, SFDR_BIN = 128, 4, 61           # the sfdr row's record (its deck's loop)
-SNDR_POINTS, SNDR_BIN = 4096, 1951                      # 38.105 MHz, coherent (1951 is odd)
+SNDR_POINTS, SNDR_BIN, SNDR_DT_PS = 4096, 1951, 50      # 38.105 MHz, coherent (1951 is odd); output grid
 SUPPLY_POINTS, SUPPLY_BIN, SUPPLY_TONE_BIN = 64, 29, 8  # the supply row's record: 36.25 MHz, 10 MHz tone
 NGSPICE_ERRORS = re.compile(r"(?im)^\s*(error\b|.*\bfatal\b|.*timestep too small|.*singular matrix|"
                             r".*no such vector|.*simulation interrupted|.*doanalyses)")
@@ -100,7 +106,8 @@ def deck_text(path, extra=""):
 
 
 def run_ngspice(name, deck, folder, header, netlist, minutes=30):
-    """One ngspice run in its folder; checks its log and its outputs. Returns the wall time (s)."""
+    """One ngspice run in its folder; checks its log and its outputs. Returns its wall and CPU
+    time (s), the latter from the process's own resource use (os.wait4)."""
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
@@ -111,11 +118,25 @@ def run_ngspice(name, deck, folder, header, netlist, minutes=30):
     t0 = time.time()
     e = dict(os.environ, ROOT=ROOT, OMP_NUM_THREADS="1")
     with open(os.path.join(folder, "run.log"), "w") as logf:
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=logf, stderr=subprocess.STDOUT,
+                                env=e)
+        expired = threading.Event()
+
+        def kill():
+            expired.set()
+            proc.kill()
+
+        timer = threading.Timer(minutes * 60, kill)
+        timer.start()
         try:
-            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=logf, stderr=subprocess.STDOUT,
-                                env=e, timeout=minutes * 60).returncode
-        except subprocess.TimeoutExpired as exc:
-            raise BenchError(f"{name}: ngspice ran out of its {minutes} minutes") from exc
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        rc = proc.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - t0
+    cpu = usage.ru_utime + usage.ru_stime
+    if expired.is_set():
+        raise BenchError(f"{name}: ngspice ran out of its {minutes} minutes")
     text = open(os.path.join(folder, "run.log"), errors="replace").read()
     bad = [m.group(0).strip() for m in NGSPICE_ERRORS.finditer(text)]
     if rc != 0 or bad:
@@ -124,12 +145,12 @@ def run_ngspice(name, deck, folder, header, netlist, minutes=30):
         p = os.path.join(folder, out)
         if not os.path.isfile(p) or os.path.getsize(p) == 0:
             raise BenchError(f"{name}: ngspice wrote no {out}; see {folder}/run.log")
-    return time.time() - t0
+    return wall, cpu
 
 
 def block_runs(names, runs, header, netlist):
-    """The runs, at most three at once (MODEL_JOBS, if set, lowers it; the longest first).
-    Returns {name: wall seconds}."""
+    """The runs, at most three at once (MODEL_JOBS, if set, lowers it), started in the order
+    given (the longest first). Returns {name: (wall seconds, CPU seconds)}."""
     jobs = {}
     for n in names:
         src = os.path.join(ROOT, "benches", "sfdr.sp") if n == "sfdr" else os.path.join(MODEL, "decks", n + ".sp")
@@ -142,7 +163,7 @@ def block_runs(names, runs, header, netlist):
         for f in concurrent.futures.as_completed(futs):
             try:
                 walls[futs[f]] = f.result()
-                log(f"{futs[f]} done in {walls[futs[f]]:.0f} s")
+                log(f"{futs[f]} done in {walls[futs[f]][0]:.0f} s ({walls[futs[f]][1]:.0f} s CPU)")
             except BenchError as exc:
                 errors.append(str(exc))
     if errors:
@@ -162,8 +183,9 @@ def compile_model(folder):
     return vvp
 
 
-def run_model(vvp, folder, name, stim_lines, params, noise=0, seed=1, wave=False):
-    """One record through the model: writes NAME.stim, runs vvp, returns the samples (t, outp, outn)."""
+def run_model(vvp, folder, name, stim_lines, params, noise=0, seed=1, wave=False, dt_ps=None):
+    """One record through the model: writes NAME.stim, runs vvp, returns the samples (t, outp, outn).
+    dt_ps sets the model's output grid (its default, 10 ps, if None)."""
     stim = os.path.join(folder, name + ".stim")
     out = os.path.join(folder, name + "_held.txt")
     with open(stim, "w", encoding="ascii") as f:
@@ -171,6 +193,8 @@ def run_model(vvp, folder, name, stim_lines, params, noise=0, seed=1, wave=False
     args = ["vvp", "-n", vvp, f"+params={params}", f"+stim={stim}", f"+out={out}", f"+noise={noise}", f"+seed={seed}"]
     if wave:
         args.append(f"+wave={os.path.join(folder, name + '_wave.txt')}")
+    if dt_ps is not None:
+        args.append(f"+dt_ps={dt_ps}")
     r = subprocess.run(args, capture_output=True, text=True)
     with open(os.path.join(folder, name + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
@@ -290,49 +314,77 @@ def record_sfdr(samples):
     return samples[:, 1] - samples[:, 2]
 
 
+def spectral(what, f, *args):
+    try:
+        return f(*args)
+    except spectrum.RecordError as exc:
+        raise BenchError(f"{what}: {exc}") from exc
+
+
 def bench_model():
     d, header, netlist, vdd, corner = setup()
     t0 = time.time()
-    walls = block_runs(["tracking", "sfdr", "levels", "supply", "noise"], os.path.join(d, "runs"), header, netlist)
+    # the longest first: tracking (ten times tighter tolerances), the transistors' sfdr record, levels
+    runs = ["tracking", "sfdr", "levels", "supply", "noise"]
+    times = block_runs(runs, os.path.join(d, "runs"), header, netlist)
     p, params = fit_params(d, vdd, corner)
+    for name in fit.param_names():
+        print(f"par_{name} = {p[name]:.9g}")
     q = spice_params(os.path.join(ROOT, "benches", "sfdr.sp"))
     mdir = os.path.join(d, "model")
     vvp = compile_model(mdir)
+
+    # the sfdr row's record: the model (noise off) beside the transistors (this bench's own run)
     m = record_sfdr(run_model(vvp, mdir, "sfdr", sine_record(q, vdd, SFDR_POINTS, SFDR_LEAD), params))
     if len(m) != SFDR_POINTS:
         raise BenchError(f"the model gave {len(m)} samples of the sfdr record, {SFDR_POINTS} expected")
     held = os.path.join(d, "runs", "sfdr", "held.txt")
-    lines = [x for x in open(held).read().splitlines() if x.strip() and not x.startswith("#")]
-    try:
-        tr = np.array([float(x) for x in lines])
-    except ValueError as exc:
-        raise BenchError(f"{held}: garbled ({exc})") from exc
-    if not np.all(np.isfinite(tr)):
-        raise BenchError(f"{held}: a sample is not finite")
-    if len(tr) != SFDR_POINTS:
-        raise BenchError(f"{held}: {len(tr)} samples, {SFDR_POINTS} expected")
+    tr = np.array([r[0] for r in spectral("the transistors' sfdr record", spectrum.read_record, held, 1, SFDR_POINTS)])
     np.savetxt(os.path.join(d, "sfdr_records.txt"), np.column_stack([m, tr]),
                header="model and transistor held differential outputs (V), the sfdr row's record")
-    try:
-        s_m, b_m, a_m = spectrum.sfdr(m, SFDR_BIN)
-        s_t, b_t, a_t = spectrum.sfdr(tr, SFDR_BIN)
-        h2m, _ = spectrum.harmonic_dbc(m, SFDR_BIN, 2)
-        h3m, _ = spectrum.harmonic_dbc(m, SFDR_BIN, 3)
-        h2t, _ = spectrum.harmonic_dbc(tr, SFDR_BIN, 2)
-        h3t, _ = spectrum.harmonic_dbc(tr, SFDR_BIN, 3)
-    except spectrum.SpectrumError as exc:
-        raise BenchError(f"sfdr spectrum: {exc}") from exc
-    # the 4096-sample record with the noise estimate on (38.105 MHz, coherent)
+    s_m, b_m, a_m = spectral("the model's sfdr record", spectrum.sfdr, m, SFDR_BIN)
+    s_t, b_t, a_t = spectral("the transistors' sfdr record", spectrum.sfdr, tr, SFDR_BIN)
+    h2m, _ = spectral("the model's sfdr record", spectrum.harmonic_dbc, m, SFDR_BIN, 2)
+    h3m, _ = spectral("the model's sfdr record", spectrum.harmonic_dbc, m, SFDR_BIN, 3)
+    thd = spectral("the model's sfdr record", spectrum.thd_dbc, m, SFDR_BIN)
+    h2t, _ = spectral("the transistors' sfdr record", spectrum.harmonic_dbc, tr, SFDR_BIN, 2)
+    h3t, _ = spectral("the transistors' sfdr record", spectrum.harmonic_dbc, tr, SFDR_BIN, 3)
+
+    # the error budget: noise, differential at the output (kT/C through the gain, the follower
+    # directly; estimates), settling residue, supply injection
+    ktc = math.hypot(p["ktc_p_uv"] * p["c1_p"], p["ktc_n_uv"] * p["c1_n"])
+    fol = math.hypot(p["fol_p_uv"], p["fol_n_uv"])
+    total = math.hypot(ktc, fol)
+    snr = 20 * math.log10(a_m / math.sqrt(2) / (total * 1e-6))
+    settle = settle_residue(vvp, mdir, params, q, vdd)
+    s = record_sfdr(run_model(vvp, mdir, "supply", supply_record(q, vdd), params))
+    a_sup = spectral("the model's supply record", spectrum.amplitudes, s)
+
+    # the function row's record
+    fq = spice_params(os.path.join(ROOT, "benches", "function.sp"))
+    lines, levels = function_record(fq, vdd)
+    f = run_model(vvp, mdir, "function", lines, params)
+    fh = f[:, 1] - f[:, 2]
+    if len(fh) != 16:
+        raise BenchError(f"the model gave {len(fh)} samples of the function record, 16 expected")
+    err = (fh - fh.mean()) - (np.array(levels) - np.mean(levels))
+    sxx = np.sum((np.array(levels) - np.mean(levels)) ** 2)
+    gain = float(np.sum((np.array(levels) - np.mean(levels)) * (fh - fh.mean())) / sxx)
+
+    # the 4096-sample record with the noise estimate on (38.105 MHz, coherent), on a 50 ps output
+    # grid: the grid lands on every phase edge and the held value does not depend on it (23 nV
+    # apart from the 10 ps grid at typical, design notes M11), and it takes a third of the time
     fin = SNDR_BIN / SNDR_POINTS / q["t"]
     lines_sndr = sine_record(q, vdd, SNDR_POINTS, SFDR_LEAD, fin=fin, step_ps=10)
-    n = record_sfdr(run_model(vvp, mdir, "sndr", lines_sndr, params, noise=1, seed=1))
-    try:
-        sn = spectrum.sndr(n, SNDR_BIN)
-    except spectrum.SpectrumError as exc:
-        raise BenchError(f"sndr spectrum: {exc}") from exc
+    n = record_sfdr(run_model(vvp, mdir, "sndr", lines_sndr, params, noise=1, seed=1, dt_ps=SNDR_DT_PS))
+    if len(n) != SNDR_POINTS:
+        raise BenchError(f"the model gave {len(n)} samples of the sndr record, {SNDR_POINTS} expected")
+    sn = spectral("the model's sndr record", spectrum.sndr, n, SNDR_BIN)
+
     # the model's own settling in the levels run's window 3 (+full scale after 0 V), for the plot
     run_model(vvp, mdir, "levels", levels_record(os.path.join(d, "runs", "levels", "levels_wave.txt"), vdd, 3),
               params, wave=True)
+
     print("# model: the real-number model (model/anaswitch_hold.sv, Icarus) with parameters fitted at this corner")
     print("# transistor: benches/sfdr.sp on the extracted th_core and bias, in this bench")
     print(f"sfdr_db = {s_m:.3f}")
@@ -343,77 +395,34 @@ def bench_model():
     print(f"spur_bins_differ = {int(b_m != b_t)}")
     print(f"hd2_dbc = {h2m:.3f}")
     print(f"hd3_dbc = {h3m:.3f}")
+    print(f"thd_dbc = {thd:.3f}")
     print(f"transistor_hd2_dbc = {h2t:.3f}")
     print(f"transistor_hd3_dbc = {h3t:.3f}")
     print(f"signal_amplitude_mv = {a_m * 1e3:.4f}")
     print(f"transistor_signal_amplitude_mv = {a_t * 1e3:.4f}")
-    print("# sndr_db: the model over 4096 samples, 38.105 MHz full scale, its noise an estimate from .noise")
-    print(f"sndr_db = {sn:.3f}")
-    print(f"transistor_run_s = {walls['sfdr']:.0f}")
-    print(f"bench_wall_s = {time.time() - t0:.0f}")
-
-
-def bench_model_fit():
-    d, header, netlist, vdd, corner = setup()
-    t0 = time.time()
-    block_runs(["tracking", "levels", "supply", "noise"], os.path.join(d, "runs"), header, netlist)
-    p, params = fit_params(d, vdd, corner)
-    for name in fit.param_names():
-        print(f"par_{name} = {p[name]:.9g}")
-    q = spice_params(os.path.join(ROOT, "benches", "sfdr.sp"))
-    mdir = os.path.join(d, "model")
-    vvp = compile_model(mdir)
-    # distortion at 38.125 MHz full scale, noise off
-    m = record_sfdr(run_model(vvp, mdir, "sfdr", sine_record(q, vdd, SFDR_POINTS, SFDR_LEAD), params, wave=False))
-    try:
-        h2, _ = spectrum.harmonic_dbc(m, SFDR_BIN, 2)
-        h3, _ = spectrum.harmonic_dbc(m, SFDR_BIN, 3)
-        thd = spectrum.thd_dbc(m, SFDR_BIN)
-        s_m, _, amp = spectrum.sfdr(m, SFDR_BIN)
-    except spectrum.SpectrumError as exc:
-        raise BenchError(f"sfdr spectrum: {exc}") from exc
-    # noise, differential at the output: kT/C through the gain, the follower directly (estimates)
-    ktc = math.hypot(p["ktc_p_uv"] * p["c1_p"], p["ktc_n_uv"] * p["c1_n"])
-    fol = math.hypot(p["fol_p_uv"], p["fol_n_uv"])
-    total = math.hypot(ktc, fol)
-    snr = 20 * math.log10(amp / math.sqrt(2) / (total * 1e-6))
-    # settling residue at 5 ns: the model's coth from the reset, each full-scale direction, against
-    # its value at the end of a 50 ns window
-    settle = settle_residue(vvp, mdir, params, q, vdd)
-    # supply: the supply row's tone through the model
-    s = record_sfdr(run_model(vvp, mdir, "supply", supply_record(q, vdd), params))
-    try:
-        a = spectrum.amplitudes(s)
-    except spectrum.SpectrumError as exc:
-        raise BenchError(f"supply spectrum: {exc}") from exc
-    # the function row's record
-    fq = spice_params(os.path.join(ROOT, "benches", "function.sp"))
-    lines, levels = function_record(fq, vdd)
-    f = run_model(vvp, mdir, "function", lines, params)
-    held = f[:, 1] - f[:, 2]
-    if len(held) != 16:
-        raise BenchError(f"the model gave {len(held)} samples of the function record, 16 expected")
-    err = (held - held.mean()) - (np.array(levels) - np.mean(levels))
-    sxx = np.sum((np.array(levels) - np.mean(levels)) ** 2)
-    gain = float(np.sum((np.array(levels) - np.mean(levels)) * (held - held.mean())) / sxx)
     print("# error budget at 38.125 MHz full scale, the model with parameters fitted at this corner")
-    print("# (noise terms: estimates from .noise; distortion: the model's 128-point record, noise off)")
+    print("# (noise terms: estimates from .noise; distortion: the model's sfdr record above, noise off)")
     print(f"ktc_noise_uv = {ktc:.2f}")
     print(f"follower_noise_uv = {fol:.2f}")
     print(f"noise_total_uv = {total:.2f}")
     print(f"snr_estimate_db = {snr:.2f}")
-    print(f"hd2_dbc = {h2:.3f}")
-    print(f"hd3_dbc = {h3:.3f}")
-    print(f"thd_dbc = {thd:.3f}")
-    print(f"sfdr_db = {s_m:.3f}")
     print(f"settle_residue_uv = {settle * 1e6:.4f}")
-    print(f"supply_spur_uv = {a[SUPPLY_TONE_BIN] * 1e6:.4f}")
-    print(f"supply_rejection_db = {20 * math.log10(0.02 / max(a[SUPPLY_TONE_BIN], 1e-15)):.2f}")
+    print(f"supply_spur_uv = {a_sup[SUPPLY_TONE_BIN] * 1e6:.4f}")
+    print(f"supply_rejection_db = {20 * math.log10(0.02 / max(a_sup[SUPPLY_TONE_BIN], 1e-15)):.2f}")
     print("# function_error_mv: benches/function.sp's record through the model")
     print(f"function_error_mv = {np.max(np.abs(err)) * 1e3:.4f}")
     print(f"function_gain = {gain:.5f}")
     print(f"function_first_after_stop_error_mv = {err[8] * 1e3:.4f}")
+    print("# sndr_db: the model over 4096 samples, 38.105 MHz full scale, its noise an estimate from .noise")
+    print(f"sndr_db = {sn:.3f}")
+    print("# time: each block run's wall and CPU seconds (ngspice, one thread), then the whole bench's")
+    for name in runs:
+        print(f"run_{name}_wall_s = {times[name][0]:.0f}")
+        print(f"run_{name}_cpu_s = {times[name][1]:.0f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_wall_s = {time.time() - t0:.0f}")
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime:.0f}")
 
 
 def settle_residue(vvp, mdir, params, q, vdd):
@@ -435,11 +444,11 @@ def settle_residue(vvp, mdir, params, q, vdd):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "model_fit"):
+    if len(argv) != 2 or argv[1] != "model":
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        (bench_model if argv[1] == "model" else bench_model_fit)()
+        bench_model()
     except BenchError as exc:
         log(str(exc))
         return 1

@@ -20,9 +20,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
 import fit        # noqa: E402
-import spectrum   # noqa: E402
+import spectrum   # noqa: E402  (scripts/spectrum.py)
 
 WINDOW = 3        # the levels run's cycle drawn: +full scale after 0 V
 
@@ -85,7 +87,7 @@ def main(argv):
     try:
         spectra(argv[1], argv[2])
         settling(argv[1], argv[2])
-    except (OSError, ValueError, fit.FitError, spectrum.SpectrumError) as e:
+    except (OSError, ValueError, fit.FitError, spectrum.RecordError) as e:
         print(f"plot_model.py: {e}", file=sys.stderr)
         return 2
     return 0

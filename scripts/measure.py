@@ -16,134 +16,18 @@ into the row's figure and prints it as `name = number` for the sign-off tool.
                                (prints offset_mv and the gain)
 
 Any missing, short, long, non-numeric or non-finite record is an error (exit status 2), never a
-figure. Pure Python: a record of at most 128 points needs no FFT library.
+figure. The spectra (sfdr, supply) are scripts/spectrum.py's, the routine that the model bench
+uses too.
 """
-import cmath
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spectrum import RecordError, read_record, sfdr, harmonic_dbc, rejection_db   # noqa: E402
 
 SFDR_POINTS, SFDR_BIN = 128, 61                         # 38.125 MHz / 80 MS/s * 128 = 61
 SUPPLY_POINTS, SUPPLY_SIGNAL_BIN, SUPPLY_TONE_BIN = 64, 29, 8   # 36.25 MHz and 10 MHz in 64 points
 FUNCTION_POINTS, FUNCTION_FIRST_AFTER_STOP = 16, 8
-
-
-class RecordError(Exception):
-    """A record that can't give a figure."""
-
-
-def read_record(path, columns, points=None, min_points=1):
-    """Rows of `columns` finite floats from a text file; '#' lines are comments."""
-    try:
-        with open(path, encoding="ascii") as f:
-            lines = f.read().splitlines()
-    except (OSError, UnicodeDecodeError) as e:
-        raise RecordError(f"{path}: can't read the record ({e})") from e
-    rows = []
-    for n, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
-        if len(fields) != columns:
-            raise RecordError(f"{path}:{n}: {len(fields)} fields, {columns} expected: {text!r}")
-        try:
-            values = [float(x) for x in fields]
-        except ValueError as e:
-            raise RecordError(f"{path}:{n}: not a number: {text!r}") from e
-        if not all(math.isfinite(v) for v in values):
-            raise RecordError(f"{path}:{n}: not finite: {text!r}")
-        rows.append(values)
-    if points is not None and len(rows) != points:
-        raise RecordError(f"{path}: {len(rows)} points, {points} expected")
-    if len(rows) < min_points:
-        raise RecordError(f"{path}: {len(rows)} points, at least {min_points} expected")
-    return rows
-
-
-def amplitudes(record):
-    """Single-sided amplitude of each bin 0..N/2 of a real record (rectangular window).
-
-    A[k] = 2 |X[k]| / N for 0 < k < N/2, and |X[k]| / N at DC and at N/2, so a sine of
-    amplitude a that lands on bin k reads a.
-    """
-    n = len(record)
-    if n < 4 or n % 2:
-        raise RecordError(f"a record of {n} points: an even length of 4 or more is needed")
-    amps = []
-    for k in range(n // 2 + 1):
-        x = sum(v * cmath.exp(-2j * math.pi * k * i / n) for i, v in enumerate(record))
-        scale = 1.0 if k in (0, n // 2) else 2.0
-        amps.append(scale * abs(x) / n)
-    return amps
-
-
-def largest_other(amps, exclude):
-    """(bin, amplitude) of the largest bin outside DC and `exclude`."""
-    best_bin, best = None, -1.0
-    for k in range(1, len(amps)):
-        if k in exclude:
-            continue
-        if amps[k] > best:
-            best_bin, best = k, amps[k]
-    return best_bin, best
-
-
-def sfdr_db(record, signal_bin):
-    """Spurious-free dynamic range: the signal bin over the largest other bin (DC left out).
-
-    The signal must be the largest bin, or the record is not the coherent tone it claims to be.
-    """
-    amps = amplitudes(record)
-    if not 0 < signal_bin < len(amps):
-        raise RecordError(f"signal bin {signal_bin} outside 1..{len(amps) - 1}")
-    spur_bin, spur = largest_other(amps, {signal_bin})
-    if amps[signal_bin] <= spur:
-        raise RecordError(f"bin {spur_bin} ({spur:.4g}) is not below the signal bin "
-                          f"{signal_bin} ({amps[signal_bin]:.4g}): not a coherent record")
-    floor = 1e-15 * max(amps[signal_bin], 1e-30)     # an exact zero spur reads 300 dB, not inf
-    return 20 * math.log10(amps[signal_bin] / max(spur, floor)), spur_bin, amps[signal_bin]
-
-
-def harmonic_bin(order, signal_bin, points):
-    """The bin that harmonic `order` of a tone on `signal_bin` lands on, folded into 0..N/2."""
-    b = (order * signal_bin) % points
-    return points - b if b > points // 2 else b
-
-
-def harmonic_dbc(record, signal_bin, order):
-    """Amplitude of harmonic `order` over the signal's, in dBc (negative below the carrier).
-
-    The harmonic's bin is folded (38.125 MHz at 80 MS/s: HD2 on bin 6, HD3 on bin 55); it must not
-    be the signal's own bin or DC.
-    """
-    amps = amplitudes(record)
-    if not 0 < signal_bin < len(amps):
-        raise RecordError(f"signal bin {signal_bin} outside 1..{len(amps) - 1}")
-    b = harmonic_bin(order, signal_bin, len(record))
-    if b in (0, signal_bin):
-        raise RecordError(f"harmonic {order} of bin {signal_bin} folds onto bin {b}")
-    if amps[signal_bin] <= 0:
-        raise RecordError("the signal bin is empty")
-    floor = 1e-15 * amps[signal_bin]                    # an exact zero reads -300 dBc, not -inf
-    return 20 * math.log10(max(amps[b], floor) / amps[signal_bin]), b
-
-
-def rejection_db(held, vdd, tone_bin, signal_bin):
-    """Supply rejection: the tone's amplitude on VDD over its amplitude on the held output.
-
-    Both records are sampled at the same instants, so the tone lands on the same bin in each.
-    """
-    a_out = amplitudes(held)
-    a_vdd = amplitudes(vdd)
-    vdd_bin, _ = largest_other(a_vdd, set())
-    if vdd_bin != tone_bin:
-        raise RecordError(f"the supply record's largest bin is {vdd_bin}, not the tone's {tone_bin}")
-    out_bin, _ = largest_other(a_out, set())
-    if out_bin != signal_bin:
-        raise RecordError(f"the output record's largest bin is {out_bin}, not the input's {signal_bin}")
-    floor = 1e-15 * a_vdd[tone_bin]
-    return 20 * math.log10(a_vdd[tone_bin] / max(a_out[tone_bin], floor)), a_vdd[tone_bin], a_out[tone_bin]
 
 
 def function_errors(inputs, held):
@@ -241,7 +125,7 @@ def main(argv):
     try:
         if kind == "sfdr":
             rec = [r[0] for r in read_record(path, 1, SFDR_POINTS)]
-            db, spur_bin, amp = sfdr_db(rec, SFDR_BIN)
+            db, spur_bin, amp = sfdr(rec, SFDR_BIN)
             hd2, _ = harmonic_dbc(rec, SFDR_BIN, 2)
             hd3, _ = harmonic_dbc(rec, SFDR_BIN, 3)
             print(f"sfdr_db = {db:.3f}")

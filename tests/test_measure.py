@@ -1,4 +1,6 @@
 """Short tests of scripts/measure.py: known answers, worst-of picks in both orders, bad records.
+The spectra it prints (sfdr, supply) are scripts/spectrum.py's, tested in test_spectrum.py; here
+the command line around them.
 
 Synthetic records are made here; the few fixed records live in tests/cases/.
 """
@@ -43,98 +45,6 @@ def run_written(kind, lines):
         return run(kind, f.name)
     finally:
         os.unlink(f.name)
-
-
-class Spectrum(unittest.TestCase):
-    def test_amplitude_reads_the_tone(self):
-        # a 0.25 V tone on bin 61 reads 0.25 V whatever its phase (not 0.125 V, not 0.5 V)
-        for phase in (0.0, 1.0, 2.5):
-            amps = measure.amplitudes(tone(128, 61, 0.25, phase))
-            self.assertAlmostEqual(amps[61], 0.25, places=9)
-            self.assertLess(max(a for k, a in enumerate(amps) if k != 61), 1e-12)
-
-    def test_sfdr_known_answer(self):
-        # signal 0.25 V on bin 61, one spur of 0.25 mV on bin 3: 60.00 dB; a factor of 2 is 6 dB off
-        rec = add(tone(128, 61, 0.25), tone(128, 3, 0.25e-3, 1.1), [0.02] * 128)
-        db, spur_bin, amp = measure.sfdr_db(rec, 61)
-        self.assertAlmostEqual(db, 60.0, places=6)
-        self.assertEqual(spur_bin, 3)
-        self.assertAlmostEqual(amp, 0.25, places=9)
-
-    def test_sfdr_dc_offset_is_not_a_spur(self):
-        rec = add(tone(128, 61, 0.25), tone(128, 7, 2.5e-4), [0.2] * 128)
-        self.assertAlmostEqual(measure.sfdr_db(rec, 61)[0], 60.0, places=6)
-
-    def test_sfdr_worst_spur_both_orders(self):
-        a = add(tone(128, 61, 0.25), tone(128, 5, 1e-3), tone(128, 40, 2e-3))
-        b = add(tone(128, 61, 0.25), tone(128, 5, 2e-3), tone(128, 40, 1e-3))
-        for rec, bin_ in ((a, 40), (b, 5)):
-            db, spur_bin, _ = measure.sfdr_db(rec, 61)
-            self.assertEqual(spur_bin, bin_)
-            self.assertAlmostEqual(db, 20 * math.log10(0.25 / 2e-3), places=6)
-
-    def test_sfdr_nyquist_bin_amplitude(self):
-        # the bin at N/2 reads its amplitude too (|X|/N, not 2|X|/N)
-        nyq = [1e-3 * (-1) ** i for i in range(128)]
-        db, spur_bin, _ = measure.sfdr_db(add(tone(128, 61, 0.25), nyq), 61)
-        self.assertEqual(spur_bin, 64)
-        self.assertAlmostEqual(db, 20 * math.log10(250), places=6)
-
-    def test_sfdr_wrong_signal_bin_fails(self):
-        # a record whose tone sits elsewhere (a swapped bin) is refused, not measured
-        with self.assertRaises(measure.RecordError):
-            measure.sfdr_db(tone(128, 3, 0.25), 61)
-
-    def test_harmonic_bins_fold(self):
-        # 2 x 61 = 122 folds to 128 - 122 = 6; 3 x 61 = 183 wraps to 55, below 64 already
-        self.assertEqual(measure.harmonic_bin(2, 61, 128), 6)
-        self.assertEqual(measure.harmonic_bin(3, 61, 128), 55)
-        self.assertEqual(measure.harmonic_bin(2, 10, 128), 20)
-
-    def test_harmonics_known_answer_not_swapped(self):
-        # HD2 -60 dBc on bin 6 and HD3 -54 dBc on bin 55, and the other way round: a factor of 2
-        # is 6 dB off, and a swapped harmonic reads the other figure
-        for a2, a3 in ((0.25e-3, 0.5e-3), (0.5e-3, 0.25e-3)):
-            rec = add(tone(128, 61, 0.25), tone(128, 6, a2, 0.4), tone(128, 55, a3, 2.0), [0.1] * 128)
-            hd2, b2 = measure.harmonic_dbc(rec, 61, 2)
-            hd3, b3 = measure.harmonic_dbc(rec, 61, 3)
-            self.assertEqual((b2, b3), (6, 55))
-            self.assertAlmostEqual(hd2, 20 * math.log10(a2 / 0.25), places=6)
-            self.assertAlmostEqual(hd3, 20 * math.log10(a3 / 0.25), places=6)
-            self.assertLess(hd2, 0)
-
-    def test_harmonic_ignores_other_spurs(self):
-        # a larger spur elsewhere is the SFDR's, not HD2's or HD3's
-        rec = add(tone(128, 61, 0.25), tone(128, 6, 0.25e-3), tone(128, 20, 2.5e-3))
-        self.assertAlmostEqual(measure.harmonic_dbc(rec, 61, 2)[0], -60.0, places=6)
-        self.assertLess(measure.harmonic_dbc(rec, 61, 3)[0], -200)
-        self.assertAlmostEqual(measure.sfdr_db(rec, 61)[0], 40.0, places=6)
-
-    def test_harmonic_onto_dc_fails(self):
-        # a signal on bin 64 (N/2) has its 2nd harmonic on DC: no figure
-        with self.assertRaises(measure.RecordError):
-            measure.harmonic_dbc([0.25 * (-1) ** i for i in range(128)], 64, 2)
-
-    def test_rejection_known_answer_and_sign(self):
-        # 20 mV on VDD, 0.2 mV of it on the output: +40 dB (not -40, not 46)
-        held = add(tone(64, 29, 0.25), tone(64, 8, 0.2e-3, 0.7))
-        vdd = add([1.2] * 64, tone(64, 8, 20e-3, 0.1))
-        db, a_vdd, a_out = measure.rejection_db(held, vdd, 8, 29)
-        self.assertAlmostEqual(db, 40.0, places=6)
-        self.assertAlmostEqual(a_vdd, 0.02, places=9)
-        self.assertAlmostEqual(a_out, 0.2e-3, places=9)
-
-    def test_rejection_reads_bin_8_not_another_spur(self):
-        # a larger spur on bin 3 must not be taken for the tone's bin 8
-        held = add(tone(64, 29, 0.25), tone(64, 8, 0.2e-3), tone(64, 3, 2e-3))
-        vdd = add([1.2] * 64, tone(64, 8, 20e-3))
-        self.assertAlmostEqual(measure.rejection_db(held, vdd, 8, 29)[0], 40.0, places=6)
-
-    def test_rejection_swapped_columns_fail(self):
-        held = add(tone(64, 29, 0.25), tone(64, 8, 0.2e-3))
-        vdd = add([1.2] * 64, tone(64, 8, 20e-3))
-        with self.assertRaises(measure.RecordError):
-            measure.rejection_db(vdd, held, 8, 29)
 
 
 class Records(unittest.TestCase):
