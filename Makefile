@@ -8,7 +8,7 @@
 #   make layout-png   docs/CELL_layout.png from those GDS (KLayout's Python module)
 #   make extract      the project's own extraction of those GDS, fingers merged, under build/extracted_own/
 #   make model-test   the real-number model in Icarus and in Verilator on one short record, compared
-#   make model-params model/params/typical.txt refitted from the model_fit bench's block runs at typical
+#   make model-params model/params/typical.txt refitted from the model bench's block runs at typical
 #   make logic        the burst sequencer's Icarus bench and reset test (benches/logic/run.sh), under build/logic/
 #   make logic-png    docs/thctl_burst.png: two bursts of the logic bench, thctl and the model's outputs
 #   make flow         rtl/thctl.sv through the kit's stock OpenROAD flow and its slow and fast STA (flow/run.sh), under build/flow/
@@ -135,14 +135,14 @@ build/crossings/%.rc:
 	  rc=$$?; echo $$(( $$(date +%s) - t0 )) >build/crossings/$*.seconds; echo $$rc >$@
 
 # The real-number model (model/anaswitch_hold.sv). Its parameters come from the block runs of the
-# model_fit bench (model/bench.py, model/fit.py); model/params/typical.txt is that bench's file at
-# typical, committed for the logic bench.
-MODEL_RUN := build/signoff/anaswitch_hold.sim.model_fit/spec/model_fit/typical
+# model bench (model/bench.py, model/fit.py); model/params/typical.txt is that bench's file at
+# typical, committed for the logic bench. MODEL_JOBS (at most 3) sets the bench's ngspice runs at once.
+MODEL_RUN := build/signoff/anaswitch_hold.sim.model/spec/model/typical
 model-test:
 	$(PYTHON) model/modeltest.py build/model-test model/params/typical.txt
 
 model-params: netlist layout extract
-	signoff sim $(CONFIG) model_fit --corner typical
+	signoff sim $(CONFIG) model --corner typical
 	cp $(MODEL_RUN)/model_params.txt model/params/typical.txt
 
 # The burst sequencer rtl/thctl.sv: its self-checking bench around the model and its reset test,
@@ -164,10 +164,9 @@ flow:
 	sh flow/run.sh
 
 # The datasheet's model plots (build/model_spectrum.png, build/model_settling.png) from a run of the
-# model bench at typical (signoff sim ... model --corner typical)
-MODEL_BENCH_RUN := build/signoff/anaswitch_hold.sim.model/spec/model/typical
+# model bench at typical (signoff sim ... model --corner typical, or make model-params)
 model-plots: $(VENV)/bin/python
-	$(VENV)/bin/python model/plot_model.py $(MODEL_BENCH_RUN) build
+	$(VENV)/bin/python model/plot_model.py $(MODEL_RUN) build
 
 clean:
 	rm -rf build

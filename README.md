@@ -188,7 +188,7 @@ The project needs `signoff`, the machine's sign-off command (`signoff help`). `m
 `signoff run` on each configuration in signoff/ and prints signoff/pending:
 - signoff/anaswitch_hold.toml (kind models, which includes the specification's locked limits,
   signoff/anaswitch_hold.limits.toml): every row of the specification and of the project's own, on
-  th_core and bias extracted, the model benches, the logic bench and the flow, and the faults
+  th_core and bias extracted, the model bench (at every corner), the logic bench and the flow, and the faults
   fault_well_tied_vdd, fault_switch_too_wide and fault_logic_enable_phase;
 - signoff/th_core.toml (kind analog): drc, lvs and pex of th_core and bias, the row
   th_core_well_forward, and the fault fault_layout_well_merged.
@@ -236,16 +236,17 @@ from the GDS.
     layout/      th_core.tcl and bias.tcl (Magic, the kit's generators; draw.tcl their shared procedures),
                  extract.tcl (the own extraction)
     spice/       the hand-written top level
-    model/       anaswitch_hold.sv (the real-number model), bench.py and fit.py (the model benches: block
-                 runs, fit, spectra), decks/ (the block runs), params/typical.txt (generated: make model-params)
+    model/       anaswitch_hold.sv (the real-number model), bench.py and fit.py (the model bench: block
+                 runs, fit, the model beside the transistors), decks/ (the block runs), params/typical.txt
+                 (generated: make model-params)
     rtl/         thctl.sv, the burst sequencer
     flow/        run.sh (OpenROAD-flow-scripts on thctl), its config, SDC and per-corner STA script
     benches/     the six row benches (dut.inc holds the common conditions), blocks/ (block benches),
                  logic/ (thctl's self-checking Icarus bench and reset test)
-    scripts/     measure.py (coherent spectrum, settling, offset and function figures), merge_fingers.py,
+    scripts/     measure.py (the row benches' figures: spectra, settling, offset, function), spectrum.py
+                 (the coherent spectrum that measure.py and the model bench share), merge_fingers.py,
                  crossings_summary.py, plot_function.py, plot_layout.py, plot_logic.py, plotting.py (their
-                 shared ending), flow_figures.py (the
-                 flow's figures from its reports)
+                 shared ending), flow_figures.py (the flow's figures from its reports)
     tests/       unit tests of the scripts; tests/cases/ holds the test inputs written here;
                  tests/faults/ the planted faults (patches applied to a copy by signoff)
     crossings/   the crossings' own corners (outside signoff/ and CI)

@@ -161,7 +161,7 @@ V = a + s coth(t sqrt(k I1)/C_L + arcoth((V(0) - a)/s)), and uses the tanh form 
 a - s < V(0) < a + s; a distortion polynomial a side; VBP's kick at each power-on, recovering
 between windows (so 80 MS/s, 20 MS/s and the first window after a stop differ); the supply's
 coupling to each side; kT/C and follower noise (estimates from .noise). Plusargs: +params=FILE
-(required: the parameter file that the model_fit bench writes at its corner;
+(required: the parameter file that the model bench writes at its corner, model_params.txt in its run folder;
 model/params/typical.txt is the one at typical, committed with its generator `make model-params`),
 +noise=0|1, +seed=N, +dt_ps=N. The model has no mismatch: its offset is that of the extracted
 layout's asymmetry, and its supply spur is far below the supply row's, which comes from mismatch.
