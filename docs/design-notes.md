@@ -511,11 +511,75 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
 - Seen: model_fit at fast_hot (CI run named in the README): the model's sfdr_db 68.1 dB on the sfdr
   row's record against 81.0 dB for the transistors (sfdr row, extracted core); its largest spurs
   in bins 56 and 62 (-68.1 and -68.2 dBc), then 51 and 57, beside the signal's bin 61, with HD2
-  -87.6 and HD3 -82.1 dBc (the model's held record of that run, read with numpy).
-- Cause: not traced. Spurs beside the signal are an amplitude modulation over the record; the
-  model starts powered down for long (no VBP shift) and builds VBP's shift over the first windows
-  (tau_vbp about 70 ns, the record's lead-in four cycles), which would modulate the gain through
-  kb; this has not been run apart.
-- Fix: none yet. The row model_sfdr_match is at typical (1.18 dB); the datasheet says the model is
-  pessimistic at fast_hot.
-- After: open.
+  -87.6 and HD3 -82.1 dBc (the model's held record of that run, read with numpy). Reproduced on
+  branch helper/model at 144c6cc: `MODEL_JOBS=2 signoff sim signoff/anaswitch_hold.toml model_fit
+  --corner fast_hot` (scratch folder), sfdr_db 68.087.
+- Runs that set the candidates apart: the model alone (Icarus, that run's compiled model and
+  stimulus) on scratch copies of its parameter file with one term off at a time. The bias step
+  (kb = 0, or vbp_q = 0): 68.08 dB, the same bins, so VBP's build-up was not it; nor mem, kvdd
+  and kvdds, tau1 and tau2, c2 and c3, or lam = 1 with ustart = 0 (68.09 dB each, bins 56 and
+  62). The output grid did move it: +dt_ps=1 gave 81.28 dB (bin 55); so did the typical corner's
+  alpha (0.257 V/ns) or t_gon_off in place of fast_hot's (81.23 dB, bin 55).
+- Cause: at fast_hot the fitted alpha (0.119 V/ns, M10) charged each output from about 0.5 V back
+  toward VDD for 6.9 ns after GON's fall, longer than the 6.4 ns to the next GON rise, so the
+  model's window loop was still stepping its 10 ps grid when the next CLK rise came; the new
+  window counted its phases from where that step ended, not from the rise. Each window began late
+  by 0 to 10 ps, carried from window to window: a sawtooth falling 0.4 ps a window (read back
+  from the held records as the residue over the input's slope), five turns over the 128 samples.
+  The sampling instant moved with it, up to 0.6 mV on the full-scale 38 MHz slope (274 uV seen),
+  on a pattern not locked to the input: sidebands 5 bins either side of the signal and their
+  multiples. A bug of the model's loop at any corner where the outputs are not back at VDD by the
+  next rise; the window also started each output at VDD, where the transistors' were (1.317 V at
+  the next rise, levels run at fast_hot) but the model's were not.
+- Fix: each window's phases count from its CLK rise (t = $realtime - t_rise at the start), and
+  an output not back at VDD keeps charging at alpha into the next window until GON rises (the
+  follower is off until then), in place of a jump to VDD (model/anaswitch_hold.sv); alpha from
+  the recharge itself (M10). make model-test now runs the model with alpha / 3 (outputs still
+  charging at every rise) on a 10 ps and a 7 ps grid: 0.7 uV apart, where the old loop gave
+  384 uV.
+- After: `MODEL_JOBS=2 signoff sim signoff/anaswitch_hold.toml model --corner C` (the one model
+  bench, branch helper/model, model against the bench's own transistor record, extracted core):
+  fast_hot 81.230 against 81.033 dB (sfdr_delta_db 0.197), slow_cold 83.687 against 84.034 dB
+  (0.348), both largest spurs HD3 in bin 55; typical (`MODEL_JOBS=2 make model-params`, the same
+  bench) 99.124 against 100.309 dB (1.185, as before), both in bin 6 (HD2). The model alone
+  with either fix by itself, on the same fast_hot parameters, gave 81.23 dB. The supply
+  injection of the error budget at fast_hot fell from 11.94 to 3.19 uV with it (the same late
+  starts on the supply record).
+
+### M10. The coth fit gave half the follower's current at fast_hot
+- Seen: alpha = I1/C_L 0.119 and 0.114 V/ns (P, N) at fast_hot (M9's model_fit run) against
+  0.257 at typical (model/params/typical.txt of the CI run's commit), while the transistors'
+  outputs in that fast_hot levels block run rise at about 0.28 V/ns just above the held value
+  once GON has fallen, 0.25 to 0.27 V/ns over 50 to 200 mV above it (scratch numpy on the run's
+  levels_wave.txt).
+- Cause: alpha was the vertex of the parabola dV/dt = alpha - beta (w - theta)^2 fitted over the
+  power-on windows, where the output only comes down (dV/dt < 0): an extrapolation. Fitted on the
+  points 0.3 V or more below VDD alone it read 0.019 V/ns; the vertex is not held by the data.
+- Fix: alpha where the model's equation has I1 alone: the output's rise from 20 to 100 mV above
+  its held value after GON's fall (MF off, MCS in saturation at the held level), median over the
+  levels run's 80 MS/s windows (model/fit.py recharge_alpha); beta and theta by least squares with
+  alpha given (theta on a grid, then golden sections). The fit's residue hardly moves (0.083
+  against 0.081 V/ns rms at fast_hot). The held value a + s does not depend on alpha.
+- After: alpha 0.274 / 0.277 V/ns at fast_hot, 0.171 / 0.172 at slow_cold, 0.217 at typical
+  (beta 16.0, 16.8, 17.4), model bench runs of M9 and M11; tests/test_model_fit.py reads a known
+  alpha, beta and theta back (a halved alpha fits worse). The model's settling residue at 5 ns
+  (error budget): 0.0023 uV at fast_hot (was 0.147), 0.79 uV at slow_cold (was 1.29).
+
+### M11. The model's SNDR record took two and a half minutes of Icarus at each corner
+- Seen: the first run of the one model bench at typical (`MODEL_JOBS=2 signoff sim ... model
+  --corner typical`, branch helper/model): 499 s wall, of which about 170 s after the fit, nearly
+  all the 4096-sample SNDR record (157 s for vvp alone on a loaded machine), now at three corners
+  in CI.
+- Cause: the model steps its outputs on a 10 ps grid through each window until they are back at
+  VDD, about 1000 steps a window, each with a coth or tanh a side.
+- Fix: the SNDR record on a 50 ps output grid (+dt_ps=50): the grid still lands on every phase
+  edge and the held value is the follower's exact step from there, so only the drawn waveform is
+  coarser; 59 s. Held samples 23 nV apart from the 10 ps grid, SNDR 60.34470 and 60.34470 dB
+  (scratch runs of that record, typical parameters). A 50 ps input step was tried too and left
+  out: 100 uV on the held samples (the staircase through the switch).
+- After: the model bench at typical (`MODEL_JOBS=2 make model-params`, branch helper/model) 407 s
+  wall and 698 s CPU, about 80 s of it after the block runs; fast_hot 461 s and 792 s, slow_cold
+  390 s and 673 s (M9's runs). Each block run, wall = CPU (one thread): tracking 256 / 246 /
+  296 s, the transistors' sfdr record 204 / 200 / 254 s, levels 123 / 116 / 125 s, supply 35 /
+  36 / 34 s, noise 1 s (typical / slow_cold / fast_hot), with other engineers' runs on the
+  machine.
