@@ -44,7 +44,7 @@ build/xschem/%.spice: xschem/%.sch
 # The drawn cells: Magic runs layout/CELL.tcl (the kit's device generators and via procedures, through layout/draw.tcl)
 # from the project's root and writes build/layout/CELL.gds. signoff builds nothing, so `check`
 # makes them first; a script that stops half-way leaves no GDS behind.
-LAYOUTS := th_core bias
+LAYOUTS := th_core bias bootswitch
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
