@@ -11,8 +11,8 @@
 * the architecture: phase generator beside the core, one switch on each side of it.
 .subckt anaswitch_hold VDD VSS CLK INP INN IREF OUTP OUTN
 xpg    VDD VSS CLK PON GON TRK TRKB phasegen
-xswp   VDD VSS TRK TRKB INP VGP bootswitch
-xswn   VDD VSS TRK TRKB INN VGN bootswitch
+xswp   VDD VSS TRK TRKB INP VGP TOPP bootswitch
+xswn   VDD VSS TRK TRKB INN VGN TOPN bootswitch
 xcore  VDD VSS VBP PON GON VGP VGN OUTP OUTN WP WN th_core
 * The n-well junctions of the followers' floating wells to the substrate. The kit's MOS model and
 * its Magic extraction both leave them out, so they hang here on th_core's well ports, as the kit's
@@ -25,6 +25,12 @@ xcore  VDD VSS VBP PON GON VGP VGN OUTP OUTN WP WN th_core
 * run of ddnwpsub alone at tt, 27 C; not in the repository).
 xdwp   WP VSS ddnwpsub w=40.29u l=3.798u
 xdwn   WN VSS ddnwpsub w=40.29u l=3.798u
+* The boost PMOS well of each switch (TOP, a port of bootswitch) likewise: the drawn NWell of TOP
+* (layout/bootswitch.tcl, build/layout/bootswitch.gds) is one rectangle 4.35 x 2.62 um, A = 11.397
+* um2 and P = 13.94 um; w + l = P/2 = 6.97 um and w l = A give w = (6.97 + sqrt(6.97^2 - 4 x
+* 11.397))/2 = 4.35 um, l = 2.62 um (a rectangle's own sides): area and perimeter exact.
+xdtp   TOPP VSS ddnwpsub w=4.35u l=2.62u
+xdtn   TOPN VSS ddnwpsub w=4.35u l=2.62u
 xbias  VDD VSS IREF VBP bias
 * wiring between blocks, estimated at about 0.2 fF/um on Metal2/Metal3 over substrate
 xw_pon   PON  VSS cparasitic c=15f      $ phase generator to the core's four PMOS gates, ~70 um

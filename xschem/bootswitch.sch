@@ -16,20 +16,20 @@ from 2.2 to 5 ns sets HD3 -77 dBc) and by charge injection
 (pedestal -21 mV tt, common mode, mostly undone by CK).
 L at the minimum: the kit's LV NMOS leaks more at
 longer L (reverse short-channel effect)} 160 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MPC l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MPC l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l6 lab=TRK}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l7 lab=G}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l8 lab=VSS}
-T {MPC 8/0.13: at TRK rise charges G from VDD to about VDD-Vth,
+T {MPC 8/0.13 ng=4 (2 um fingers, the layout's row): at TRK rise charges G from VDD to about VDD-Vth,
 so CB gives only the last ~0.4 V: BOT dips < 70 mV, Vgs(MS)
 1.13 V (tt); off in track (gate TRK = VDD < G)} 1060 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l9 lab=BOT}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l10 lab=G}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l11 lab=IN}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l12 lab=VSS}
-T {MB 4/0.13: joins BOT to IN once G is up; stiff enough to
+T {MB 4/0.13 ng=2: joins BOT to IN once G is up; stiff enough to
 hold BOT within 70 mV of VSS/IN while MG empties CB into G} 1960 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MCB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l13 lab=BOT}
@@ -39,19 +39,19 @@ C {devices/lab_pin.sym} 2720 0 0 0 {name=l16 lab=VSS}
 T {MCB 0.5/0.5: weak on purpose: BOT to VSS in hold (tau ~3 ns,
 2-4 mV left after 10 ns), yet draws little from IN through
 MB in the 70 ps turn-off} 2860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MPD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MPD1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l17 lab=G}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l19 lab=X}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l20 lab=VSS}
-T {MPD1 4/0.13, gate VDD: cascode; X stays below VDD-Vth while
+T {MPD1 4/0.13 ng=2, gate VDD: cascode; X stays below VDD-Vth while
 G = IN+VDD} 160 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MPD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MPD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l21 lab=X}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l22 lab=TRKB}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l24 lab=VSS}
-T {MPD2 4/0.13: with MPD1, G falls from IN+VDD to 0.3 V in ~70
+T {MPD2 4/0.13 ng=2: with MPD1, G falls from IN+VDD to 0.3 V in ~70
 ps (toff): a sharp sampling edge} 1060 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MCT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l25 lab=VDD}
@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} 1820 430 0 0 {name=l27 lab=TOP}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l28 lab=TOP}
 T {MCT 2/0.13, well on TOP: recharges CB to VDD in hold (it
 loses ~C_G x 0.4 V a cycle); gate G, so off in track} 1960 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 0 {name=MG l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 0 {name=MG l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 370 0 0 {name=l29 lab=TOP}
 C {devices/lab_pin.sym} 2680 400 0 0 {name=l30 lab=P}
 C {devices/lab_pin.sym} 2720 430 0 0 {name=l31 lab=G}
 C {devices/lab_pin.sym} 2720 400 0 0 {name=l32 lab=TOP}
-T {MG 4/0.13, well on TOP: TOP to G in track; gate P = IN keeps
+T {MG 4/0.13 ng=2, well on TOP: TOP to G in track; gate P = IN keeps
 |Vgs| = V(CB)} 2860 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l33 lab=VDD}
@@ -80,37 +80,29 @@ C {devices/lab_pin.sym} 880 800 0 0 {name=l38 lab=TRK}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l39 lab=BOT}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l40 lab=VSS}
 T {MPS 1/0.13: P to BOT at TRK rise (MG on); P then follows IN} 1060 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CB1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 770 0 0 {name=l41 lab=TOP}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l42 lab=BOT}
-T {CB 20x20 um cmim, ~600 fF, ~8x C_G (~75 fF): Vgs(MS) 1.12 V
-at 1.2 V (tt)} 1960 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 800 0 0 {name=CWG model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2700 770 0 0 {name=l43 lab=G}
-C {devices/lab_pin.sym} 2700 830 0 0 {name=l44 lab=VSS}
-T {CWG 5f: G wire, ~40 um Metal1/2 over MS and to MPD1, MG,
-MCT, MB, MPC} 2860 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWT model=cparasitic C=5f spiceprefix=X}
+T {CB1..CB4: the boost cap, 4 units of 10x10 um cmim
+(151.6 fF each, 606 fF; 2x2 in the layout, one bottom
+plate), ~8x C_G (~75 fF): Vgs(MS) 1.12 V at 1.2 V (tt)} 1960 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 800 0 0 {name=CB2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 770 0 0 {name=l43 lab=TOP}
+C {devices/lab_pin.sym} 2700 830 0 0 {name=l44 lab=BOT}
+T {CB2: unit of CB} 2860 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l45 lab=TOP}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l46 lab=VSS}
-T {CWT 5f: TOP wire, CB top plate to the TOP well, ~20 um} 160 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1200 0 0 {name=CNW model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l46 lab=BOT}
+T {CB3: unit of CB} 160 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CB4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l47 lab=TOP}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l48 lab=VSS}
-T {CNW 8f: n-well of MCT and MG (on TOP) to substrate, ~30 um2} 1060 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=CWB model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1170 0 0 {name=l49 lab=BOT}
-C {devices/lab_pin.sym} 1800 1230 0 0 {name=l50 lab=VSS}
-T {CWB 8f: CB bottom plate (Metal5, 400 um2) to substrate plus
-BOT wire} 1960 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 1200 0 0 {name=CWP model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2700 1170 0 0 {name=l51 lab=P}
-C {devices/lab_pin.sym} 2700 1230 0 0 {name=l52 lab=VSS}
-T {CWP 2f: P wire, ~10 um} 2860 1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l48 lab=BOT}
+T {CB4: unit of CB} 1060 1160 0 0 0.2 0.2 {}
 T {bootswitch: bootstrapped NMOS sampling switch, IN to VG (one side of the pair); no static current} 0 -300 0 0 0.3 0.3 {}
 T {Track (TRK=1): MPC lifts G toward VDD-Vth, MPS pulls P to BOT so MG joins TOP to G, MB ties BOT to IN: G = IN + V(CB).} 0 -265 0 0 0.3 0.3 {}
 T {Hold (TRK=0, TRKB=1): MPD1/MPD2 pull G to VSS (MS, MB off), MPU lifts P to VDD (MG off), MCT recharges TOP to VDD, MCB pulls BOT to VSS; then KB rises and CK lifts VG by a fixed step that undoes most of the pedestal.} 0 -230 0 0 0.3 0.3 {}
 T {Powered down (TRK=0, VG pulled to VDD): G held at VSS, MS off with Vgs = -IN.} 0 -195 0 0 0.3 0.3 {}
+T {Drawn in layout/bootswitch.tcl: the wiring is the extraction's, so no wire estimate stands here. TOP (the n-well of MCT and MG) is a port: the kit's extraction carries no n-well capacitance, and the level above hangs the kit's n-well diode ddnwpsub on it, sized from the drawn well.} 0 -335 0 0 0.3 0.3 {}
 T {Terminal pairs stay within VDD in steady state; edges reach up to 0.07 V over VDD for tens of ps (BOT dips under VSS at turn-on: MPS, MPC; KA kicked by TRKB). G reaches IN+VDD over the p-substrate (MS, MB, MPC, MPD1). blk_bootswitch, schematic, 3 corners and 3 crossings: largest Vgs 1.39 V, Vgd 1.38 V, Vds 1.38 V, gate-to-bulk 1.50 V (ff, 1.32 V), junction forward bias 0.11 V (MCT, MPU: TOP under VDD, P over it, tens of ps); the kit's rating for its thin-oxide devices is VGS <= 1.65 V at 125 C (its process specification).} 0 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
@@ -118,6 +110,7 @@ C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=TRK}
 C {devices/ipin.sym} -300 60 0 0 {name=p4 lab=TRKB}
 C {devices/ipin.sym} -300 80 0 0 {name=p5 lab=IN}
 C {devices/opin.sym} -300 100 0 0 {name=p6 lab=VG}
+C {devices/iopin.sym} -300 120 0 0 {name=p7 lab=TOP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l54 lab=KA}

@@ -30,8 +30,8 @@ vinp inps 0 dc {cm} ac 1
 vinn inns 0 dc {cm} ac 1
 rinp inps INP 50
 rinn inns INN 50
-xswp VDD 0 TRK TRKB INP VGP bootswitch
-xswn VDD 0 TRK TRKB INN VGN bootswitch
+xswp VDD 0 TRK TRKB INP VGP TOPP bootswitch
+xswn VDD 0 TRK TRKB INN VGN TOPN bootswitch
 xcore VDD 0 VBP PON PON VGP VGN OUTP OUTN WP WN th_core
 xdwp WP 0 ddnwpsub w=40.29u l=3.798u
 xdwn WN 0 ddnwpsub w=40.29u l=3.798u
