@@ -4,7 +4,7 @@
 #   make check        what CI runs: netlists, layouts, extraction, unit tests, the model in Icarus and Verilator, then `signoff run` on each configuration
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
-#   make layout       th_core's and bias's GDS from layout/CELL.tcl (Magic), under build/layout/
+#   make layout       th_core's, bias's and phasegen's GDS from layout/CELL.tcl (Magic), under build/layout/
 #   make layout-png   docs/CELL_layout.png from those GDS (KLayout's Python module)
 #   make extract      the project's own extraction of those GDS, fingers merged, under build/extracted_own/
 #   make model-test   the real-number model in Icarus and in Verilator on one short record, compared
@@ -44,8 +44,14 @@ build/xschem/%.spice: xschem/%.sch
 # The drawn cells: Magic runs layout/CELL.tcl (the kit's device generators and via procedures, through layout/draw.tcl)
 # from the project's root and writes build/layout/CELL.gds. signoff builds nothing, so `check`
 # makes them first; a script that stops half-way leaves no GDS behind.
-LAYOUTS := th_core bias
+# Magic writes the kit's rppd without its EXTBlock (111/0), which the kit's DRC deck and Magic's
+# own reading of the GDS need: for the cells in EXTBLOCK (CELL:number of rppd cells) the rule adds
+# it over each rppd's pSD (scripts/add_extblock.py, every other record kept byte for byte),
+# or removes the GDS.
+LAYOUTS  := th_core bias phasegen
+EXTBLOCK := phasegen:1
 layout: $(LAYOUTS:%=build/layout/%.gds)
+$(foreach e,$(EXTBLOCK),build/layout/$(firstword $(subst :, ,$(e))).gds): scripts/add_extblock.py
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
@@ -53,6 +59,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@grep '^$*: Magic DRC' build/layout/$*.log || true
 	@test -s $@ || (cat build/layout/$*.log; echo "$< wrote no GDS"; exit 1)
+	$(foreach e,$(filter $*:%,$(EXTBLOCK)),$(PYTHON) scripts/add_extblock.py $@ $(lastword $(subst :, ,$(e))) || (rm -f $@; exit 1))
 
 # The project's own extraction, which every bench simulates (signoff/*.toml: extracted = ...):
 # Magic runs layout/extract.tcl on build/layout/CELL.gds with signoff's own extraction commands
