@@ -20,7 +20,7 @@ C {devices/opin.sym} -300 20 0 0 {name=p7 lab=TRKB}
 T {MP1 10/0.13 ng=2: 2x MN1; CLK (50 ohm)} -60 -130 0 0 0.15 0.15 {}
 T {sees about 20 fF (1 ps); CKB drives the} -60 -116 0 0 0.15 0.15 {}
 T {delay line and I13 (about 15 fF)} -60 -102 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=CKB}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 700 330 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l24 lab=VSS}
 T {MP4 6/0.13 ng=2: PON rise 10-90 about 90} 960 -130 0 0 0.15 0.15 {}
 T {ps into 50 fF + 15 fF wire} 960 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MP4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MP4 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l26 lab=P2}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l27 lab=PON}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1040 330 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1040 300 0 0 {name=l32 lab=VSS}
 T {MP5 3/0.13: with I6 the late tap: GON} 1300 -130 0 0 0.15 0.15 {}
 T {rises 60-130 ps after PON (ff to ss): short, as the delay line already makes GON late} 1300 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l34 lab=P2}
 C {devices/lab_pin.sym} 1380 30 0 0 {name=l35 lab=D1}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1380 330 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l40 lab=VSS}
 T {MP6 5/0.13: drives the NOR's D2B input} 1640 -130 0 0 0.15 0.15 {}
 T {(25 um), fanout 3} 1640 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MP6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MP6 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l42 lab=D1}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l43 lab=D2B}
@@ -102,14 +102,14 @@ C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 lab=VSS}
 T {MPG1 20/0.13 ng=5: NOR series pull-up on} 1980 -130 0 0 0.15 0.15 {}
 T {the VDD side (early input CKD); GON rise} 1980 -116 0 0 0.15 0.15 {}
 T {about 90 ps into 75 fF} 1980 -102 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 0 0 0 {name=MPG1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 0 0 0 {name=MPG1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 -30 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l50 lab=CKD}
 C {devices/lab_pin.sym} 2060 30 0 0 {name=l51 lab=NG}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l52 lab=VDD}
 T {MPG2 20/0.13 ng=5: NOR series pull-up at} 2320 -130 0 0 0.15 0.15 {}
 T {the output (late input D2B)} 2320 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 0 0 0 {name=MPG2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 0 0 0 {name=MPG2 l=0.13u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l53 lab=NG}
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l54 lab=D2B}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l55 lab=GON}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 3080 30 0 0 {name=l75 lab=Y}
 C {devices/lab_pin.sym} 3080 0 0 0 {name=l76 lab=VDD}
 T {MNR 4/0.13: Ron about 0.5 kohm, 4 % of} 3000 170 0 0 0.15 0.15 {}
 T {R1, so T_trk follows R1 C1} 3000 184 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 300 0 0 {name=MNR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 300 0 0 {name=MNR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3080 270 0 0 {name=l77 lab=Z}
 C {devices/lab_pin.sym} 3040 300 0 0 {name=l78 lab=AT}
 C {devices/lab_pin.sym} 3080 330 0 0 {name=l79 lab=VSS}
@@ -162,7 +162,7 @@ T {R1 rppd 0.5/22.5 (about 11.7 kohm, +-10 %} 3340 170 0 0 0.15 0.15 {}
 T {at the corners): with C1 and the I11} 3340 184 0 0 0.15 0.15 {}
 T {gates, tau about 1.8 ns sets most of} 3340 198 0 0 0.15 0.15 {}
 T {T_trk} 3340 212 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3400 300 0 0 {name=R1 w=0.5e-6 l=22.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3400 300 0 0 {name=R1 w=0.5e-6 l=21e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3400 270 0 0 {name=l81 lab=Y}
 C {devices/lab_pin.sym} 3400 330 0 0 {name=l82 lab=Z}
 T {C1 cap_cmim 9x9 um (122 fF, +-10 %): the} 3680 170 0 0 0.15 0.15 {}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 3420 30 0 0 {name=l87 lab=Z}
 C {devices/lab_pin.sym} 3420 0 0 0 {name=l88 lab=VSS}
 T {MP11 3/0.13: sense inverter pull-up;} 4020 -130 0 0 0.15 0.15 {}
 T {limits the crowbar current at the trip} 4020 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4080 0 0 0 {name=MP11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 0 0 0 {name=MP11 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4100 -30 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 4060 0 0 0 {name=l90 lab=Y}
 C {devices/lab_pin.sym} 4100 30 0 0 {name=l91 lab=YB}
@@ -190,7 +190,7 @@ T {near 0.42 VDD: the trip fraction rises} 4020 184 0 0 0.15 0.15 {}
 T {with Vt at ss and falls at ff, partly} 4020 198 0 0 0.15 0.15 {}
 T {offsetting the gate delays; wide, so YB} 4020 212 0 0 0.15 0.15 {}
 T {moves fast near threshold at ss 0 C} 4020 226 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4080 300 0 0 {name=MN11 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 300 0 0 {name=MN11 l=0.13u w=12u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4100 270 0 0 {name=l93 lab=YB}
 C {devices/lab_pin.sym} 4060 300 0 0 {name=l94 lab=Y}
 C {devices/lab_pin.sym} 4100 330 0 0 {name=l95 lab=VSS}
@@ -209,48 +209,48 @@ C {devices/lab_pin.sym} 4400 300 0 0 {name=l102 lab=YB}
 C {devices/lab_pin.sym} 4440 330 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 4440 300 0 0 {name=l104 lab=VSS}
 T {MPT1 3/0.13: NAND pull-up from GON} 4700 -130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4760 0 0 0 {name=MPT1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 0 0 0 {name=MPT1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4780 -30 0 0 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 4740 0 0 0 {name=l106 lab=GON}
 C {devices/lab_pin.sym} 4780 30 0 0 {name=l107 lab=TB}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l108 lab=VDD}
 T {MPT2 3/0.13: NAND pull-up from YY: TB} 5040 -130 0 0 0.15 0.15 {}
 T {rises at the sampling instant} 5040 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 0 0 0 {name=MPT2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 0 0 0 {name=MPT2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 -30 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 5080 0 0 0 {name=l110 lab=YY}
 C {devices/lab_pin.sym} 5120 30 0 0 {name=l111 lab=TB}
 C {devices/lab_pin.sym} 5120 0 0 0 {name=l112 lab=VDD}
 T {MNT1 6/0.13: series of three (6 um each, as} 4700 170 0 0 0.15 0.15 {}
 T {4 um for two), GON at the output: TRK rises after GON} 4700 184 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4760 300 0 0 {name=MNT1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 300 0 0 {name=MNT1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4780 270 0 0 {name=l113 lab=TB}
 C {devices/lab_pin.sym} 4740 300 0 0 {name=l114 lab=GON}
 C {devices/lab_pin.sym} 4780 330 0 0 {name=l115 lab=NT}
 C {devices/lab_pin.sym} 4780 300 0 0 {name=l116 lab=VSS}
 T {MNT2 6/0.13: middle of the series three} 5040 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 300 0 0 {name=MNT2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 300 0 0 {name=MNT2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 270 0 0 {name=l117 lab=NT}
 C {devices/lab_pin.sym} 5080 300 0 0 {name=l118 lab=YY}
 C {devices/lab_pin.sym} 5120 330 0 0 {name=l119 lab=NT2}
 C {devices/lab_pin.sym} 5120 300 0 0 {name=l120 lab=VSS}
 T {MP15 12/0.13 ng=4: TRK rise about 90 ps} 5380 -130 0 0 0.15 0.15 {}
 T {into 110 fF + 15 fF wire} 5380 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5440 0 0 0 {name=MP15 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 0 0 0 {name=MP15 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5460 -30 0 0 {name=l121 lab=VDD}
 C {devices/lab_pin.sym} 5420 0 0 0 {name=l122 lab=TB}
 C {devices/lab_pin.sym} 5460 30 0 0 {name=l123 lab=TRK}
 C {devices/lab_pin.sym} 5460 0 0 0 {name=l124 lab=VDD}
 T {MN15 6/0.13 ng=2: TRK fall (the sampling} 5380 170 0 0 0.15 0.15 {}
 T {edge) about 95 ps} 5380 184 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5440 300 0 0 {name=MN15 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 300 0 0 {name=MN15 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5460 270 0 0 {name=l125 lab=TRK}
 C {devices/lab_pin.sym} 5420 300 0 0 {name=l126 lab=TB}
 C {devices/lab_pin.sym} 5460 330 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 5460 300 0 0 {name=l128 lab=VSS}
 T {MP16 4/0.13: TRKB predriver, fanout 4.5} 5720 -130 0 0 0.15 0.15 {}
 T {into I17} 5720 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5780 0 0 0 {name=MP16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 0 0 0 {name=MP16 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5800 -30 0 0 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 5760 0 0 0 {name=l130 lab=TB}
 C {devices/lab_pin.sym} 5800 30 0 0 {name=l131 lab=TBB}
@@ -263,85 +263,17 @@ C {devices/lab_pin.sym} 5800 330 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 5800 300 0 0 {name=l136 lab=VSS}
 T {MP17 12/0.13 ng=4: TRKB rise about 90 ps} 6060 -130 0 0 0.15 0.15 {}
 T {into 125 fF} 6060 -116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6120 0 0 0 {name=MP17 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6120 0 0 0 {name=MP17 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 6140 -30 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 6100 0 0 0 {name=l138 lab=TBB}
 C {devices/lab_pin.sym} 6140 30 0 0 {name=l139 lab=TRKB}
 C {devices/lab_pin.sym} 6140 0 0 0 {name=l140 lab=VDD}
 T {MN17 6/0.13 ng=2: TRKB fall about 80 ps} 6060 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6120 300 0 0 {name=MN17 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6120 300 0 0 {name=MN17 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 6140 270 0 0 {name=l141 lab=TRKB}
 C {devices/lab_pin.sym} 6100 300 0 0 {name=l142 lab=TBB}
 C {devices/lab_pin.sym} 6140 330 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 6140 300 0 0 {name=l144 lab=VSS}
-T {CW1 5f: CKB wire to I2, the NOR and I13,} -60 770 0 0 0.15 0.15 {}
-T {about 50 um} -60 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l145 lab=CKB}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l146 lab=VSS}
-T {CW2 2f: P1 wire, about 20 um} 280 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 340 900 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 340 870 0 0 {name=l147 lab=P1}
-C {devices/lab_pin.sym} 340 930 0 0 {name=l148 lab=VSS}
-T {CW3 3f: P2 wire to I4 and I5, about 30 um} 620 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 680 900 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 680 870 0 0 {name=l149 lab=P2}
-C {devices/lab_pin.sym} 680 930 0 0 {name=l150 lab=VSS}
-T {CW4 2f: D1 wire, about 20 um} 960 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 900 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1020 870 0 0 {name=l151 lab=D1}
-C {devices/lab_pin.sym} 1020 930 0 0 {name=l152 lab=VSS}
-T {CW5 3f: D2B wire to the NOR, about 30 um} 1300 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 900 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1360 870 0 0 {name=l153 lab=D2B}
-C {devices/lab_pin.sym} 1360 930 0 0 {name=l154 lab=VSS}
-T {CW6 2f: AT wire to MPR and MNR, about 20} 1640 770 0 0 0.15 0.15 {}
-T {um} 1640 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 900 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 870 0 0 {name=l155 lab=AT}
-C {devices/lab_pin.sym} 1700 930 0 0 {name=l156 lab=VSS}
-T {CW7 3f: Y wire and the C1 plate lead,} 1980 770 0 0 0.15 0.15 {}
-T {about 30 um} 1980 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2040 900 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2040 870 0 0 {name=l157 lab=Y}
-C {devices/lab_pin.sym} 2040 930 0 0 {name=l158 lab=VSS}
-T {CW8 1f: YB wire, about 10 um} 2320 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2380 900 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 2380 870 0 0 {name=l159 lab=YB}
-C {devices/lab_pin.sym} 2380 930 0 0 {name=l160 lab=VSS}
-T {CW9 2f: YY wire to the NAND, about 20 um} 2660 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2720 900 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2720 870 0 0 {name=l161 lab=YY}
-C {devices/lab_pin.sym} 2720 930 0 0 {name=l162 lab=VSS}
-T {CW10 3f: TB wire to I15 and I16, about 30} 3000 770 0 0 0.15 0.15 {}
-T {um} 3000 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3060 900 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3060 870 0 0 {name=l163 lab=TB}
-C {devices/lab_pin.sym} 3060 930 0 0 {name=l164 lab=VSS}
-T {CW11 2f: TBB wire, about 20 um} 3340 770 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 900 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 870 0 0 {name=l165 lab=TBB}
-C {devices/lab_pin.sym} 3400 930 0 0 {name=l166 lab=VSS}
-T {CW12 15f: PON wire inside the cell up to} 3680 770 0 0 0.15 0.15 {}
-T {its port, about 150 um} 3680 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3740 900 0 0 {name=CW12 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 3740 870 0 0 {name=l167 lab=PON}
-C {devices/lab_pin.sym} 3740 930 0 0 {name=l168 lab=VSS}
-T {CW13 15f: GON wire inside the cell up to} 4020 770 0 0 0.15 0.15 {}
-T {its port and the NAND, about 150 um} 4020 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4080 900 0 0 {name=CW13 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 4080 870 0 0 {name=l169 lab=GON}
-C {devices/lab_pin.sym} 4080 930 0 0 {name=l170 lab=VSS}
-T {CW14 15f: TRK wire inside the cell up to} 4360 770 0 0 0.15 0.15 {}
-T {its port, about 150 um} 4360 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4420 900 0 0 {name=CW14 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 4420 870 0 0 {name=l171 lab=TRK}
-C {devices/lab_pin.sym} 4420 930 0 0 {name=l172 lab=VSS}
-T {CW15 15f: TRKB wire inside the cell up to} 4700 770 0 0 0.15 0.15 {}
-T {its port, about 150 um} 4700 784 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4760 900 0 0 {name=CW15 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 4760 870 0 0 {name=l173 lab=TRKB}
-C {devices/lab_pin.sym} 4760 930 0 0 {name=l174 lab=VSS}
 T {MPL1 2/0.45: delay line d1, first of four} -60 1270 0 0 0.15 0.15 {}
 T {inverters; long L sets about 0.1 ns} -60 1284 0 0 0.15 0.15 {}
 T {a stage at typical; P/N 4:1 so rise and} -60 1298 0 0 0.15 0.15 {}
@@ -387,7 +319,7 @@ C {devices/lab_pin.sym} 700 1700 0 0 {name=l198 lab=VSS}
 T {MPL4 8/0.13 ng=2: drives CKD into I2 and} 960 1270 0 0 0.15 0.15 {}
 T {the NOR (MPG1 20 um, MNG1 5 um, about} 960 1284 0 0 0.15 0.15 {}
 T {45 fF), as MP1 drove CKB before} 960 1298 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1400 0 0 {name=MPL4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1400 0 0 {name=MPL4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1370 0 0 {name=l199 lab=VDD}
 C {devices/lab_pin.sym} 1000 1400 0 0 {name=l200 lab=DC}
 C {devices/lab_pin.sym} 1040 1430 0 0 {name=l201 lab=CKD}
@@ -400,25 +332,15 @@ C {devices/lab_pin.sym} 1040 1730 0 0 {name=l205 lab=VSS}
 C {devices/lab_pin.sym} 1040 1700 0 0 {name=l206 lab=VSS}
 T {MNT3 6/0.13: NAND3 bottom, AT: TRK only} 1300 1570 0 0 0.15 0.15 {}
 T {while CLK is high (GON now outlasts CLK)} 1300 1584 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1700 0 0 {name=MNT3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1700 0 0 {name=MNT3 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1670 0 0 {name=l207 lab=NT2}
 C {devices/lab_pin.sym} 1340 1700 0 0 {name=l208 lab=AT}
 C {devices/lab_pin.sym} 1380 1730 0 0 {name=l209 lab=VSS}
 C {devices/lab_pin.sym} 1380 1700 0 0 {name=l210 lab=VSS}
 T {MPT3 3/0.13: NAND3 pull-up from AT:} 1300 1270 0 0 0.15 0.15 {}
 T {TB high (TRK low) as soon as CLK falls} 1300 1284 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1400 0 0 {name=MPT3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1400 0 0 {name=MPT3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1370 0 0 {name=l211 lab=VDD}
 C {devices/lab_pin.sym} 1340 1400 0 0 {name=l212 lab=AT}
 C {devices/lab_pin.sym} 1380 1430 0 0 {name=l213 lab=TB}
 C {devices/lab_pin.sym} 1380 1400 0 0 {name=l214 lab=VDD}
-T {CWD1 5f: CKD wire to I2 and the NOR,} 1640 1570 0 0 0.15 0.15 {}
-T {about 50 um} 1640 1584 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1700 0 0 {name=CWD1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1670 0 0 {name=l215 lab=CKD}
-C {devices/lab_pin.sym} 1700 1730 0 0 {name=l216 lab=VSS}
-T {CWD2 2f: delay line wires DA, DB, DC,} 1980 1570 0 0 0.15 0.15 {}
-T {about 10 um each (one estimate on DB)} 1980 1584 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2040 1700 0 0 {name=CWD2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1670 0 0 {name=l217 lab=DB}
-C {devices/lab_pin.sym} 2040 1730 0 0 {name=l218 lab=VSS}

@@ -1,5 +1,6 @@
 phasegen block bench: phase timing at 80 MS/s and 20 MS/s, edges, idle current
-* Measures the non-overlapping phase generator alone (xschem/phasegen.sch) into estimated loads.
+* Measures the non-overlapping phase generator alone (xschem/phasegen.sch, or its extracted layout
+*   where the configuration names one) into its next stages.
 * CLK: 0 to VDD through 50 ohm, 100 ps 10-90 % edges (125 ps linear ramps), high 6.25 ns between
 *   its 50 % points. 2 ns low, four cycles at 80 MS/s (period 12.5 ns, rises at 2, 14.5, 27, 39.5 ns),
 *   then one cycle at 20 MS/s (43.75 ns low, rise at 89.5 ns), then one long high window of 50 ns
@@ -11,16 +12,25 @@ phasegen block bench: phase timing at 80 MS/s and 20 MS/s, edges, idle current
 *   high time (the track window). t_gon_fall_ns: CLK fall to GON fall, the least of the 80 MS/s
 *   cycle, the 20 MS/s cycle and the 50 ns window (row gon_after_clk: the held output is valid until
 *   GON falls and the ADC captures on CLK's fall, design review DR15); t_gon_fall80/20/50_ns each.
-*   pon_width_err_ps: PON's high time minus CLK's (both PON edges are delayed alike).
+*   pon_width_err_ps: PON's high time minus CLK's (both PON edges are delayed alike), in the 80 MS/s
+*   cycle; ..20_ps and ..50_ps in the others; pon_width_abs_err_ps: the largest of the three in
+*   magnitude (row blk_phasegen of signoff/phasegen.toml: the window equals the high time).
 *   trkb_skew_ps: TRKB rise minus TRK fall. trk_in_gon: 1 if TRK rises at or after
 *   GON, falls before it, and stays below 0.1 VDD from 1 ns after its fall to the next CLK rise and to the end
 *   of the 50 ns window. Edges: 10-90 % rise (_tr) and fall (_tf) into the loads below.
-* Loads (the next stages, estimates): PON four PMOS gates 30 fF + 20 fF wire; GON two NMOS gates
-*   40 fF + 20 fF wire; TRK and TRKB two bootstrapped switches each, 2 x 40 fF + 30 fF wire.
+* Loads: each output drives the gates of its next stage, kit devices with their sources, drains
+*   and bodies on the rails (xschem/th_core.sch, xschem/bootswitch.sch): PON the PMOS SPD1+- (1/0.3)
+*   and MWP+- (2/0.13); GON the NMOS SPD2+- (40/0.13, 8 fingers); TRK, for each of the two
+*   bootswitches, MPC (NMOS 8/0.13), MPU (PMOS 2/0.13) and MPS (NMOS 1/0.13); TRKB, for each,
+*   MCB (NMOS 0.5/0.5), MPD2 (NMOS 4/0.13), MPK1 (PMOS 1/0.13) and MNK1 (NMOS 0.5/0.13). The
+*   wiring between the blocks is the kit's cparasitic at the hand-written top's estimates
+*   (spice/anaswitch_hold.spice: PON 15 fF, GON 15 fF, TRK and TRKB 20 fF), until the macro's
+*   drawn straps replace them.
 * idle_ua: mean supply current from 60 to 88 ns, CLK low for 14 ns already (leakage only);
 *   high_ua: the same from 170 to 188 ns, late in the 50 ns window (CLK high: leakage only too).
 * Threshold gaps: PON above 0.7 VDD before GON above 0.3 VDD (rise), GON below 0.3 VDD before PON
 *   below 0.7 VDD (fall): SPD1 (PMOS, gate PON) and SPD2 (NMOS, gate GON) never conduct together.
+* Nets only: CLK, PON, GON, TRK, TRKB and the cell's inner CKB and Y, which the layout labels.
 .lib cornerMOSlv.lib mos_tt
 
 vdd VDD 0 {vdd}
@@ -36,11 +46,34 @@ rclk CLKS CLK 50
 
 xdut VDD VSS CLK PON GON TRK TRKB phasegen
 
-* loads
-cpon PON 0 50f
-cgon GON 0 60f
-ctrk TRK 0 110f
-ctrkb TRKB 0 110f
+* loads: the next stages' gates (th_core: SPD1+-, MWP+- on PON, SPD2+- on GON)
+xlspd1p VDD PON VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 m=1
+xlspd1n VDD PON VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 m=1
+xlmwpp  VDD PON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xlmwpn  VDD PON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xlspd2p VSS GON VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xlspd2n VSS GON VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+* (bootswitch+ and bootswitch-: MPC, MPU, MPS on TRK)
+xlmpcp  VSS TRK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xlmpcn  VSS TRK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+xlmpup  VDD TRK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xlmpun  VDD TRK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xlmpsp  VSS TRK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xlmpsn  VSS TRK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* (MCB, MPD2, MPK1, MNK1 on TRKB)
+xlmcbp  VSS TRKB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+xlmcbn  VSS TRKB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+xlmpd2p VSS TRKB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xlmpd2n VSS TRKB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xlmpk1p VDD TRKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xlmpk1n VDD TRKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xlmnk1p VSS TRKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xlmnk1n VSS TRKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* the wiring between the blocks: the hand-written top's estimates (spice/anaswitch_hold.spice)
+xwpon  PON  VSS cparasitic c=15f
+xwgon  GON  VSS cparasitic c=15f
+xwtrk  TRK  VSS cparasitic c=20f
+xwtrkb TRKB VSS cparasitic c=20f
 
 .control
 set num_threads=1
@@ -78,9 +111,10 @@ meas tran trk_tr trig v(trk) val=$&v1 rise=1 td=26n targ v(trk) val=$&v9 rise=1 
 meas tran trk_tf trig v(trk) val=$&v9 fall=1 td=26n targ v(trk) val=$&v1 fall=1 td=26n
 meas tran trkb_tr trig v(trkb) val=$&v1 rise=1 td=26n targ v(trkb) val=$&v9 rise=1 td=26n
 meas tran trkb_tf trig v(trkb) val=$&v9 fall=1 td=26n targ v(trkb) val=$&v1 fall=1 td=26n
-* TRK outside its pulse: its largest value from 30 ns (about 1 ns after its fall) to the next CLK
-* rise, across CLK's fall and GON's fall (a glitch check: YY resets while GON is still high)
-meas tran trk_out_max max v(trk) from=30n to=39.5n
+* TRK outside its pulse: its largest value from 1 ns after its fall to the next CLK rise, across
+* CLK's fall and GON's fall (a glitch check: YY resets while GON is still high)
+let t_trk_quiet = ttrk_f + 1n
+meas tran trk_out_max max v(trk) from=$&t_trk_quiet to=39.5n
 * the 20 MS/s cycle (after 43.75 ns low)
 meas tran tclk_r20 when v(clk)=$&vh rise=1 td=88n
 meas tran tclk_f20 when v(clk)=$&vh fall=1 td=88n
@@ -93,6 +127,8 @@ meas tran tclk_r50 when v(clk)=$&vh rise=1 td=138n
 meas tran ttrk_f50 when v(trk)=$&vh fall=1 td=138n
 meas tran tclk_f50 when v(clk)=$&vh fall=1 td=138n
 meas tran tgon_f50 when v(gon)=$&vh fall=1 td=138n
+meas tran tpon_r50 when v(pon)=$&vh rise=1 td=138n
+meas tran tpon_f50 when v(pon)=$&vh fall=1 td=138n
 meas tran trk_max50 max v(trk) from=143n to=189.5n
 * supply: idle (CLK low) and the mean over one 80 MS/s period
 meas tran iidle avg vdd#branch from=60n to=88n
@@ -103,6 +139,8 @@ let d0a_ns = (ta_r - tclk_r)*1e9
 let d0_ns = (tpon_r - tclk_r)*1e9
 let pon_width_err_ps = ((tpon_f - tpon_r) - (tclk_f - tclk_r))*1e12
 let pon_width_err20_ps = ((tpon_f20 - tpon_r20) - (tclk_f20 - tclk_r20))*1e12
+let pon_width_err50_ps = ((tpon_f50 - tpon_r50) - (tclk_f50 - tclk_r50))*1e12
+let pon_width_abs_err_ps = max(abs(pon_width_err_ps), max(abs(pon_width_err20_ps), abs(pon_width_err50_ps)))
 let gon_after_pon_ps = (tgon_r - tpon_r)*1e12
 let gon_before_pon_ps = (tpon_f - tgon_f)*1e12
 let thr_gap_rise_ps = (tgon3_r - tpon7_r)*1e12
@@ -134,6 +172,7 @@ print d0a_ns d0_ns pon_width_err_ps pon_width_err20_ps gon_after_pon_ps gon_befo
 print thr_gap_rise_ps thr_gap_fall_ps t_trk_ns t_trk20_ns t_trk50_ns trk_after_gon_ps
 print trk_before_gon_ns trkb_skew_ps trk_in_gon t_gon_fall_ns idle_ua high_ua p80_uw
 print t_gon_fall80_ns t_gon_fall20_ns t_gon_fall50_ns trk_width_ns
+print pon_width_err50_ps pon_width_abs_err_ps
 print pon_tr_ps pon_tf_ps gon_tr_ps gon_tf_ps trk_tr_ps trk_tf_ps trkb_tr_ps trkb_tf_ps
 .endc
 .end
