@@ -47,8 +47,8 @@
 # w is one finger's width; strips lists the nets of the source/drain strips left to right.
 set columns {
     I1  {MP1  2.5 0.13 4 {VDD CKB VDD CKB VDD}}          {MN1  2.5 0.13 2 {VSS CKB VSS}}      CLK
-    IL1 {MPL1 2.0 0.45 1 {VDD DA}}                        {MNL1 0.5 0.45 1 {VSS DA}}           CKB
-    IL2 {MPL2 2.0 0.45 1 {VDD DB}}                        {MNL2 0.5 0.45 1 {VSS DB}}           DA
+    IL1 {MPL1 2.0 0.4  1 {VDD DA}}                        {MNL1 0.5 0.4  1 {VSS DA}}           CKB
+    IL2 {MPL2 2.0 0.4  1 {VDD DB}}                        {MNL2 0.5 0.4  1 {VSS DB}}           DA
     IL3 {MPL3 2.0 0.3  1 {VDD DC}}                        {MNL3 0.5 0.3  1 {VSS DC}}           DB
     IL4 {MPL4 2.0 0.13 4 {VDD CKD VDD CKD VDD}}          {MNL4 2.0 0.13 2 {VSS CKD VSS}}      DC
     I2  {MP2  1.0 0.18 1 {VDD P1}}                        {MN2  0.5 0.18 1 {VSS P1}}           CKD
@@ -207,7 +207,7 @@ proc ytrack {net} { global yT0 pitchT track ; expr {$yT0 + $track($net)*$pitchT}
 
 # ---- the devices: strips out to the rails, gates out to the channel ------------------------------
 # viagate 0: the generator's gate contact is a Metal1 bar only (its own via1 on a gate of
-# L = 0.45 um comes 0.2 um from the strips: M2.b); each gate leaves on a Metal1 stub to a via1
+# L = 0.4 or 0.45 um comes 0.2 um from the strips: M2.b); each gate leaves on a Metal1 stub to a via1
 # 0.6 um off the diffusion, where the column's Metal2 gate line starts
 foreach col $order {
     foreach row {P N} {

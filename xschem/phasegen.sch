@@ -278,13 +278,13 @@ T {MPL1 2/0.45: delay line d1, first of four} -60 1270 0 0 0.15 0.15 {}
 T {inverters; long L sets about 0.1 ns} -60 1284 0 0 0.15 0.15 {}
 T {a stage at typical; P/N 4:1 so rise and} -60 1298 0 0 0.15 0.15 {}
 T {fall match (PON width error)} -60 1312 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPL1 l=0.45u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPL1 l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l176 lab=CKB}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l177 lab=DA}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l178 lab=VDD}
 T {MNL1 0.5/0.45: as MPL1} -60 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNL1 l=0.45u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNL1 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1670 0 0 {name=l179 lab=DA}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l180 lab=CKB}
 C {devices/lab_pin.sym} 20 1730 0 0 {name=l181 lab=VSS}
@@ -292,13 +292,13 @@ C {devices/lab_pin.sym} 20 1700 0 0 {name=l182 lab=VSS}
 T {MPL2 2/0.45: second stage, as MPL1;} 280 1270 0 0 0.15 0.15 {}
 T {a pair passes each edge once up and} 280 1284 0 0 0.15 0.15 {}
 T {once down, so both edges see one delay} 280 1298 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1400 0 0 {name=MPL2 l=0.45u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1400 0 0 {name=MPL2 l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 1370 0 0 {name=l183 lab=VDD}
 C {devices/lab_pin.sym} 320 1400 0 0 {name=l184 lab=DA}
 C {devices/lab_pin.sym} 360 1430 0 0 {name=l185 lab=DB}
 C {devices/lab_pin.sym} 360 1400 0 0 {name=l186 lab=VDD}
 T {MNL2 0.5/0.45: as MPL1} 280 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1700 0 0 {name=MNL2 l=0.45u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1700 0 0 {name=MNL2 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 1670 0 0 {name=l187 lab=DB}
 C {devices/lab_pin.sym} 320 1700 0 0 {name=l188 lab=DA}
 C {devices/lab_pin.sym} 360 1730 0 0 {name=l189 lab=VSS}
