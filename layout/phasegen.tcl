@@ -30,12 +30,12 @@
 # row's rail, so that every strip crosses three Metal3 lines of its row: the rail (via2 on the rail
 # net's strips) and two bus levels a and b (via2 on the strips of the bus's net).
 #
-# Pins (um; the cell is 66.40 x 16.15, its bounding box the p-tap ring's outer edge, origin at its
+# Pins (um; the cell is 66.30 x 16.15, its bounding box the p-tap ring's outer edge, origin at its
 # lower left corner). The script prints them ("phasegen: pin ..." in build/layout/phasegen.log):
-#   PON   Metal4 stub 0.3 wide at x 17.450, up to the top edge (y 16.15)
-#   TRK   Metal4 stub 0.3 wide at x 32.130, up to the top edge: 1.07 left of the centre line (33.20)
-#   TRKB  Metal4 stub 0.3 wide at x 34.250, up to the top edge: 1.05 right of it
-#   GON   Metal4 stub 0.3 wide at x 48.850, up to the top edge
+#   PON   Metal4 stub 0.3 wide at x 17.350, up to the top edge (y 16.15)
+#   TRK   Metal4 stub 0.3 wide at x 32.030, up to the top edge: 1.12 left of the centre line (33.15)
+#   TRKB  Metal4 stub 0.3 wide at x 34.150, up to the top edge: 1.00 right of it
+#   GON   Metal4 stub 0.3 wide at x 48.750, up to the top edge
 #   CLK   Metal3 track 0.3 wide at y 6.400, from the left edge (x 0)
 #   VDD   Metal3 rail 0.4 wide at y 14.650, edge to edge
 #   VSS   Metal3 rail 0.4 wide at y 2.350, edge to edge, and the p-tap ring (Metal1)
