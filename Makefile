@@ -191,11 +191,24 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # What .ci/run calls (signoff builds nothing: the GDS and the own extraction are made first).
+# The models configuration runs in the background while the drawn blocks' own configurations
+# (bias, bootswitch, macro, phasegen, th_core: a few block runs each) run one after another beside
+# it; each writes its own build/signoff/NAME/ and its output to build/check/NAME.log, printed in
+# turn at the end with its wall time. Any configuration that fails fails the check.
 check: netlist layout extract test model-test
-	@rc=0; for c in signoff/*.toml; do \
+	@mkdir -p build/check; rm -f build/check/*.log; rc=0; \
+	run() { n=$$(basename $$1 .toml); t0=$$(date +%s); r=0; \
+	  signoff run $$1 >build/check/$$n.log 2>&1 || r=1; \
+	  echo "== $$1: $$(( $$(date +%s) - t0 )) s, exit $$r" >>build/check/$$n.log; return $$r; }; \
+	run signoff/anaswitch_hold.toml & main=$$!; \
+	for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml|signoff/anaswitch_hold.toml) continue;; esac; \
+	  run $$c || rc=1; \
+	done; wait $$main || rc=1; \
+	for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
-	done; cat signoff/pending; exit $$rc
+	  echo "== signoff run $$c"; cat build/check/$$(basename $$c .toml).log; \
+	done; echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 # The crossings, outside CI (the architecture, section 6): corners of their own in
 # crossings/anaswitch_hold.crossings.toml, which sets each crossing's MOS corner apart from its

@@ -45,6 +45,11 @@ rsn inn_s INN 50
 ** the drawn neighbours: phasegen makes PON, GON, TRK and TRKB from CLK; the two bootstrapped
 ** switches sample INP and INN onto VGP and VGN (their boost wells TOPP and TOPN, and WP and WN, get
 ** the kit's n-well diode below, as at the top level)
+** The neighbours are their own extractions (make extract); a configuration that lists one of them
+** as a cell simulates its own copy of it in their place.
+.include $ROOT/build/extracted_own/phasegen.spice
+.include $ROOT/build/extracted_own/bootswitch.spice
+.include $ROOT/build/extracted_own/bias.spice
 xpg VDD 0 CLK PON GON TRK TRKB phasegen
 xswp VDD 0 TRK TRKB INP VGP TOPP bootswitch
 xswn VDD 0 TRK TRKB INN VGN TOPN bootswitch

@@ -17,13 +17,14 @@ th_core block bench: power-switched follower pair with its bias (nets only)
 *                    sides: MCS's source-to-drain voltage; its margin is this minus vdss(MCS), which
 *                    blk_th_core_devices prints (mcs_vdss_v)
 *   vg_drift_mv      the larger change of the held VGP, VGN from 5 to 50 ns of window 2 (leakage of
-*                    SPD1 and the followers' gates onto Cs; the sampling switch here is ideal)
+*                    SPD1, the followers' gates and the switch MS, off, onto Cs)
 *   idd_on_ua, idd_off_ua  supply current powered on (10 to 50 ns of a window) and stopped, from tran
 *   p80_mw           supply power over four 80 MS/s cycles (12.5 ns, 6.25 ns high), full-scale input
 *   offset_mv        input-referred differential offset: mean of the two 50 ns values over the gain
 *   also: drift_se_mv (single-ended held drift 5 to 50 ns, common mode), vbp_settle_ns (cold start:
 *   VBP within 1 mV of its pre-window value), vg_reset_mv (VDD - VG just before a power-on at 80 MS/s)
-* Conditions: benches/blocks/th_core.inc (stand-in phases and switches, cold start, 1 pF loads).
+* Conditions: benches/blocks/th_core.inc (the drawn phase generator and switches as its neighbours,
+* cold start, 1 pF loads).
 .lib cornerMOSlv.lib mos_tt
 .include $ROOT/benches/blocks/th_core.inc
 
@@ -84,7 +85,7 @@ meas tran fwdn_max max fwdn
 * stopped (before window 1), and 80 MS/s (the last four cycles)
 meas tran iddoff avg idd from=700n to=799n
 meas tran idd80 avg idd from=1018.75n to=1068.75n
-* VG reset just before the last power-on (t0 = 1056.25 ns, PON rises at t0+0.2)
+* VG reset just before the last power-on (t0 = 1056.25 ns, PON rises about 0.7 ns later)
 meas tran vgrst find v(vgp) at=1056.4n
 
 * figures (the larger of two: (a gt b)*a + (a le b)*b)
