@@ -153,7 +153,7 @@ build/lvs/anaswitch_hold.spice: spice/anaswitch_hold.spice $(MACRO_LEAVES:%=buil
 	@! grep -v '^\*' $@ | grep -q -i -E 'cparasitic|ddnwpsub' || (echo "$@ still holds an estimate or a diode"; rm -f $@; exit 1)
 
 # The layout plots of the datasheet (committed; scripts/plot_layout.py made them).
-layout-png: $(LAYOUTS:%=docs/%_layout.png)
+layout-png: $(LAYOUTS:%=docs/%_layout.png) docs/anaswitch_hold_layout.png
 
 docs/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1000
@@ -191,16 +191,20 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # What .ci/run calls (signoff builds nothing: the GDS and the own extraction are made first).
-# The models configuration runs in the background while the drawn blocks' own configurations
-# (bias, bootswitch, macro, phasegen, th_core: a few block runs each) run one after another beside
-# it; each writes its own build/signoff/NAME/ and its output to build/check/NAME.log, printed in
-# turn at the end with its wall time. Any configuration that fails fails the check.
+# The models configuration runs in the background; the drawn blocks' own configurations (bias,
+# bootswitch, macro, phasegen, th_core: a few block runs each) run one after another beside its
+# fault phase, which leaves most cores idle: they start once signoff has made its faults folder
+# (build/signoff/anaswitch_hold/faults) or has ended, whichever comes first. Each configuration
+# writes its own build/signoff/NAME/ and its output to build/check/NAME.log, printed in turn at the
+# end with its wall time. Any configuration that fails fails the check.
 check: netlist layout extract test model-test
 	@mkdir -p build/check; rm -f build/check/*.log; rc=0; \
 	run() { n=$$(basename $$1 .toml); t0=$$(date +%s); r=0; \
 	  signoff run $$1 >build/check/$$n.log 2>&1 || r=1; \
 	  echo "== $$1: $$(( $$(date +%s) - t0 )) s, exit $$r" >>build/check/$$n.log; return $$r; }; \
+	rm -rf build/signoff/anaswitch_hold; \
 	run signoff/anaswitch_hold.toml & main=$$!; \
+	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/anaswitch_hold/faults ]; do sleep 5; done; \
 	for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml|signoff/anaswitch_hold.toml) continue;; esac; \
 	  run $$c || rc=1; \

@@ -61,6 +61,36 @@ in the repository.
   at the slow, hot crossing.
 - After: 0.373 mV there (settle, schematic); thr_gap_rise_ps 29.8 at ff, 1.32 V, 0 C (blk_phasegen).
 
+## phasegen layout
+
+Figures from blk_phasegen and settle on the extracted phase generator (`signoff sim ... --corner
+C`), as each entry says.
+
+### P6. Magic wrote the track timer's rppd without its EXTBlock
+- Seen: build/layout/phasegen.gds as Magic wrote it has no EXTBlock (111/0) over R1, the marker
+  by which the kit's DRC deck and Magic's reading of the GDS tell an rppd from plain poly
+  (`signoff help drawn` lists it among the kit's traps).
+- Cause: Magic's GDS output style for the kit has no EXTBlock layer.
+- Fix: scripts/add_extblock.py adds one EXTBlock rectangle over each rppd's pSD and copies every
+  other record byte for byte; `make layout` runs it for the cells in EXTBLOCK (phasegen:1, the
+  number of resistors it must find) and removes the GDS if the count differs (tests in
+  tests/test_add_extblock.py).
+- After: signoff/phasegen.toml's drc and lvs pass with R1 as one rppd.
+
+### P7. The drawn wiring made PON 79 ps later at the slow, hot crossing
+- Seen: with the schematic's wire estimates out and the drawn phase generator extracted, PON rose
+  79 ps later at ss, 1.08 V, 100 C, and settle there gave 0.514 mV against P5's 0.373 mV (settle,
+  extracted phase generator, the rest as then; runs of branch helper/phasegen).
+- Cause: the delay line's drawn wiring and its next stages' gates load the first two inverters
+  (L 0.45 um, the slowest of the line) more than the estimates did; the slow, hot crossing, where
+  an inverter line is twice as slow as at ff, 1.32 V, 0 C, shows it most (P5).
+- Fix: the delay line's first two stages at L 0.4 um (MPL1, MNL1, MPL2, MNL2), in the schematic
+  and layout/phasegen.tcl.
+- After: PON back within the settling margin at the slow, hot crossing, with 88 ps to spare on
+  gon_after_clk at ff, 1.32 V, 0 C (blk_phasegen, extracted, with the top's wire estimates as
+  loads). On the drawn macro, `make crossings` at commit 5efc71c gives gon_after_clk 0.456 ns at
+  ff_cold (blk_phasegen, extracted).
+
 ## bootswitch
 
 ### B1. Bottom plate of the boost capacitor pulled below VSS
@@ -341,6 +371,47 @@ th_core and bias, schematic phasegen and bootswitch, one ngspice thread, wall ti
   capacitances touch to ground through 1e15 ohm, as signoff does (bias has one).
 - After: every net's junction area and perimeter equal to the per-finger netlist's (0.0 %).
 
+## The macro (layout/anaswitch_hold.tcl, scripts/top_netlist.py)
+
+Figures from `make layout extract` (Magic's messages and scripts/top_netlist.py's) and `signoff run
+signoff/macro.toml`, as each entry says.
+
+### A1. Magic's port command reached the project's own procedure
+- Seen: `port make 1`, after `findlabel`, stopped with 'wrong # args: should be "port name layer
+  x y"' (a Magic run of layout/draw.tcl with a one-label cell, 2026-12-23).
+- Cause: layout/draw.tcl defines a procedure `port NAME LAYER X Y` (a label on a pin), which
+  hides Magic's command of the same name in every script that sources it.
+- Fix: the macro script makes its eight ports with Magic's command by its full name,
+  `magic::port make N`, `magic::port use`, `magic::port class`, in the hand-written top's order.
+- After: the LEF (Magic's `lef write -hide`) has the eight pins, VDD as power and VSS as ground,
+  and signoff/macro.toml's lef check passes 3 of 3.
+
+### A2. Two nets of the top cell with a negative capacitance to the substrate
+- Seen: scripts/top_netlist.py on the first drawn macro: OUTP -0.513 fF and OUTN -0.512 fF to
+  the substrate, the sum of the top cell's own lines for those nets (Magic's hierarchical .ext).
+- Cause: OUTP and OUTN rise on Metal4 straight over th_core; Magic writes the top cell's
+  capacitance as adjustments to the leaves', and the straps shield part of th_core's own OUTP
+  and OUTN metal from the substrate, which comes out as a negative correction larger than the
+  straps' own capacitance.
+- Fix: a net whose total to the substrate is negative is written with none, and the generator
+  names it in its output and in the file's header (th_core's own extraction keeps the shielded
+  0.5 fF, beside the 1 pF load).
+- After: every capacitor of build/extracted_own/anaswitch_hold_top.spice positive but the coupling
+  terms Magic gives under 1 aF; 100.9 fF of wiring in 55 capacitors, 6.2 fF to the leaves' inner
+  nets taken to VSS.
+
+### A3. signoff cannot read the macro's extraction: its pex check and its row stay open
+- Seen: `signoff run signoff/macro.toml`: pex "xdxcore_wn has 2 nodes, and ddnwpsub is not
+  defined", and the row macro_settling's three runs "gave no value" with the same message; drc,
+  lvs, lef and the crossed-TRK fault pass.
+- Cause: the macro's extraction hangs the kit's n-well diode ddnwpsub on WP, WN and both TOP
+  wells (design review DR17), and signoff's netlist reader knows no such kit device.
+- Fix: none in the design: leaving the diodes out would simulate a weaker macro than the drawn
+  one. Both items stay in signoff/pending with a reason that starts with 'tool:'; the models
+  configuration's settling row runs the same netlist (the macro's extracted top over the leaves'
+  own extractions, which benches/dut.inc includes) at every corner and stands in for the row.
+- After: signoff/macro.toml ends SIGNOFF OPEN, with those two items open.
+
 ## The row benches
 
 ### R1. Differential node in a measure
@@ -581,5 +652,4 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
   wall and 698 s CPU, about 80 s of it after the block runs; fast_hot 461 s and 792 s, slow_cold
   390 s and 673 s (M9's runs). Each block run, wall = CPU (one thread): tracking 256 / 246 /
   296 s, the transistors' sfdr record 204 / 200 / 254 s, levels 123 / 116 / 125 s, supply 35 /
-  36 / 34 s, noise 1 s (typical / slow_cold / fast_hot), with other engineers' runs on the
-  machine.
+  36 / 34 s, noise 1 s (typical / slow_cold / fast_hot), with other runs on the machine.
