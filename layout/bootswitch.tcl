@@ -93,13 +93,6 @@ proc nstack24 {net x y} {
     note m3 $net [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     note m4 $net [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
 }
-# TopMetal1 to Metal4 at (x, y): TopVia1 there, via4 0.8 um below on a Metal5 pad (as th_core's)
-proc down64 {x y} {
-    b [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
-    sg13g2::via5_draw
-    rect m5 [expr {$x-0.31}] [expr {$y-0.95}] [expr {$x+0.31}] [expr {$y-0.2}]
-    via 4 $x [expr {$y-0.8}]
-}
 
 # ---- the cell ---------------------------------------------------------------------------------
 cellname rename (UNNAMED) bootswitch

@@ -29,6 +29,13 @@ proc stack {lo hi x y} {
         if {$n > $lo} { rect m$n [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
     }
 }
+# TopMetal1 to Metal4 at (x, y): TopVia1 (via5) there, via4 0.8 um below on a Metal5 pad
+proc down64 {x y} {
+    b [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+    sg13g2::via5_draw
+    rect m5 [expr {$x-0.31}] [expr {$y-0.95}] [expr {$x+0.31}] [expr {$y-0.2}]
+    via 4 $x [expr {$y-0.8}]
+}
 # a label (a port of the cell) on a metal at (x, y)
 proc port {name layer x y} {
     b [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]

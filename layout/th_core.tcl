@@ -57,13 +57,6 @@ proc up35 {x y3 y4} {
     via 4 $x $y4
     rect m4 [expr {$x-0.15}] [expr {min($y3,$y4)-0.15}] [expr {$x+0.15}] [expr {max($y3,$y4)+0.15}]
 }
-# TopMetal1 to Metal4 at (x, y): TopVia1 (via5) there, via4 0.8 um below on a Metal5 pad
-proc down64 {x y} {
-    b [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
-    sg13g2::via5_draw
-    rect m5 [expr {$x-0.31}] [expr {$y-0.95}] [expr {$x+0.31}] [expr {$y-0.2}]
-    via 4 $x [expr {$y-0.8}]
-}
 
 # ---- the cell ---------------------------------------------------------------------------------
 cellname rename (UNNAMED) th_core

@@ -1,10 +1,16 @@
 * anaswitch_hold: power-switchable differential track-and-hold, IHP SG13G2, 1.2 V.
 * The top level, hand-written over the four xschem leaf cells (netlisted into build/xschem/).
+* Its uses: the connectivity that the drawn macro's lvs checks (`make extract` writes
+* build/lvs/anaswitch_hold.spice from it, less the wiring estimates and diodes), and the top of
+* the schematic view (`make schematic-view`). The row benches in CI simulate the drawn macro's
+* extracted top cell instead (benches/dut.inc), with the straps as drawn (100.9 fF of wiring
+* capacitance in all, 78.9 fF of it on VDD) in place of the estimates below.
 *
 *   CLK  80 MS/s clock, 0 to VDD; the power-on window is its high time. CLK low = powered down.
 *   INP, INN  differential input, 0.5 Vpp differential around 0.15 V common mode
 *   IREF  bias current sunk from this pin (50 uA nominal); VBP is made from it
-*   OUTP, OUTN  held outputs, valid from 5.0 ns after CLK rises until CLK falls; each drives 1 pF
+*   OUTP, OUTN  held outputs, valid from 5.0 ns after CLK rises until GON falls (0.4 ns or more
+*         after CLK falls); each drives 1 pF
 *
 * No ideal element inside or between the blocks. The capacitors below are the kit's parasitic
 * capacitor (cparasitic) standing for the estimated wiring between blocks, from the floorplan of

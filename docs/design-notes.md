@@ -421,6 +421,34 @@ signoff/macro.toml`, as each entry says.
 - Fix: the benches form vout_d = v(OUTP) - v(OUTN) with let, and measure that.
 - After: all six benches run.
 
+### R2. SFDR 70.8 dB at ss MOS with bcs passives: set at the sampling, not at the 5 ns read (R4-2)
+- Seen: sfdr 70.1 dB at the ss_bcs crossing (ss, 1.08 V, 0 C, bcs passives; HD3 -70.1 dBc),
+  against 84.0 dB at slow_cold (`make crossings`, extracted core, schematic phase generator and
+  switches); 70.78 dB on the drawn macro (`make crossings` at commit 5efc71c, HD3 -70.78 dBc,
+  HD2 -99.5 dBc).
+- Runs that set the candidates apart: a scratch copy of that crossing's sfdr run (the same deck,
+  header and netlist, the drawn macro, one ngspice thread, 242 s) that also reads the record later
+  and the held differential VG at several times after each CLK rise, each record through
+  scripts/spectrum.py (signal bin 61): the output at 5.0 / 5.5 / 6.0 ns gives HD3 -70.78 /
+  -70.54 / -70.27 dBc, so waiting does not help and the 5 ns read is not short of settling; VG at
+  2.15 ns (still tracking; TRK falls 2.344 ns after CLK there) has HD3 -86.9 dBc, at 2.6 ns (just
+  held) -74.6 dBc and at 5.0 ns -66.2 dBc.
+- Cause, as these records read it (OUT's own value at the sampling instant was not read): the
+  sampling itself. At this crossing the track timer (rppd and MIM, bcs: fast) ends the
+  track early while the delay line and the follower (ss MOS, 1.08 V: slow) start late (PON 1.03 ns
+  after CLK, blk_phasegen), so the shortest track window of any crossing closes while OUT is still
+  coming down from VDD. The switch then holds VG on Cs, and OUT's remaining fall after the
+  sampling instant pulls charge through MF's large, voltage-dependent gate capacitance onto the
+  held node: a signal-dependent move of VG from 2.6 to 5 ns (HD3 -74.6 to -66.2 dBc on VG), which
+  the follower's own bend partly offsets at the output (-70.8 dBc). The held value is final by
+  5 ns; it is the wrong one.
+- Fix: not cheap, so not made: the track timer would have to start after the delay line (so that
+  the window follows the MOS corner as the power-on does), which moves the sampling instant, the
+  track-window spread and the gon_after_clk margin of every corner (design notes P2 to P5). The
+  row holds with 16.8 dB to spare (54 dB); the crossings are outside the locked corners.
+- After: unchanged, 70.78 dB at ss_bcs on the drawn macro; recorded in the README's crossings
+  table and the review table (R4-2).
+
 ## The burst sequencer thctl (logic)
 
 Figures from `sh benches/logic/run.sh` (Icarus 13, zero delay) against a throw-away stand-in of the
@@ -579,7 +607,7 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
   reruns one model_fit run) in the CI run named in the README.
 
 ### M9. The model's SFDR at fast_hot is 12.9 dB under the transistors'
-- Seen: model_fit at fast_hot (CI run named in the README): the model's sfdr_db 68.1 dB on the sfdr
+- Seen: model_fit at fast_hot (the CI run at 4ecf632): the model's sfdr_db 68.1 dB on the sfdr
   row's record against 81.0 dB for the transistors (sfdr row, extracted core); its largest spurs
   in bins 56 and 62 (-68.1 and -68.2 dBc), then 51 and 57, beside the signal's bin 61, with HD2
   -87.6 and HD3 -82.1 dBc (the model's held record of that run, read with numpy). Reproduced on
