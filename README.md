@@ -80,12 +80,15 @@ Two runs make the table, on this machine (8 cores; the kit's models at each corn
   `signoff run signoff/anaswitch_hold.toml` simulates the drawn macro: the four leaves from their
   own extractions (`make extract`) and the level above them, the macro's top cell extracted by
   Magic with the leaves as instances (build/extracted_own/anaswitch_hold_top.spice, which
-  benches/dut.inc includes): the **extracted** columns. The cells are unchanged since 6776182.
+  benches/dut.inc includes): the **extracted** columns. Since 6776182 no netlist has changed: a
+  procedure that th_core's and bootswitch's scripts shared moved into layout/draw.tcl (their GDS
+  compare equal in KLayout's LayoutDiff), and comments and documents.
 - "schematic run", at f6861e8: `signoff sim signoff/anaswitch_hold.toml BENCH --schematic` for each
   row bench, every corner and sample of its rows, all four cells from xschem under the
   hand-written top with its wiring estimates: the **schematic** columns. These are the cells of
   that commit, before phasegen and bootswitch were drawn; the schematic run was not repeated on
-  the present schematics.
+  the present schematics, but for one bench: `make schematic-view BENCH=settle CORNER=typical` at
+  e147da3 gave settling 0.026 mV (well_fwd_mv 99.8, vbp_kick_mv 1.98).
 
 Which top each view simulates: the extracted view, the macro's extracted top cell (straps, their
 coupling, the well diodes sized from the drawn wells); the schematic view (`make schematic-view
