@@ -11,12 +11,8 @@ blk_bias: block bench of the follower bias (VBP) under the core's power-on load
 *   idd_off_ua      the bias's own current while stopped (the fixtures have their own supply)
 * Conditions: VDD and IREF ramp in 20 ns (cold start); IREF 50 uA sink with 1 Mohm beside it (the
 * specification's reference). VBP's load is th_core's VBP side as kit devices, both halves, operated
-* as in the IP: MCS 72/0.4 ng=18 into OUT and MRCS 12/0.4 ng=3 into W (gates on VBP), the follower MF
-* 150/0.26 ng=30 and its replica MR 25/0.26 ng=5 (gates on VG, drains VSS), MWP 2/0.13 from VDD to W
-* (gate PON), SPD1 1/0.3 from VDD to VG (gate PON), Cs as four cap_cmim 9.08 x 9.07 um with SPD2
-* 40/0.13 ng=8 from its bottom plate to VSS (gate GON), 1 pF kit MIM on each OUT (the ADC), and the
-* kit's n-well diode on each W at the drawn well's size (w 40.29 um, l 3.798 um: scripts/well_area.py
-* on th_core's GDS). PON and GON come through 50 ohm with 100 ps 10-90 % edges (125 ps ramps), timed
+* as in the IP (benches/blocks/core_side.inc: MCS and MRCS on VBP, MF, MR, SPD1, MWP, Cs with SPD2,
+* the well's ballast and diode, 1 pF on each OUT). PON and GON come through 50 ohm with 100 ps 10-90 % edges (125 ps ramps), timed
 * to the phase generator's block bench at typical: PON rises 0.735 ns and falls 0.727 ns after CLK's
 * rise and fall, GON rises 0.817 ns and falls 0.596 ns after them. Each VG is driven through 100 ohm
 * (the sampling switch's on-resistance order) from a source that stays at VDD until TRK's rise (0.941
@@ -48,30 +44,10 @@ vvgn vgns 0 pwl 0 {vdd} 800.941n {vdd} 801.241n 0.025 850.727n 0.025 851.027n {v
 + 857.191n {vdd} 857.491n 0.025 906.977n 0.025 907.277n {vdd}
 rvgn vgns VGN 100
 
-** th_core's VBP side, + half (kit devices, sizes of xschem/th_core.sch)
-xmcsp OUTP VBP VDDF VDDF sg13_lv_pmos w=72u l=0.4u ng=18 m=1
-xmrcsp WP VBP VDDF VDDF sg13_lv_pmos w=12u l=0.4u ng=3 m=1
-xmfp 0 VGP OUTP WP sg13_lv_pmos w=150u l=0.26u ng=30 m=1
-xmrp 0 VGP WP WP sg13_lv_pmos w=25u l=0.26u ng=5 m=1
-xspd1p VGP PON VDDF VDDF sg13_lv_pmos w=1u l=0.3u ng=1 m=1
-xmwpp WP PON VDDF VDDF sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xspd2p BPP GON 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xcsp VGP BPP cap_cmim w=9.08e-6 l=9.07e-6 m=4
-xcwmp WP 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-xdwp WP 0 ddnwpsub w=40.29u l=3.798u
-xclp OUTP 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
-** - half
-xmcsn OUTN VBP VDDF VDDF sg13_lv_pmos w=72u l=0.4u ng=18 m=1
-xmrcsn WN VBP VDDF VDDF sg13_lv_pmos w=12u l=0.4u ng=3 m=1
-xmfn 0 VGN OUTN WN sg13_lv_pmos w=150u l=0.26u ng=30 m=1
-xmrn 0 VGN WN WN sg13_lv_pmos w=25u l=0.26u ng=5 m=1
-xspd1n VGN PON VDDF VDDF sg13_lv_pmos w=1u l=0.3u ng=1 m=1
-xmwpn WN PON VDDF VDDF sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xspd2n BPN GON 0 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xcsn VGN BPN cap_cmim w=9.08e-6 l=9.07e-6 m=4
-xcwmn WN 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-xdwn WN 0 ddnwpsub w=40.29u l=3.798u
-xcln OUTN 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+** th_core's VBP side, both halves (benches/blocks/core_side.inc)
+.include $ROOT/benches/blocks/core_side.inc
+xsp VDDF 0 VBP PON GON VGP OUTP WP core_side
+xsn VDDF 0 VBP PON GON VGN OUTN WN core_side
 
 .control
 set num_threads=1

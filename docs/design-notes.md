@@ -449,6 +449,21 @@ signoff/macro.toml`, as each entry says.
 - After: unchanged, 70.78 dB at ss_bcs on the drawn macro; recorded in the README's crossings
   table and the review table (R4-2).
 
+### R3. The shared core-side fixture stopped blk_bootswitch at fast_hot
+- Seen: with th_core's side written once (benches/blocks/core_side.inc, with the well's ballast
+  CWM that th_core has) and used by blk_bootswitch as well as blk_bias, and the TRK drivers as one
+  subcircuit used twice, blk_bootswitch at fast_hot stopped with "Timestep too small; time =
+  1.33229e-08 ... trouble with node vpdvg#branch" (`signoff run signoff/bootswitch.toml`,
+  2026-12-23); with the drivers written out again as before, the same (`signoff sim ...
+  blk_bootswitch --corner fast_hot`).
+- Cause: not traced; the node named is the powered-down instance's held VG source, which the
+  change did not touch, so the step control at that corner is sensitive to the rest of the
+  matrix (the added CWM, the nodes' order).
+- Fix: blk_bootswitch keeps its own copy of th_core's input side, as in the CI run; blk_bias uses
+  the shared file (its figures the same to the fourth digit: 1.943 / 1.578 / 2.408 mV).
+- After: blk_bootswitch as it was (88.3 / 75.9 / 86.4 dB in the CI run); the two fixtures still
+  differ by CWM, which blk_bootswitch's lacks.
+
 ## The burst sequencer thctl (logic)
 
 Figures from `sh benches/logic/run.sh` (Icarus 13, zero delay) against a throw-away stand-in of the
