@@ -23,19 +23,20 @@ def draw(path):
     def box(layer, x1, y1, x2, y2, dt=0):
         top.shapes(ly.layer(layer, dt)).insert(db.DBox(x1, y1, x2, y2))
 
-    # well 1: 10 x 4 um, its n+ tap (Activ, no pSD), a contact, Metal1, Via1, Metal2, Via2, Metal3
+    def tie(x, y):
+        # an n+ tap (Activ, no pSD) 1 um square at (x, y), its contact, Metal1 and Via1
+        box(1, x, y, x + 1, y + 1)
+        box(6, x + 0.4, y + 0.4, x + 0.6, y + 0.6)
+        box(8, x, y, x + 1, y + 1)
+        box(19, x + 0.4, y + 0.4, x + 0.6, y + 0.6)
+
+    # well 1: 10 x 4 um, its tap onto Metal2, then Via2 and Metal3
     box(31, 0, 0, 10, 4)
-    box(1, 1, 1, 2, 2)
-    box(6, 1.4, 1.4, 1.6, 1.6)
-    box(8, 1, 1, 2, 2)
-    box(19, 1.4, 1.4, 1.6, 1.6)
+    tie(1, 1)
     box(10, 1, 1, 30, 2)
     # well 2: 3 x 3 um at x 20, tied the same way onto the same Metal2
     box(31, 20, 0, 23, 3)
-    box(1, 21, 1, 22, 2)
-    box(6, 21.4, 1.4, 21.6, 1.6)
-    box(8, 21, 1, 22, 2)
-    box(19, 21.4, 1.4, 21.6, 1.6)
+    tie(21, 1)
     box(29, 29.4, 1.4, 29.6, 1.6)
     box(30, 29, 1, 30, 2)
     top.shapes(ly.layer(30, 25)).insert(db.DText("W", db.DTrans(db.DVector(29.5, 1.5))))
