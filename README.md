@@ -257,9 +257,10 @@ include; it is not a configuration. The models configuration runs in the backgro
 five small ones run one after another beside its fault phase (they start when signoff makes
 that phase's folder).
 
-The same `.ci/run` on a fresh clone of 028a167 (the documents' commit; no netlist changed since
-6776182) took 1626 s and gave the same verdicts and, compared in report.json, the same figures of
-every configuration. Last lines of the CI run (clone of 6776182): `SIGNOFF PASS anaswitch_hold: 2 passed; not
+The same `.ci/run` on fresh clones of 028a167 (the documents' commit; no netlist changed since
+6776182) and of bebbdbf (blk_bias's fixture written once, benches/blocks/core_side.inc) took 1626 s
+and 1566 s and gave the same verdicts and, compared in report.json, the same figures of every
+configuration. Last lines of the CI run (clone of 6776182): `SIGNOFF PASS anaswitch_hold: 2 passed; not
 applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` (spec 22 of 22, faults 3 of 3;
 lock is not applicable in a clone with no ../shared beside it), `SIGNOFF PASS bias: 4 passed`,
 `SIGNOFF PASS bootswitch: 4 passed`, `SIGNOFF OPEN macro (not signed off): 4 passed; open: pex,

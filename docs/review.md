@@ -57,7 +57,7 @@ at commit 5efc71c on the same cells.
 |---|---|---|---|---|
 | DR16 | drawing the rest strands both circuit faults | fault_well_tied_vdd strapped in layout/anaswitch_hold.tcl (each well track down its gap to the VDD lane) and in the hand-written top; fault_switch_too_wide as MS at 128 um in layout/bootswitch.tcl and its schematic; both with build = "make layout extract", so the copy's macro and extraction are remade | the faults check in the CI run: gain 0.8365 to 0.8433 against 0.94 (0.842 at typical in a patched copy beforehand, `signoff sim ... offset`); model_function_typical 29.14 mV against 15 | both caught in CI on the drawn macro |
 | DR17 | listing the flat macro as the only cell breaks the benches | the four leaves stay listed with their own extractions; the level above them is build/extracted_own/anaswitch_hold_top.spice (`make extract`), which benches/dut.inc includes: the top cell's straps and coupling (100.9 fF in 55 capacitors), the leaves as instances in the hand-written top's port order, and the kit's ddnwpsub on WP, WN, TOPP and TOPN sized from the drawn wells (scripts/well_area.py: a rectangle with the well's area and perimeter); the probed inner nets are labelled in the top cell; the hand-written top is the macro's lvs schematic and the schematic view's top (`make schematic-view`) | every row of signoff/anaswitch_hold.toml in the CI run on the drawn macro at every corner; settle's well_fwd_mv 88.3 / 82.5 / 84.4 mV | done; no row reads "met on the schematic" |
-| DR18 | CI would pass 30 minutes | one model command bench at every corner in place of model and model_fit; the five small configurations start when the models configuration enters its fault phase and run beside it; one sfdr run on the macro timed first (258 s wall for six runs side by side at typical) | the CI run: `make check` 1639 s (27.3 minutes); the repeat at 028a167 1626 s; each bench's wall time in the README | met, with 41 s to spare (54 s in the repeat) |
+| DR18 | CI would pass 30 minutes | one model command bench at every corner in place of model and model_fit; the five small configurations start when the models configuration enters its fault phase and run beside it; one sfdr run on the macro timed first (258 s wall for six runs side by side at typical) | the CI run: `make check` 1639 s (27.3 minutes); the repeats at 028a167 and bebbdbf 1626 s and 1566 s; each bench's wall time in the README | met, with 41 s to spare (54 s and 114 s in the repeats) |
 | DR19 | the interleaved sketch powered a stopped pair, and its skew could not hold | the macro keeps TRK and TRKB on one driver (phasegen's) with equal-length straps to both switches, the shape that the pair's shared tree will take | layout/anaswitch_hold.tcl (the script refuses switch pins that are not mirror images) | the pair's own issue, later |
 | DR20 | the switch's row was tighter than its budget | bootswitch's own configuration with the row bootswitch_sfdr (held-VG SFDR of the pair >= 72 dB at every corner), the switch driven by kit CMOS drivers of phasegen's sizes and loaded by kit-device copies of th_core's input side, on its extraction with the kit's diode on TOP | the CI run: 88.3 / 75.9 / 86.4 dB; crossings 72.5 to 93.7 dB (the least at ss, 1.08 V, 100 C) | met |
 | R4-1 | the model's SFDR at fast_hot was 68.1 dB against the transistors' 81.0 | the model's window loop counts each window's phases from its own CLK rise, and an output still charging keeps charging into the next window until GON rises; alpha from the recharge itself (design notes M9, M10); rows model_sfdr_match_corners and model_spur_bin at slow_cold and fast_hot | the CI run: delta 1.42 / 0.09 / 0.56 dB, both largest spurs in bin 55 at every corner; make model-test's grid check (alpha / 3 on 10 ps and 7 ps grids) | met |
