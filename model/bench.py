@@ -70,7 +70,8 @@ def env(name):
 
 def spice_params(path):
     """The .param assignments of a deck, evaluated in order: {name: value} (SI suffixes read)."""
-    text = open(path, encoding="ascii").read()
+    with open(path, encoding="ascii") as f:
+        text = f.read()
     text = re.sub(r"\n\+", " ", text)
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     vals = {}
@@ -95,7 +96,8 @@ def spice_params(path):
 def deck_text(path, extra=""):
     """A deck for a run folder: benches/*.sp lose their .lib line (the header holds the corner's
     models) and get the header and the netlist first; model/decks/*.sp include them themselves."""
-    lines = open(path, encoding="ascii").read().splitlines()
+    with open(path, encoding="ascii") as f:
+        lines = f.read().splitlines()
     if ".include header.spice" in lines:
         return "\n".join(lines) + "\n"
     out = [lines[0], ".include header.spice", ".include cells.spice"]
@@ -137,7 +139,8 @@ def run_ngspice(name, deck, folder, header, netlist, minutes=30):
     cpu = usage.ru_utime + usage.ru_stime
     if expired.is_set():
         raise BenchError(f"{name}: ngspice ran out of its {minutes} minutes")
-    text = open(os.path.join(folder, "run.log"), errors="replace").read()
+    with open(os.path.join(folder, "run.log"), errors="replace") as f:
+        text = f.read()
     bad = [m.group(0).strip() for m in NGSPICE_ERRORS.finditer(text)]
     if rc != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (status {rc}): {bad[:2]}; see {folder}/run.log")

@@ -5,8 +5,11 @@
 
 SAMPLES is the function bench's record (lines "input held", volts, differential, in time order;
 line 9 is the first sample after the 1 us stop). The error is (held - mean held) - (input - mean
-input), as in the function row.
+input), as in the function row. The title names the corner and the view of the run that made the
+record, read from the run folder that holds SAMPLES (scripts/run_view.py): a folder whose view
+can't be read gives no plot.
 """
+import os
 import sys
 
 import matplotlib
@@ -16,6 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import measure  # noqa: E402
 import plotting  # noqa: E402
+import run_view  # noqa: E402
 
 
 def main(argv):
@@ -24,7 +28,8 @@ def main(argv):
         return 2
     try:
         rows = measure.read_record(argv[1], 2, measure.FUNCTION_POINTS)
-    except measure.RecordError as e:
+        corner, view = run_view.view(os.path.dirname(os.path.abspath(argv[1])))
+    except (measure.RecordError, run_view.ViewError) as e:
         print(f"plot_function.py: {e}", file=sys.stderr)
         return 2
     vin = [r[0] for r in rows]
@@ -43,7 +48,7 @@ def main(argv):
     a2.set_xlabel("sample (1 us stop before sample 8)")
     a2.set_ylabel("error (mV), limit +-15")
     a2.set_title(f"largest {worst * 1e3:.2f} mV at sample {k}", fontsize=9)
-    fig.suptitle("function bench, typical, schematic", fontsize=10)
+    fig.suptitle(f"function bench at {corner}, {view}", fontsize=10)
     plotting.finish(fig, argv[2], "made by scripts/plot_function.py from the function bench record")
     return 0
 

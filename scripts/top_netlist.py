@@ -42,7 +42,8 @@ class TopError(Exception):
 def subckt_ports(path, name=None):
     """(name, ports) of the first .subckt line of a SPICE file (or of the one named)."""
     try:
-        text = open(path, encoding="ascii", errors="strict").read()
+        with open(path, encoding="ascii", errors="strict") as f:
+            text = f.read()
     except (OSError, UnicodeDecodeError) as exc:
         raise TopError(f"{path}: can't read ({exc})") from exc
     text = re.sub(r"\n\+", " ", text)
@@ -59,7 +60,8 @@ def subckt_ports(path, name=None):
 def read_ext(path):
     """The lines of a Magic .ext file that this script uses, as tuples."""
     try:
-        lines = open(path, encoding="ascii").read().splitlines()
+        with open(path, encoding="ascii") as f:
+            lines = f.read().splitlines()
     except (OSError, UnicodeDecodeError) as exc:
         raise TopError(f"{path}: can't read ({exc})") from exc
     ext = {"use": [], "node": [], "cap": [], "merge": [], "equiv": [], "substrate": None, "scale": None}

@@ -18,6 +18,11 @@ LEAVES = ["--leaf", "leafa=" + os.path.join(CASES, "top_netlist_leafa.spice"),
 WELLS = ["--well", "xa1.W=10,14", "--well", "xa2.W=10,14"]
 
 
+def case_text():
+    with open(os.path.join(CASES, "top_netlist_case.ext")) as f:
+        return f.read()
+
+
 def run(ext_text=None, extra=(), leaves=LEAVES, wells=WELLS):
     with tempfile.TemporaryDirectory() as d:
         ext = os.path.join(CASES, "top_netlist_case.ext")
@@ -29,7 +34,10 @@ def run(ext_text=None, extra=(), leaves=LEAVES, wells=WELLS):
         r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "top_netlist.py"), ext,
                             os.path.join(CASES, "top_netlist_top.spice"), out, *leaves, *wells, *extra],
                            capture_output=True, text=True)
-        text = open(out).read() if os.path.exists(out) else ""
+        text = ""
+        if os.path.exists(out):
+            with open(out) as f:
+                text = f.read()
     return r.returncode, text, r.stderr
 
 
@@ -77,13 +85,13 @@ class TopNetlist(unittest.TestCase):
         self.assertIn("port W of xa1", err)
 
     def test_missing_macro_port_fails(self):
-        text = open(os.path.join(CASES, "top_netlist_case.ext")).read().replace('"OUT"', '"OUTX"')
+        text = case_text().replace('"OUT"', '"OUTX"')
         rc, _, err = run(text)
         self.assertEqual(rc, 2)
         self.assertIn("port OUT", err)
 
     def test_garbled_and_missing_inputs_fail(self):
-        text = open(os.path.join(CASES, "top_netlist_case.ext")).read()
+        text = case_text()
         for bad in (text.replace('cap "IN" "OUT" 300', 'cap "IN" "OUT" lots'),
                     text.replace("scale 1000 1 0.5\n", ""),
                     text + "fet nfet 0 0 1 1\n",
@@ -100,7 +108,7 @@ class TopNetlist(unittest.TestCase):
         self.assertEqual(rc, 2)
 
     def test_two_ports_on_one_net_fail(self):
-        text = open(os.path.join(CASES, "top_netlist_case.ext")).read() + 'merge "IN" "OUT"\n'
+        text = case_text() + 'merge "IN" "OUT"\n'
         rc, _, err = run(text)
         self.assertEqual(rc, 2)
         self.assertIn("one net", err)
