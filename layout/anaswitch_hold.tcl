@@ -7,29 +7,22 @@
 # each is written back unchanged) and writes build/layout/anaswitch_hold.gds, .mag and .lef.
 # Plan (Architecture, section 10); x = 0 is th_core's centre line, y = 0 the macro's bottom edge,
 # units um, y upwards:
-#   row of the core   bootswitch+ (xswp) | th_core (xcore) | bootswitch- (xswn, the + cell mirrored
-#                     about a vertical axis), bottoms aligned; VGP and VGN cross the 3 um gaps on
-#                     Metal3 at the switches' VG height (VGN jogs on Metal4 to th_core's VGN track),
-#                     nothing else beside them; WP and WN leave th_core into the gaps, where they are
-#                     labelled; th_core's VSS bus drops on Metal4 in each gap to the VSS lane
-#   channel           Metal3 lanes under th_core, top down: VSS, VDD, VBP, PON | GON, TRKB, TRKB's
-#                     centre, TRK, TRK's centre; Metal4 risers from phasegen's pins below and to
-#                     th_core's pins above. TRK and TRKB each leave their one driver at x = 0 and
-#                     reach both switches' pins at x = -+(pin) over equal lengths
-#   phasegen (xpg)    centred under th_core, its drivers' pins up
+#   the channel       one call of `channel` (layout/channel.tcl, which the pair's script calls twice):
+#                     bootswitch+ | th_core | bootswitch- in a row, the channel's Metal3 lanes under
+#                     th_core, phasegen centred under them with its drivers' pins up, and their
+#                     straps (VGP, VGN, WP, WN, th_core's VSS drops, PON, GON, TRK, TRKB, th_core's VDD
+#                     and VBP pins onto their lanes)
 #   bias (xbias)      centred at the bottom; VBP rises on Metal4 left of phasegen to its lane
 #   rings             a p-tap ring (VSS) on the edge; Metal5 rings VSS (outer, over the p-tap ring,
 #                     with via stacks onto it) and VDD (inner); every leaf's VDD and VSS strapped out
-#                     to them on Metal3
+#                     to them on Metal3, and the channel's VSS and VDD lanes
 #   ports             INP (Metal3, left edge), INN (Metal3, right edge), CLK (Metal3, left edge),
 #                     OUTP and OUTN (Metal4, top edge: th_core's own pins carried up), IREF (Metal4,
 #                     bottom edge), VSS (the Metal5 ring on the edge), VDD (a Metal4 tab from the
 #                     VDD ring to the bottom edge); the inner nets that benches probe are labelled
 #                     on the top cell's straps: VBP, VGP, VGN, PON, GON, TRK, TRKB, WP, WN
 # The leaves' pins are read from their labels (the pins that their scripts' headers list) where the
-# label sits on the pin's metal at the cell's edge; th_core's edge pins (layout/th_core.tcl) are at
-# fixed places: VGP, WP left at y 17.0, 8.7; VGN, WN right at 16.2, 9.6; OUTP, OUTN up at x -+14.7;
-# VDD, VBP, PON, GON down at x 0, -8.82, -4.41, 4.41; its VSS bus at y 13.8 to the ring at x -+35.2.
+# label sits on the pin's metal at the cell's edge.
 
 source layout/draw.tcl
 crashbackups stop
@@ -46,93 +39,31 @@ foreach c {th_core bootswitch phasegen bias} {
 snap internal
 units internal
 set um 0.005                                     ;# one internal unit
-# a leaf's bounding box {x1 y1 x2 y2} and its labels' centres, in um of its own coordinates
-proc bbox {cell} {
-    global um
-    load $cell
-    select top cell
-    set v [box values]
-    select clear
-    return [lmap x $v {expr {$x*$um}}]
-}
-proc lab {cell name} {
-    # from the leaf's .mag, which its script saved beside its GDS (rlabel lines, internal units)
-    global um
-    set f [open build/layout/$cell.mag]
-    set text [read $f]
-    close $f
-    foreach line [split $text "\n"] {
-        if {[lindex $line 0] in {rlabel flabel} && [lindex $line end] eq $name} {
-            lassign [lrange $line 2 5] x1 y1 x2 y2
-            return [list [expr {($x1+$x2)/2.0*$um}] [expr {($y1+$y2)/2.0*$um}]]
-        }
-    }
-    error "no label $name in build/layout/$cell.mag"
-}
+source layout/channel.tcl
 set bbC [bbox th_core] ; set bbS [bbox bootswitch] ; set bbP [bbox phasegen] ; set bbB [bbox bias]
-foreach n {IN VDD VSS VG TRK TRKB} { set S($n) [lab bootswitch $n] }
-foreach n {PON GON TRK TRKB CLK VDD VSS} { set P($n) [lab phasegen $n] }
 puts "leaves: th_core $bbC bootswitch $bbS phasegen $bbP bias $bbB"
-puts "switch pins: [array get S]"
-puts "phasegen pins: [array get P]"
 
 cellname create anaswitch_hold
 load anaswitch_hold
 snap internal
 units internal
-# a leaf placed with its own point (0, 0) at (x, y) in um; orient 0, or h (mirrored left to right)
-proc place {cell inst x y {orient 0}} {
-    b $x $y $x $y
-    getcell $cell $orient child 0 0
-    identify $inst
-    select clear
-}
-
 # ---- floorplan ----------------------------------------------------------------------------------
-set gap 3.0                                      ;# between th_core and each switch
 set yBias 6.5                                    ;# bias's bottom: inside the rings (0 .. 5)
 set yPg [expr {$yBias + [lindex $bbB 3] + 2.0}]  ;# phasegen's bottom, 2 um over bias
-set yPgT [expr {$yPg + [lindex $bbP 3]}]         ;# its top edge
-# channel lanes (Metal3), from phasegen's top up: TRK's centre, TRK, TRKB's centre, TRKB,
-# PON | GON, VBP, VDD, VSS; then th_core's bottom
-set yT1 [expr {$yPgT + 1.0}] ; set yT [expr {$yPgT + 2.0}]
-set yB1 [expr {$yPgT + 3.0}] ; set yB [expr {$yPgT + 4.0}]
-set yPG [expr {$yPgT + 5.0}] ; set yVB [expr {$yPgT + 6.0}]
-set yVD [expr {$yPgT + 7.0}] ; set yVS [expr {$yPgT + 7.8}]
-set yC [expr {$yPgT + 8.6}]                      ;# th_core's bottom (its own y = 0), and the switches'
-# x: th_core centred on 0; the + switch's right edge at th_core's left edge - gap
-set xSp [expr {[lindex $bbC 0] - $gap - [lindex $bbS 2]}]     ;# xswp's own x = 0
-set xSn [expr {-$xSp}]                                         ;# xswn's (mirrored) x = 0
-set xPg [expr {-([lindex $bbP 0] + [lindex $bbP 2])/2.0}]      ;# phasegen centred
+channel phasegen 0 1 $yPg ""
+foreach v {yC yVB yVD yVS xSn xSpL xPgL xPgR} { set $v $ch($v) }
+foreach n {IN VDD VSS} { set Sp($n) $ch(Sp,$n) ; set Sn($n) $ch(Sn,$n) }
+foreach n {CLK VDD VSS} { set Pg($n) $ch(Pg,$n) }
+puts "switch pins: [array get Sp]"
+puts "phasegen pins: [array get Pg]"
 set xBi [expr {-([lindex $bbB 0] + [lindex $bbB 2])/2.0}]      ;# bias centred
 # the rings: the macro's edge at xE (both sides) and yE (top); VSS ring 0 .. 2 um in from the edge,
 # VDD ring 3 .. 5 um in
 set xE [expr {$xSn - [lindex $bbS 0] + 6.3}]
 set yE [expr {$yC + [lindex $bbC 3] + 6.3}]
 set rS 1.0 ; set rD 4.0                          ;# ring centre lines, in from the edge
-
-place th_core xcore 0 $yC
-place bootswitch xswp $xSp $yC
-place bootswitch xswn $xSn $yC h
-place phasegen xpg $xPg $yPg
 place bias xbias $xBi $yBias
-
-# pins in the macro's coordinates
-proc at+ {xy dx dy} { list [expr {[lindex $xy 0]+$dx}] [expr {[lindex $xy 1]+$dy}] }
-proc atm {xy dx dy} { list [expr {$dx-[lindex $xy 0]}] [expr {[lindex $xy 1]+$dy}] }
-foreach n {IN VDD VSS VG TRK TRKB} {
-    set Sp($n) [at+ $S($n) $xSp $yC]
-    set Sn($n) [atm $S($n) $xSn $yC]
-}
-foreach n {PON GON TRK TRKB CLK VDD VSS} { set Pg($n) [at+ $P($n) $xPg $yPg] }
-set xSpR [expr {$xSp + [lindex $bbS 2]}]         ;# the + switch's inner (right) edge
-set xSpL [expr {$xSp + [lindex $bbS 0]}]         ;# its outer (left) edge
-set xCL [lindex $bbC 0] ; set xCR [lindex $bbC 2]
-set xPgL [expr {$xPg + [lindex $bbP 0]}] ; set xPgR [expr {$xPg + [lindex $bbP 2]}]
 set yBiT [expr {$yBias + [lindex $bbB 3]}]
-
-proc x {xy} { lindex $xy 0 }
-proc y {xy} { lindex $xy 1 }
 
 # ---- rings --------------------------------------------------------------------------------------
 tap p -$xE 0 $xE 0.4
@@ -174,33 +105,7 @@ proc toring {x1 y x2 {w 0.4}} {
     stack 3 5 $x2 $y
 }
 
-# ---- the core's row -----------------------------------------------------------------------------
-# VGP: the switch's VG pin straight into th_core's VGP track (both at y + 17.0)
-set yVGP [y $Sp(VG)]
-hw m3 [expr {$xSpR-0.3}] [expr {$xCL+0.3}] $yVGP 0.4
-port VGP m3 [expr {($xSpR+$xCL)/2.0}] $yVGP
-# VGN: the mirrored switch's VG at the same height, th_core's VGN track at y + 16.2: a Metal4 jog
-# in the gap's middle
-set yVGN [expr {$yC + 16.2}]
-set xJ [expr {($xCR - $xSpR)/2.0}]                ;# the right gap's middle
-hw m3 $xJ [expr {-$xSpR+0.3}] $yVGP 0.4
-via 3 $xJ $yVGP ; via 3 $xJ $yVGN
-vw m4 $xJ $yVGN $yVGP 0.3
-hw m3 [expr {$xCR-0.3}] $xJ $yVGN 0.4
-port VGN m3 [expr {($xJ-$xSpR)/2.0}] $yVGP
-# WP and WN: th_core's well tracks out into the gaps, labelled there
-hw m3 [expr {$xCL+0.3}] [expr {$xCL-1.2}] [expr {$yC+8.7}] 0.4
-port WP m3 [expr {$xCL-0.9}] [expr {$yC+8.7}]
-hw m3 [expr {$xCR-0.3}] [expr {$xCR+1.2}] [expr {$yC+9.6}] 0.4
-port WN m3 [expr {$xCR+0.9}] [expr {$yC+9.6}]
-# th_core's VSS bus: out of each side into the gap, down on Metal4 to the VSS lane
-foreach s {-1 1} {
-    set xd [expr {$s*($xCR - $xSpR)/2.0}]        ;# the gap's middle
-    hw m3 [expr {$s*35.0}] $xd [expr {$yC+13.8}] 0.4
-    via 3 $xd [expr {$yC+13.8}]
-    vw m4 $xd $yVS [expr {$yC+13.8}] 0.4
-    via 3 $xd $yVS
-}
+# ---- the channel's outer straps ---------------------------------------------------------------
 # the switches' outer pins: IN to the macro's edge (INP, INN), VDD and VSS onto their rings
 foreach s {-1 1} side {p n} {
     if {$s < 0} { array set pin [array get Sp] ; set xo [expr {$xSpL+0.3}] } else {
@@ -213,59 +118,26 @@ foreach s {-1 1} side {p n} {
 port INP m3 [expr {-$xE+0.1}] [y $Sp(IN)]
 port INN m3 [expr {$xE-0.1}] [y $Sn(IN)]
 # OUTP, OUTN: th_core's pins carried up to the macro's top edge
-foreach n {OUTP OUTN} xo {-14.7 14.7} {
-    vw m4 $xo [expr {$yC + [lindex $bbC 3] - 0.3}] $yE 0.4
+foreach n {OUTP OUTN} xo [list $ch(xOUTP) $ch(xOUTN)] {
+    vw m4 $xo [expr {$ch(yCT) - 0.3}] $yE 0.4
     port $n m4 $xo [expr {$yE-0.1}]
     lappend keep [list x $xo]
 }
 
 # ---- the channel --------------------------------------------------------------------------------
-# VSS and VDD lanes across to the rings; th_core's VDD pin (x 0) onto its lane
+# VSS and VDD lanes across to the rings
 foreach s {-1 1} {
     toring 0 $yVS [expr {$s*($xE-$rS)}]
     toring 0 $yVD [expr {$s*($xE-$rD)}]
     lappend keep [list y $yVS] [list y $yVD]
-}
-via 3 0 $yVD
-vw m4 0 $yVD [expr {$yC+0.3}] 0.4
-# PON and GON: phasegen's pins up to their lane, across, up to th_core's pins
-foreach n {PON GON} xc {-4.41 4.41} {
-    set xp [x $Pg($n)]
-    vw m4 $xp [expr {$yPgT-0.3}] $yPG 0.3
-    via 3 $xp $yPG
-    hw m3 $xp $xc $yPG 0.4
-    via 3 $xc $yPG
-    vw m4 $xc $yPG [expr {$yC+0.3}] 0.4
-    port $n m3 [expr {($xp+$xc)/2.0}] $yPG
-}
-# TRK and TRKB: from the driver's pin to x = 0 on a short lane, up to the main lane at x = 0,
-# which runs to both switches' pins, the same length each way
-foreach n {TRK TRKB} yc [list $yT1 $yB1] ym [list $yT $yB] {
-    set xp [x $Pg($n)]
-    set xs [expr {-[x $Sp($n)]}]                  ;# |x| of the switches' pins (mirror images)
-    if {abs([x $Sn($n)] - $xs) > 0.01} { error "$n: the switches' pins are not mirror images" }
-    vw m4 $xp [expr {$yPgT-0.3}] $yc 0.3
-    via 3 $xp $yc
-    hw m3 $xp 0 $yc 0.4
-    via 3 0 $yc
-    vw m4 0 $yc $ym 0.3
-    via 3 0 $ym
-    hw m3 -$xs $xs $ym 0.4
-    foreach s {-1 1} {
-        via 3 [expr {$s*$xs}] $ym
-        vw m4 [expr {$s*$xs}] $ym [expr {$yC+0.3}] 0.3
-    }
-    port $n m3 [expr {-$xs/2.0}] $ym
 }
 # VBP: bias's pin up on Metal4 beside phasegen to its lane, across to th_core's pin
 set xv [expr {$xBi + [x [lab bias VBP]]}]
 load anaswitch_hold
 vw m4 $xv [expr {$yBiT-0.3}] $yVB 0.4
 via 3 $xv $yVB
-hw m3 $xv -8.82 $yVB 0.4
-via 3 -8.82 $yVB
-vw m4 -8.82 $yVB [expr {$yC+0.3}] 0.4
-port VBP m3 [expr {($xv-8.82)/2.0}] $yVB
+hw m3 $xv $ch(xVBP) $yVB 0.4
+port VBP m3 [expr {($xv+$ch(xVBP))/2.0}] $yVB
 
 # ---- phasegen's and bias's supplies, CLK, IREF --------------------------------------------------
 foreach s {-1 1} {

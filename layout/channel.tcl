@@ -1,0 +1,202 @@
+# channel: one channel of the track-and-hold placed and strapped inside a macro (IHP SG13G2, Magic;
+# no router). Both macro scripts source it after layout/draw.tcl: layout/anaswitch_hold.tcl (the
+# channel's macro, one channel) and layout/anaswitch_hold_ti.tcl (the interleaved pair, channel A and
+# its mirror image B). What lies outside the channel (rings, the macro's pins, the bias's straps,
+# the supplies' lanes to the rings) stays in the calling script.
+#
+# The channel, in its own frame (x = 0 is th_core's centre line, units um, y upwards as the macro's):
+#   row of the core   bootswitch+ (xswp) | th_core (xcore) | bootswitch- (xswn, the + cell mirrored
+#                     about a vertical axis), bottoms aligned; VGP and VGN cross the 3 um gaps on
+#                     Metal3 at the switches' VG height (VGN jogs on Metal4 to th_core's VGN track),
+#                     nothing else beside them; WP and WN leave th_core into the gaps, where they are
+#                     labelled; th_core's VSS bus drops on Metal4 in each gap to the VSS lane
+#   channel           Metal3 lanes under th_core, top down: VSS, VDD, VBP, PON | GON, TRKB, TRKB's
+#                     centre, TRK, TRK's centre; Metal4 risers from the phase generator's pins below
+#                     and to th_core's pins above. TRK and TRKB each leave their one driver at x = 0
+#                     and reach both switches' pins at x = -+(pin) over equal lengths
+#   phase generator   centred under th_core, its drivers' pins (PON, GON, TRK, TRKB) up
+# th_core's edge pins (layout/th_core.tcl) are at fixed places: VGP, WP left at y 17.0, 8.7; VGN, WN
+# right at 16.2, 9.6; OUTP, OUTN up at x -+14.7; VDD, VBP, PON, GON down at x 0, -8.82, -4.41, 4.41;
+# its VSS bus at y 13.8 to the cell's sides at x -+35.2.
+#
+# `channel PG XO S YPG SFX` draws it with the frame's x = 0 at the macro's x = XO, mirrored about
+# that line when S is -1 (every leaf's orientation flipped), the phase generator cell PG (phasegen or
+# phasegen_ti) with its bottom at y = YPG; labels of the inner nets that benches probe (VGP, VGN, WP,
+# WN, PON, GON, TRK, TRKB) and instance names carry the suffix SFX. It fills the global array ch
+# with what the caller straps on, in the channel's own frame (x before mirroring; `X` maps one):
+#   ch(yPgT) ch(yT1) ch(yT) ch(yB1) ch(yB) ch(yPG) ch(yVB) ch(yVD) ch(yVS) ch(yC)   lanes and rows
+#   ch(xSp) ch(xSn) ch(xPg) ch(xSpL) ch(xSpR) ch(xCL) ch(xCR) ch(xPgL) ch(xPgR)       placements, edges
+#   ch(Sp,NET) ch(Sn,NET)              pins {x y} of the + and - switches (IN VDD VSS VG TRK TRKB)
+#   ch(Pg,NET) ch(yPg)                 the phase generator's pins (PON GON TRK TRKB CLK VDD VSS), its bottom
+#   ch(xVBP) ch(xOUTP) ch(xOUTN) ch(yCT)  th_core's VBP riser, output pins and top edge
+# With XO = 0 and S = 1 every coordinate is the one the channel's macro drew before this procedure
+# existed (its GDS compared equal in KLayout's LayoutDiff).
+
+# a leaf's bounding box {x1 y1 x2 y2} in um of its own coordinates. It loads the leaf, which makes
+# that the cell being edited: a macro script takes every leaf's box (kept in bbcache) before it
+# creates its own cell, and `channel` uses only the kept ones.
+proc bbox {cell} {
+    global um bbcache
+    if {[info exists bbcache($cell)]} { return $bbcache($cell) }
+    load $cell
+    select top cell
+    set v [box values]
+    select clear
+    set bbcache($cell) [lmap x $v {expr {$x*$um}}]
+    return $bbcache($cell)
+}
+# a leaf's label centre {x y}, from the leaf's .mag, which its script saved beside its GDS (rlabel
+# lines, internal units)
+proc lab {cell name} {
+    global um
+    set f [open build/layout/$cell.mag]
+    set text [read $f]
+    close $f
+    foreach line [split $text "\n"] {
+        if {[lindex $line 0] in {rlabel flabel} && [lindex $line end] eq $name} {
+            lassign [lrange $line 2 5] x1 y1 x2 y2
+            return [list [expr {($x1+$x2)/2.0*$um}] [expr {($y1+$y2)/2.0*$um}]]
+        }
+    }
+    error "no label $name in build/layout/$cell.mag"
+}
+# a leaf placed with its own point (0, 0) at (x, y) in um; orient 0, or h (mirrored left to right)
+proc place {cell inst x y {orient 0}} {
+    b $x $y $x $y
+    getcell $cell $orient child 0 0
+    identify $inst
+    select clear
+}
+# a pin of a leaf placed at (dx, dy): as drawn (at+) or mirrored (atm)
+proc at+ {xy dx dy} { list [expr {[lindex $xy 0]+$dx}] [expr {[lindex $xy 1]+$dy}] }
+proc atm {xy dx dy} { list [expr {$dx-[lindex $xy 0]}] [expr {[lindex $xy 1]+$dy}] }
+proc x {xy} { lindex $xy 0 }
+proc y {xy} { lindex $xy 1 }
+
+# the channel's frame: X maps its x to the macro's; flip an orientation under the mirror
+set chXo 0 ; set chS 1
+proc X {x} { global chXo chS ; expr {$chXo + $chS*$x} }
+proc flip {o} { global chS ; if {$chS > 0} { return $o } ; expr {$o eq "h" ? 0 : "h"} }
+# Metal wires, vias and labels drawn in the channel's frame
+proc chw {layer x1 x2 y {w 0.4}} { hw $layer [X $x1] [X $x2] $y $w }
+proc cvw {layer x y1 y2 {w 0.3}} { vw $layer [X $x] $y1 $y2 $w }
+proc cvia {n x y} { via $n [X $x] $y }
+proc cport {name layer x y} { port $name $layer [X $x] $y }
+
+proc channel {pg xo s yPg sfx} {
+    global ch chXo chS
+    if {$s != 1 && $s != -1} { error "channel: mirror must be 1 or -1, not $s" }
+    set chXo $xo ; set chS $s
+    array unset ch
+    global bbcache
+    foreach c [list th_core bootswitch $pg] {
+        if {![info exists bbcache($c)]} { error "channel: take bbox $c before the macro's cell is created" }
+    }
+    set bbC $bbcache(th_core) ; set bbS $bbcache(bootswitch) ; set bbP $bbcache($pg)
+    foreach n {IN VDD VSS VG TRK TRKB} { set S($n) [lab bootswitch $n] }
+    foreach n {PON GON TRK TRKB} { set P($n) [lab $pg $n] }
+
+    # ---- floorplan, in the channel's frame ----
+    set gap 3.0                                      ;# between th_core and each switch
+    set yPgT [expr {$yPg + [lindex $bbP 3]}]         ;# the phase generator's top edge
+    # channel lanes (Metal3), from its top up: TRK's centre, TRK, TRKB's centre, TRKB, PON | GON,
+    # VBP, VDD, VSS; then th_core's bottom
+    set yT1 [expr {$yPgT + 1.0}] ; set yT [expr {$yPgT + 2.0}]
+    set yB1 [expr {$yPgT + 3.0}] ; set yB [expr {$yPgT + 4.0}]
+    set yPG [expr {$yPgT + 5.0}] ; set yVB [expr {$yPgT + 6.0}]
+    set yVD [expr {$yPgT + 7.0}] ; set yVS [expr {$yPgT + 7.8}]
+    set yC [expr {$yPgT + 8.6}]                      ;# th_core's bottom (its own y = 0), and the switches'
+    # x: th_core centred on 0; the + switch's right edge at th_core's left edge - gap
+    set xSp [expr {[lindex $bbC 0] - $gap - [lindex $bbS 2]}]     ;# xswp's own x = 0
+    set xSn [expr {-$xSp}]                                         ;# xswn's (mirrored) x = 0
+    set xPg [expr {-([lindex $bbP 0] + [lindex $bbP 2])/2.0}]      ;# the phase generator centred
+
+    place th_core xcore$sfx [X 0] $yC [flip 0]
+    place bootswitch xswp$sfx [X $xSp] $yC [flip 0]
+    place bootswitch xswn$sfx [X $xSn] $yC [flip h]
+    place $pg xpg$sfx [X $xPg] $yPg [flip 0]
+
+    # pins in the channel's frame
+    foreach n {IN VDD VSS VG TRK TRKB} {
+        set Sp($n) [at+ $S($n) $xSp $yC]
+        set Sn($n) [atm $S($n) $xSn $yC]
+    }
+    foreach n [list PON GON TRK TRKB] { set Pg($n) [at+ $P($n) $xPg $yPg] }
+    set xSpR [expr {$xSp + [lindex $bbS 2]}]         ;# the + switch's inner (right) edge
+    set xSpL [expr {$xSp + [lindex $bbS 0]}]         ;# its outer (left) edge
+    set xCL [lindex $bbC 0] ; set xCR [lindex $bbC 2]
+
+    # ---- the core's row ----
+    # VGP: the switch's VG pin straight into th_core's VGP track (both at y + 17.0)
+    set yVGP [y $Sp(VG)]
+    chw m3 [expr {$xSpR-0.3}] [expr {$xCL+0.3}] $yVGP 0.4
+    cport VGP$sfx m3 [expr {($xSpR+$xCL)/2.0}] $yVGP
+    # VGN: the mirrored switch's VG at the same height, th_core's VGN track at y + 16.2: a Metal4
+    # jog in the gap's middle
+    set yVGN [expr {$yC + 16.2}]
+    set xJ [expr {($xCR - $xSpR)/2.0}]                ;# the right gap's middle
+    chw m3 $xJ [expr {-$xSpR+0.3}] $yVGP 0.4
+    cvia 3 $xJ $yVGP ; cvia 3 $xJ $yVGN
+    cvw m4 $xJ $yVGN $yVGP 0.3
+    chw m3 [expr {$xCR-0.3}] $xJ $yVGN 0.4
+    cport VGN$sfx m3 [expr {($xJ-$xSpR)/2.0}] $yVGP
+    # WP and WN: th_core's well tracks out into the gaps, labelled there
+    chw m3 [expr {$xCL+0.3}] [expr {$xCL-1.2}] [expr {$yC+8.7}] 0.4
+    cport WP$sfx m3 [expr {$xCL-0.9}] [expr {$yC+8.7}]
+    chw m3 [expr {$xCR-0.3}] [expr {$xCR+1.2}] [expr {$yC+9.6}] 0.4
+    cport WN$sfx m3 [expr {$xCR+0.9}] [expr {$yC+9.6}]
+    # th_core's VSS bus: out of each side into the gap, down on Metal4 to the VSS lane
+    foreach k {-1 1} {
+        set xd [expr {$k*($xCR - $xSpR)/2.0}]        ;# the gap's middle
+        chw m3 [expr {$k*35.0}] $xd [expr {$yC+13.8}] 0.4
+        cvia 3 $xd [expr {$yC+13.8}]
+        cvw m4 $xd $yVS [expr {$yC+13.8}] 0.4
+        cvia 3 $xd $yVS
+    }
+
+    # ---- the channel's lanes ----
+    # th_core's VDD pin (x 0) onto the VDD lane
+    cvia 3 0 $yVD
+    cvw m4 0 $yVD [expr {$yC+0.3}] 0.4
+    # PON and GON: the phase generator's pins up to their lane, across, up to th_core's pins
+    foreach n {PON GON} xc {-4.41 4.41} {
+        set xp [x $Pg($n)]
+        cvw m4 $xp [expr {$yPgT-0.3}] $yPG 0.3
+        cvia 3 $xp $yPG
+        chw m3 $xp $xc $yPG 0.4
+        cvia 3 $xc $yPG
+        cvw m4 $xc $yPG [expr {$yC+0.3}] 0.4
+        cport $n$sfx m3 [expr {($xp+$xc)/2.0}] $yPG
+    }
+    # TRK and TRKB: from the driver's pin to x = 0 on a short lane, up to the main lane at x = 0,
+    # which runs to both switches' pins, the same length each way
+    foreach n {TRK TRKB} yc [list $yT1 $yB1] ym [list $yT $yB] {
+        set xp [x $Pg($n)]
+        set xs [expr {-[x $Sp($n)]}]                  ;# |x| of the switches' pins (mirror images)
+        if {abs([x $Sn($n)] - $xs) > 0.01} { error "$n: the switches' pins are not mirror images" }
+        cvw m4 $xp [expr {$yPgT-0.3}] $yc 0.3
+        cvia 3 $xp $yc
+        chw m3 $xp 0 $yc 0.4
+        cvia 3 0 $yc
+        cvw m4 0 $yc $ym 0.3
+        cvia 3 0 $ym
+        chw m3 -$xs $xs $ym 0.4
+        foreach k {-1 1} {
+            cvia 3 [expr {$k*$xs}] $ym
+            cvw m4 [expr {$k*$xs}] $ym [expr {$yC+0.3}] 0.3
+        }
+        cport $n$sfx m3 [expr {-$xs/2.0}] $ym
+    }
+    # VBP: th_core's pin down to the VBP lane; the caller brings the bias's VBP along that lane
+    cvia 3 -8.82 $yVB
+    cvw m4 -8.82 $yVB [expr {$yC+0.3}] 0.4
+
+    foreach v {yPgT yT1 yT yB1 yB yPG yVB yVD yVS yC xSp xSn xPg xSpL xSpR xCL xCR} {
+        set ch($v) [set $v]
+    }
+    set ch(xPgL) [expr {$xPg + [lindex $bbP 0]}] ; set ch(xPgR) [expr {$xPg + [lindex $bbP 2]}]
+    set ch(xVBP) -8.82 ; set ch(xOUTP) -14.7 ; set ch(xOUTN) 14.7 ; set ch(yCT) [expr {$yC + [lindex $bbC 3]}]
+    foreach n {IN VDD VSS VG TRK TRKB} { set ch(Sp,$n) $Sp($n) ; set ch(Sn,$n) $Sn($n) }
+    foreach n {PON GON TRK TRKB CLK VDD VSS} { set ch(Pg,$n) [at+ [lab $pg $n] $xPg $yPg] }
+    set ch(yPg) $yPg
+}
