@@ -103,7 +103,7 @@ build/extracted_own/%.spice: build/layout/%.gds build/xschem/%.spice layout/extr
 MACRO_LEAVES := th_core bootswitch phasegen bias
 layout: build/layout/anaswitch_hold.gds
 
-build/layout/anaswitch_hold.gds: layout/anaswitch_hold.tcl layout/draw.tcl $(MACRO_LEAVES:%=build/layout/%.gds)
+build/layout/anaswitch_hold.gds: layout/anaswitch_hold.tcl layout/channel.tcl layout/draw.tcl $(MACRO_LEAVES:%=build/layout/%.gds)
 	@mkdir -p $(@D)
 	rm -f $@ build/layout/anaswitch_hold.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/anaswitch_hold.log 2>&1
