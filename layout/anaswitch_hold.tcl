@@ -65,45 +65,9 @@ set rS 1.0 ; set rD 4.0                          ;# ring centre lines, in from t
 place bias xbias $xBi $yBias
 set yBiT [expr {$yBias + [lindex $bbB 3]}]
 
-# ---- rings --------------------------------------------------------------------------------------
-tap p -$xE 0 $xE 0.4
-tap p -$xE [expr {$yE-0.4}] $xE $yE
-tap p -$xE 0 [expr {-$xE+0.4}] $yE
-tap p [expr {$xE-0.4}] 0 $xE $yE
-proc ring5 {c w} {
-    global xE yE
-    set h [expr {$w/2.0}]
-    rect m5 [expr {-$xE+$c-$h}] [expr {$c-$h}] [expr {$xE-$c+$h}] [expr {$c+$h}]
-    rect m5 [expr {-$xE+$c-$h}] [expr {$yE-$c-$h}] [expr {$xE-$c+$h}] [expr {$yE-$c+$h}]
-    rect m5 [expr {-$xE+$c-$h}] [expr {$c-$h}] [expr {-$xE+$c+$h}] [expr {$yE-$c+$h}]
-    rect m5 [expr {$xE-$c-$h}] [expr {$c-$h}] [expr {$xE-$c+$h}] [expr {$yE-$c+$h}]
-}
-ring5 $rS 2.0
-ring5 $rD 2.0
-# the VSS ring onto the p-tap ring: via stacks along each side, clear of the straps that cross
-set keep {}                                      ;# {x or y} of crossings, filled below
-proc vssties {} {
-    global xE yE keep
-    for {set x [expr {-$xE+2.0}]} {$x < $xE-1.9} {set x [expr {$x+8.0}]} {
-        foreach y [list 0.2 [expr {$yE-0.2}]] {
-            set ok 1
-            foreach k $keep { if {[lindex $k 0] eq "x" && abs([lindex $k 1]-$x) < 1.5} { set ok 0 } }
-            if {$ok} { stack 1 5 $x $y }
-        }
-    }
-    for {set y 2.0} {$y < $yE-1.9} {set y [expr {$y+8.0}]} {
-        foreach x [list [expr {-$xE+0.2}] [expr {$xE-0.2}]] {
-            set ok 1
-            foreach k $keep { if {[lindex $k 0] eq "y" && abs([lindex $k 1]-$y) < 1.5} { set ok 0 } }
-            if {$ok} { stack 1 5 $x $y }
-        }
-    }
-}
-# a Metal3 strap from (x1, y) to a ring's side line at x2, onto the ring (via3, via4)
-proc toring {x1 y x2 {w 0.4}} {
-    hw m3 $x1 $x2 $y $w
-    stack 3 5 $x2 $y
-}
+# ---- rings (layout/channel.tcl: a p-tap ring on the edge, Metal5 rings VSS and VDD inside it) -----
+rings
+set keep {}                                      ;# {x or y} of straps that cross the rings' ties
 
 # ---- the channel's outer straps ---------------------------------------------------------------
 # the switches' outer pins: IN to the macro's edge (INP, INN), VDD and VSS onto their rings
@@ -179,30 +143,5 @@ lappend keep [list x $xvd]
 port VSS m5 [expr {-$xE+12.0}] 0.2
 vssties
 
-# ---- the macro's ports, in the hand-written top's order -----------------------------------------
-set i 0
-foreach n {VDD VSS CLK INP INN IREF OUTP OUTN} {
-    incr i
-    findlabel $n
-    magic::port make $i
-    if {$n eq "VDD"} { magic::port use power ; magic::port class inout }
-    if {$n eq "VSS"} { magic::port use ground ; magic::port class inout }
-}
 puts "anaswitch_hold: [format %.2f [expr {2*$xE}]] x [format %.2f $yE] um, th_core at y [format %.2f $yC]"
-
-# Magic's DRC: the top cell's own findings (the kit's device cells, checked alone, report
-# implant findings that their parents' layers close; the leaves' scripts count theirs flattened)
-select top cell
-drc catchup
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] { incr n [llength $boxes] ; puts "  DRC: $why ([llength $boxes]) [lindex $boxes 0]" }
-puts "anaswitch_hold: Magic DRC $n in the top cell"
-file mkdir build/layout
-cd build/layout
-save anaswitch_hold
-gds write anaswitch_hold.gds
-lef write anaswitch_hold.lef -hide
-cd ../..
-quit -noprompt
+macro_finish anaswitch_hold {VDD VSS CLK INP INN IREF OUTP OUTN}

@@ -1,8 +1,9 @@
 # channel: one channel of the track-and-hold placed and strapped inside a macro (IHP SG13G2, Magic;
 # no router). Both macro scripts source it after layout/draw.tcl: layout/anaswitch_hold.tcl (the
 # channel's macro, one channel) and layout/anaswitch_hold_ti.tcl (the interleaved pair, channel A and
-# its mirror image B). What lies outside the channel (rings, the macro's pins, the bias's straps,
-# the supplies' lanes to the rings) stays in the calling script.
+# its mirror image B). What lies outside the channel (the macro's pins, the bias's straps, the
+# supplies' lanes to the rings) stays in the calling script; the procedures at the end (the rings,
+# their ties, straps onto them, the macro's ports and its ending) serve both scripts.
 #
 # The channel, in its own frame (x = 0 is th_core's centre line, units um, y upwards as the macro's):
 #   row of the core   bootswitch+ (xswp) | th_core (xcore) | bootswitch- (xswn, the + cell mirrored
@@ -199,4 +200,78 @@ proc channel {pg xo s yPg sfx} {
     foreach n {IN VDD VSS VG TRK TRKB} { set ch(Sp,$n) $Sp($n) ; set ch(Sn,$n) $Sn($n) }
     foreach n {PON GON TRK TRKB CLK VDD VSS} { set ch(Pg,$n) [at+ [lab $pg $n] $xPg $yPg] }
     set ch(yPg) $yPg
+}
+
+# ---- the macro around its channels: shared by both macro scripts ---------------------------------
+# The rings: a p-tap ring (VSS) on the macro's edge (x -xE .. xE, y 0 .. yE), and Metal5 rings VSS
+# (centre line rS in from the edge) and VDD (rD in), each 2 um wide; globals xE yE rS rD.
+proc ring5 {c w} {
+    global xE yE
+    set h [expr {$w/2.0}]
+    rect m5 [expr {-$xE+$c-$h}] [expr {$c-$h}] [expr {$xE-$c+$h}] [expr {$c+$h}]
+    rect m5 [expr {-$xE+$c-$h}] [expr {$yE-$c-$h}] [expr {$xE-$c+$h}] [expr {$yE-$c+$h}]
+    rect m5 [expr {-$xE+$c-$h}] [expr {$c-$h}] [expr {-$xE+$c+$h}] [expr {$yE-$c+$h}]
+    rect m5 [expr {$xE-$c-$h}] [expr {$c-$h}] [expr {$xE-$c+$h}] [expr {$yE-$c+$h}]
+}
+proc rings {} {
+    global xE yE rS rD
+    tap p -$xE 0 $xE 0.4
+    tap p -$xE [expr {$yE-0.4}] $xE $yE
+    tap p -$xE 0 [expr {-$xE+0.4}] $yE
+    tap p [expr {$xE-0.4}] 0 $xE $yE
+    ring5 $rS 2.0
+    ring5 $rD 2.0
+}
+# the VSS ring onto the p-tap ring: via stacks every 8 um along each side, clear (1.5 um) of the
+# straps that cross the rings, listed in the global keep as {x X} (a vertical strap at x = X) or
+# {y Y} (a horizontal one)
+proc vssties {} {
+    global xE yE keep
+    for {set x [expr {-$xE+2.0}]} {$x < $xE-1.9} {set x [expr {$x+8.0}]} {
+        foreach y [list 0.2 [expr {$yE-0.2}]] {
+            set ok 1
+            foreach k $keep { if {[lindex $k 0] eq "x" && abs([lindex $k 1]-$x) < 1.5} { set ok 0 } }
+            if {$ok} { stack 1 5 $x $y }
+        }
+    }
+    for {set y 2.0} {$y < $yE-1.9} {set y [expr {$y+8.0}]} {
+        foreach x [list [expr {-$xE+0.2}] [expr {$xE-0.2}]] {
+            set ok 1
+            foreach k $keep { if {[lindex $k 0] eq "y" && abs([lindex $k 1]-$y) < 1.5} { set ok 0 } }
+            if {$ok} { stack 1 5 $x $y }
+        }
+    }
+}
+# a Metal3 strap from (x1, y) to a ring's side line at x2, onto the ring (via3, via4)
+proc toring {x1 y x2 {w 0.4}} {
+    hw m3 $x1 $x2 $y $w
+    stack 3 5 $x2 $y
+}
+# the end of a macro script: its ports numbered in the hand-written top's order (VDD power, VSS
+# ground), Magic's DRC of the top cell's own shapes in the log (the kit's device cells, checked
+# alone, report implant findings that their parents' layers close; the leaves' scripts count theirs
+# flattened), then build/layout/CELL.mag, .gds and .lef
+proc macro_finish {cell ports} {
+    set i 0
+    foreach n $ports {
+        incr i
+        findlabel $n
+        magic::port make $i
+        if {$n eq "VDD"} { magic::port use power ; magic::port class inout }
+        if {$n eq "VSS"} { magic::port use ground ; magic::port class inout }
+    }
+    select top cell
+    drc catchup
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] { incr n [llength $boxes] ; puts "  DRC: $why ([llength $boxes]) [lindex $boxes 0]" }
+    puts "$cell: Magic DRC $n in the top cell"
+    file mkdir build/layout
+    cd build/layout
+    save $cell
+    gds write $cell.gds
+    lef write $cell.lef -hide
+    cd ../..
+    quit -noprompt
 }
