@@ -82,38 +82,76 @@ build/extracted_own/%.spice: build/layout/%.gds build/xschem/%.spice layout/extr
 	  b=$$(awk 'tolower($$1)==".subckt" {$$1=$$1; print; exit}' build/xschem/$*.spice); \
 	  test "$$a" = "$$b" || (echo "$@: '$$a' is not the schematic's '$$b'"; rm -f $@; exit 1)
 
-# ---- the macro: the four leaves assembled (layout/anaswitch_hold.tcl, no router) ------------------
-# `make layout` draws it after the leaves: build/layout/anaswitch_hold.gds (the leaves inside,
-# unchanged) and its LEF (Magic's `lef write -hide`). `make extract` adds:
-#   build/extracted_own/wells.spice            .params of the kit's n-well diode on each floating
-#                                              well (th_core's WP and WN, bootswitch's TOP), sized
-#                                              from the drawn wells (scripts/well_area.py): the
-#                                              block benches include it
-#   build/extracted_own/anaswitch_hold_top.spice  the level above the leaves that every bench
-#                                              simulates (benches/dut.inc): the macro's top cell
-#                                              extracted by Magic with the leaves as instances
-#                                              (layout/extract_top.tcl), made a netlist with the
-#                                              well diodes by scripts/top_netlist.py
-#   build/extracted_own/anaswitch_hold.spice   that level and the four leaves' own extractions in one
-#                                              file: the macro's extraction in signoff/macro.toml
-#   build/lvs/anaswitch_hold.spice             the macro's lvs schematic: the hand-written top's
-#                                              connectivity (spice/anaswitch_hold.spice less its
-#                                              wiring estimates, well diodes and includes) over
-#                                              the leaves' schematic netlists
+# ---- the macros: the channel's (anaswitch_hold) and the interleaved pair's (anaswitch_hold_ti) ------
+# Each is a short Magic script with no router, layout/MACRO.tcl, over the drawn leaves (both place
+# their channels with layout/channel.tcl). `make layout` draws it after its leaves:
+# build/layout/MACRO.gds (the leaves inside, unchanged) and its LEF (Magic's `lef write -hide`).
+# `make extract` adds:
+#   build/extracted_own/MACRO_top.spice  the level above the leaves that the benches simulate
+#                                        (benches/dut.inc for the channel): the macro's top cell
+#                                        extracted by Magic with the leaves as instances
+#                                        (layout/extract_top.tcl), made a netlist with the well
+#                                        diodes by scripts/top_netlist.py (each WELLS_MACRO entry
+#                                        INSTANCE:PORT:LEAF hangs the kit's n-well diode on that
+#                                        port, sized from the leaf's drawn well, scripts/well_area.py)
+#   build/extracted_own/MACRO.spice      that level and the leaves' own extractions in one file: the
+#                                        macro's extraction in its analog configuration
+#   build/lvs/MACRO.spice                the macro's lvs schematic: the hand-written top's
+#                                        connectivity (spice/MACRO.spice less its wiring estimates,
+#                                        well diodes and includes) over the leaves' schematic netlists
+# and, for the block benches, build/extracted_own/wells.spice: .params of the kit's n-well diode on
+# each floating well (th_core's WP and WN, bootswitch's TOP), sized from the drawn wells.
 MACRO_LEAVES := th_core bootswitch phasegen bias
-layout: build/layout/anaswitch_hold.gds
+WELLS_anaswitch_hold := xcore:WP:th_core xcore:WN:th_core xswp:TOP:bootswitch xswn:TOP:bootswitch
+PAIR_LEAVES  := th_core bootswitch phasegen_ti bias
+WELLS_anaswitch_hold_ti := $(foreach c,A B,xcore_$(c):WP:th_core xcore_$(c):WN:th_core \
+                           xswp_$(c):TOP:bootswitch xswn_$(c):TOP:bootswitch)
 
-build/layout/anaswitch_hold.gds: layout/anaswitch_hold.tcl layout/channel.tcl layout/draw.tcl $(MACRO_LEAVES:%=build/layout/%.gds)
-	@mkdir -p $(@D)
-	rm -f $@ build/layout/anaswitch_hold.lef
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/anaswitch_hold.log 2>&1
-	@grep '^anaswitch_hold: ' build/layout/anaswitch_hold.log || true
-	@test -s $@ -a -s build/layout/anaswitch_hold.lef || (cat build/layout/anaswitch_hold.log; \
-	  echo "$< wrote no GDS or LEF"; rm -f $@; exit 1)
+define MACRO
+layout: build/layout/$(1).gds
+extract: build/extracted_own/$(1)_top.spice build/extracted_own/$(1).spice build/lvs/$(1).spice
 
-extract: build/extracted_own/wells.spice build/extracted_own/anaswitch_hold_top.spice \
-         build/extracted_own/anaswitch_hold.spice build/lvs/anaswitch_hold.spice
+build/layout/$(1).gds: layout/$(1).tcl layout/channel.tcl layout/draw.tcl $(2:%=build/layout/%.gds)
+	@mkdir -p $$(@D)
+	rm -f $$@ build/layout/$(1).lef
+	magic -dnull -noconsole -rcfile $$(MAGICRC) $$< </dev/null >build/layout/$(1).log 2>&1
+	@grep '^$(1): ' build/layout/$(1).log || true
+	@test -s $$@ -a -s build/layout/$(1).lef || (cat build/layout/$(1).log; \
+	  echo "$$< wrote no GDS or LEF"; rm -f $$@; exit 1)
 
+build/extracted_own/$(1)/$(1).ext: build/layout/$(1).gds layout/extract_top.tcl
+	@mkdir -p build/extracted_own
+	TOP=$(1) LEAVES="$(2)" magic -dnull -noconsole -rcfile $$(MAGICRC) layout/extract_top.tcl </dev/null \
+	  >build/extracted_own/$(1).log 2>&1
+	@test -s $$@ || (cat build/extracted_own/$(1).log; echo "layout/extract_top.tcl wrote no $$@"; exit 1)
+
+build/extracted_own/$(1)_top.spice: build/extracted_own/$(1)/$(1).ext spice/$(1).spice \
+    scripts/top_netlist.py scripts/well_area.py $(2:%=build/xschem/%.spice) $(2:%=build/layout/%.gds)
+	set -e; wells=""; for t in $$(WELLS_$(1)); do \
+	    inst=$$$${t%%:*}; rest=$$$${t#*:}; port=$$$${rest%%:*}; leaf=$$$${rest#*:}; \
+	    a=$$$$($$(PYTHON) scripts/well_area.py build/layout/$$$$leaf.gds $$$$port | \
+	        awk -v n=$$$$port '$$$$1==n {print $$$$2 "," $$$$3}'); \
+	    test -n "$$$$a" || { echo "no well $$$$port in build/layout/$$$$leaf.gds"; exit 1; }; \
+	    wells="$$$$wells --well $$$$inst.$$$$port=$$$$a"; done; \
+	  $$(PYTHON) scripts/top_netlist.py $$< spice/$(1).spice $$@ \
+	    $(foreach c,$(2),--leaf $(c)=build/xschem/$(c).spice) $$$$wells
+
+build/extracted_own/$(1).spice: build/extracted_own/$(1)_top.spice $(2:%=build/extracted_own/%.spice)
+	{ echo "* $(1), the drawn macro: its top level and its leaves, each the project's own"; \
+	  echo "* extraction (generated by make extract; do not edit)"; cat $$^; } >$$@
+
+build/lvs/$(1).spice: spice/$(1).spice $(2:%=build/xschem/%.spice)
+	@mkdir -p $$(@D)
+	{ echo "* $(1)'s lvs schematic: the hand-written top's connectivity (its wiring estimates,"; \
+	  echo "* well diodes and includes left out: the layout holds the wiring and the wells) and the"; \
+	  echo "* leaves' schematics (generated by make extract; do not edit)"; \
+	  grep -v -i -E '^[[:space:]]*(x[^[:space:]]*[[:space:]].*[[:space:]](cparasitic|ddnwpsub)([[:space:]]|$$$$)|\.include)' $$<; \
+	  cat $(2:%=build/xschem/%.spice); } >$$@
+	@! grep -v '^\*' $$@ | grep -q -i -E 'cparasitic|ddnwpsub' || (echo "$$@ still holds an estimate or a diode"; rm -f $$@; exit 1)
+endef
+$(eval $(call MACRO,anaswitch_hold,$(MACRO_LEAVES)))
+
+extract: build/extracted_own/wells.spice
 build/extracted_own/wells.spice: build/layout/th_core.gds build/layout/bootswitch.gds scripts/well_area.py
 	@mkdir -p $(@D)
 	{ echo "* The kit's n-well diode sizes of the drawn floating wells (ddnwpsub w, l): generated by"; \
@@ -122,35 +160,6 @@ build/extracted_own/wells.spice: build/layout/th_core.gds build/layout/bootswitc
 	  $(PYTHON) scripts/well_area.py --params build/layout/bootswitch.gds TOP=top; } >$@.tmp \
 	  || (rm -f $@.tmp; exit 1)
 	mv $@.tmp $@
-
-build/extracted_own/anaswitch_hold/anaswitch_hold.ext: build/layout/anaswitch_hold.gds layout/extract_top.tcl
-	@mkdir -p build/extracted_own
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_top.tcl </dev/null >build/extracted_own/anaswitch_hold.log 2>&1
-	@test -s $@ || (cat build/extracted_own/anaswitch_hold.log; echo "layout/extract_top.tcl wrote no $@"; exit 1)
-
-build/extracted_own/anaswitch_hold_top.spice: build/extracted_own/anaswitch_hold/anaswitch_hold.ext \
-    spice/anaswitch_hold.spice scripts/top_netlist.py scripts/well_area.py $(MACRO_LEAVES:%=build/xschem/%.spice)
-	set -e; tc=$$($(PYTHON) scripts/well_area.py build/layout/th_core.gds WP WN); \
-	  bs=$$($(PYTHON) scripts/well_area.py build/layout/bootswitch.gds TOP); \
-	  w() { echo "$$1" | awk -v n=$$2 '$$1==n {print $$2 "," $$3}'; }; \
-	  $(PYTHON) scripts/top_netlist.py $< spice/anaswitch_hold.spice $@ \
-	    $(foreach c,$(MACRO_LEAVES),--leaf $(c)=build/xschem/$(c).spice) \
-	    --well xcore.WP=$$(w "$$tc" WP) --well xcore.WN=$$(w "$$tc" WN) \
-	    --well xswp.TOP=$$(w "$$bs" TOP) --well xswn.TOP=$$(w "$$bs" TOP)
-
-build/extracted_own/anaswitch_hold.spice: build/extracted_own/anaswitch_hold_top.spice \
-    $(MACRO_LEAVES:%=build/extracted_own/%.spice)
-	{ echo "* anaswitch_hold, the drawn macro: its top level and its four leaves, each the project's own"; \
-	  echo "* extraction (generated by make extract; do not edit)"; cat $^; } >$@
-
-build/lvs/anaswitch_hold.spice: spice/anaswitch_hold.spice $(MACRO_LEAVES:%=build/xschem/%.spice)
-	@mkdir -p $(@D)
-	{ echo "* anaswitch_hold's lvs schematic: the hand-written top's connectivity (its wiring estimates,"; \
-	  echo "* well diodes and includes left out: the layout holds the wiring and the wells) and the"; \
-	  echo "* leaves' schematics (generated by make extract; do not edit)"; \
-	  grep -v -i -E '^[[:space:]]*(x[^[:space:]]*[[:space:]].*[[:space:]](cparasitic|ddnwpsub)([[:space:]]|$$)|\.include)' $<; \
-	  cat $(MACRO_LEAVES:%=build/xschem/%.spice); } >$@
-	@! grep -v '^\*' $@ | grep -q -i -E 'cparasitic|ddnwpsub' || (echo "$@ still holds an estimate or a diode"; rm -f $@; exit 1)
 
 # The layout plots of the datasheet (committed; scripts/plot_layout.py made them).
 layout-png: $(LAYOUTS:%=docs/%_layout.png) docs/anaswitch_hold_layout.png
