@@ -20,7 +20,35 @@ vinn inns 0 sin({cm} {-amp} {fin})
 set num_threads=1
 save v(VDD) i(vdd)
 * td = 2 ns: 80 MS/s cycles 4..19 span 52..252 ns; 20 MS/s cycles 2..9 span 352..752 ns
+* Step ceiling: 10 ps (TSTEP) through the 80 MS/s cycles and in each 20 MS/s cycle from 0.6 ns
+* before its CLK rise (50 % point at 252.0625 ns + k 50 ns) to 20 ns after it; from there to
+* 0.6 ns before the next rise, and from 20 ns after the last rise to the end (the idle current's
+* stretch), ngspice's own step control alone (nostepsizelimit: a ceiling of TSTOP/50), where
+* the IP is powered down and its outputs are back at VDD. Each 'stop when time' is a breakpoint
+* where the run pauses; 'resume' goes on with the ceiling that nostepsizelimit gives at that
+* moment. The pauses print "simulation interrupted", which is not an error. A ceiling lifted
+* from 9.5 ns after each rise moved p20_mw to 0.23645 (design notes C2).
+let k = 0
+while k < 10
+  let ta = 252.0625e-9 + k*50e-9 + 20e-9
+  let tb = 252.0625e-9 + (k+1)*50e-9 - 0.6e-9
+  stop when time = $&ta
+  if k < 9
+    stop when time = $&tb
+  end
+  let k = k + 1
+end
 tran 10p 952n
+let k = 0
+while k < 9
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+  resume
+  let k = k + 1
+end
+set nostepsizelimit
+resume
 let pvdd = -v(VDD)*i(vdd)
 meas tran p80 avg pvdd from=52n to=252n
 meas tran p20 avg pvdd from=352n to=752n

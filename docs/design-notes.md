@@ -696,3 +696,39 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
   390 s and 673 s (M9's runs). Each block run, wall = CPU (one thread): tracking 256 / 246 /
   296 s, the transistors' sfdr record 204 / 200 / 254 s, levels 123 / 116 / 125 s, supply 35 /
   36 / 34 s, noise 1 s (typical / slow_cold / fast_hot), with other runs on the machine.
+
+## CI time (design review DR21: faster benches, the same figures)
+
+Tries to make a bench faster whose figures moved, or could not be made. "Before" is always the
+CI run of main at 5130ce9 (its run folders); the tries are scratch copies of that run's decks
+(ngspice alone, one thread) or `signoff sim signoff/anaswitch_hold.toml BENCH --corner C` on
+branch helper/ci-room, all on the drawn macro (extracted). The 10 ps step ceiling is lifted and
+set again inside one transient by ngspice's own features: `set nostepsizelimit` makes the
+ceiling TSTOP/50, `stop when time = T` pauses the run at a breakpoint there, and `resume` reads
+the variable again.
+
+### C1. A lifted step ceiling between the supply bench's windows moved its figure
+- Seen: supply, the ceiling lifted in every cycle from 9.5 ns after the CLK rise to 0.6 ns
+  before the next: rejection_db 61.318 against 61.374 at fast_hot sample 4 (the worst seed of
+  that corner, the README's 61.4), its held samples 12 to 38 up to 302 uV apart and back within
+  2 uV after; 62.973 against 62.967 at slow_cold sample 2; 83.637 against 83.631 at slow_cold
+  sample 1. At slow_cold sample 1 with the ceiling lifted from 5.2 ns: 82.694; from 7.5 ns:
+  83.430; from 9.5 ns and also 5.05 to 6.1 ns: 83.673; no ceiling at all: 72.222 (held samples
+  up to 200 uV apart).
+- Cause: the figure is a tone of 1 to 17 uV on the held output, and each powered-down stretch
+  hands its state to the next window (VBP, the wells, the boost capacitor, the floating Cs):
+  ngspice's step control at reltol 1e-4 leaves errors of that size there, and at fast_hot one
+  stretch set off a disturbance that lasted 26 cycles.
+- Fix: none; supply keeps the 10 ps ceiling throughout (the try would have saved about 17 % of
+  its time steps).
+
+### C2. Power at 20 MS/s moved with the ceiling lifted 3.25 ns after CLK's fall
+- Seen: power, typical, the ceiling lifted in every cycle (80 and 20 MS/s) from 9.5 ns after the
+  CLK rise to 0.6 ns before the next: p20_mw 0.2364529 against 0.2366349 (0.236, not the
+  README's 0.237), p80_mw 0.7616374 against 0.7620984.
+- Cause: 3.25 ns after CLK's fall the outputs are still being lifted to VDD through MCS and the
+  supply current still carries that tail; the average over the cycle takes it in.
+- Fix: the ceiling stays over the whole 80 MS/s part and is lifted only in the 20 MS/s cycles,
+  from 20 ns after each rise to 0.6 ns before the next, and after the last cycle.
+- After: p80_mw 0.7620984 (the same), p20_mw 0.2366345 against 0.2366349, idle_ua 50.67490
+  against 50.67488; 56 s CPU against 113 s wall (signoff sim ... power --corner typical).
