@@ -78,7 +78,27 @@ xwtrkb TRKB VSS cparasitic c=20f
 .control
 set num_threads=1
 save v(clk) v(pon) v(gon) v(trk) v(trkb) v(xdut.ckb) v(xdut.y) v(vdd) vdd#branch
-tran 1p 200n 0 5p
+* Step ceiling: 5 ps (TMAX) but in two stretches with CLK low where nothing switches and nothing
+* is read: from 50 ns to 59.5 ns (after the fourth cycle's power-down, before idle_ua's span) and
+* from 100 ns to 139 ns (after the 20 MS/s cycle); there ngspice's own step control alone. The
+* ceiling is set and lifted at 'stop when time' pauses: on each 'resume' ngspice takes the
+* ceiling again from the tran line, TSTEP when no TMAX is given, TSTOP/50 under nostepsizelimit
+* (so TSTEP is 5 ps, the old TMAX). The pauses print "simulation interrupted", which is not an
+* error. Lifted also from 145 ns to 169.5 ns inside the 50 ns window, it moved high_ua by 2 %
+* (design notes C3).
+stop when time = 50n
+stop when time = 59.5n
+stop when time = 100n
+stop when time = 139n
+tran 5p 200n
+let k = 0
+while k < 2
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+  resume
+  let k = k + 1
+end
 
 meas tran vsup find v(vdd) at=1n
 let vh = 0.5*vsup

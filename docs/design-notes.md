@@ -732,3 +732,16 @@ the variable again.
   from 20 ns after each rise to 0.6 ns before the next, and after the last cycle.
 - After: p80_mw 0.7620984 (the same), p20_mw 0.2366345 against 0.2366349, idle_ua 50.67490
   against 50.67488; 56 s CPU against 113 s wall (signoff sim ... power --corner typical).
+
+### C3. The phase generator's current late in the 50 ns window moved with the ceiling lifted
+- Seen: blk_phasegen with the 5 ps ceiling lifted also from 145 ns to 189 ns (CLK high, TRK held
+  low; high_ua read from 170 ns to 188 ns) and over idle_ua's span: high_ua 0.015457 against
+  0.015811 uA at typical (6.648e-3 against 7.061e-3 at slow_cold, 0.50280 against 0.50333 at
+  fast_hot); every timing figure the same. Lifted from 145 ns to 169.5 ns only, before high_ua's
+  span: still 0.015514 against 0.015811.
+- Cause: the current late in the long window is a leakage still settling from the window's start;
+  the coarser steps before 169.5 ns leave its nodes a little elsewhere, and the average follows.
+- Fix: the ceiling is lifted only with CLK low, from 50 ns to 59.5 ns and from 100 ns to 139 ns.
+- After: all 60 figures the same at the three corners but idle_ua at slow_cold, 4.12650e-4
+  against 4.12621e-4 uA (7th digit at fast_hot); 22.4 s CPU against 25.5 s at typical (a scratch
+  run of the CI run's own deck, ngspice alone, for the time only).
