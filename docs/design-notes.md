@@ -745,3 +745,13 @@ the variable again.
 - After: all 60 figures the same at the three corners but idle_ua at slow_cold, 4.12650e-4
   against 4.12621e-4 uA (7th digit at fast_hot); 22.4 s CPU against 25.5 s at typical (a scratch
   run of the CI run's own deck, ngspice alone, for the time only).
+
+### C4. The core's block bench: its cold start is not quiet for VBP
+- Seen: blk_th_core (signoff/th_core.toml) with the 20 ps ceiling lifted from 25 ns to 400 ns of
+  the cold start: vbp_settle_ns 475.90 against 481.27 at typical (459.63 against 465.73 at
+  slow_cold), VBP before the first window 0.8 uV lower, fwd_max_mv 91.16012 against 91.16015,
+  vg_drift_mv 0.10959 against 0.10955, drift_se_mv 0.3643 against 0.3642; about half the CPU.
+- Cause: VBP comes down on its decap for 500 ns after the cold start; ngspice's step control
+  leaves microvolts on that slow tail, which the 1 mV crossing and the held nodes still carry
+  400 ns later.
+- Fix: none; the bench keeps its 20 ps ceiling throughout.
