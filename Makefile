@@ -191,24 +191,31 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # What .ci/run calls (signoff builds nothing: the GDS and the own extraction are made first).
-# The models configuration runs in the background; the drawn blocks' own configurations (bias,
-# bootswitch, macro, phasegen, th_core: a few block runs each) run one after another beside its
-# fault phase, which leaves most cores idle: they start once signoff has made its faults folder
-# (build/signoff/anaswitch_hold/faults) or has ended, whichever comes first. Each configuration
-# writes its own build/signoff/NAME/ and its output to build/check/NAME.log, printed in turn at the
-# end with its wall time. Any configuration that fails fails the check.
+# Two kinds of configuration, told apart by a `kind = "analog"` line of their own: the drawn
+# blocks' own ones (bias, bootswitch, macro, phasegen, th_core: a few block runs each) and the
+# others, of kind models (signoff/anaswitch_hold.toml, whose locked limits file sets its kind).
+# signoff runs a configuration's rows first, all cores busy, then its faults, which leave most
+# cores idle. So the models configurations run in the background one after another's rows: each
+# starts once the one before has made its faults folder (build/signoff/NAME/faults) or has ended,
+# and the analog ones, one after another, once the last models configuration has got that far.
+# With one models configuration this is the order of the CI runs in the README. Each
+# configuration writes its own build/signoff/NAME/ and its output to build/check/NAME.log, printed
+# in turn at the end with its wall time. Any configuration that fails fails the check.
 check: netlist layout extract test model-test
-	@mkdir -p build/check; rm -f build/check/*.log; rc=0; \
+	@mkdir -p build/check; rm -f build/check/*.log; rc=0; pids=; \
 	run() { n=$$(basename $$1 .toml); t0=$$(date +%s); r=0; \
 	  signoff run $$1 >build/check/$$n.log 2>&1 || r=1; \
 	  echo "== $$1: $$(( $$(date +%s) - t0 )) s, exit $$r" >>build/check/$$n.log; return $$r; }; \
-	rm -rf build/signoff/anaswitch_hold; \
-	run signoff/anaswitch_hold.toml & main=$$!; \
-	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/anaswitch_hold/faults ]; do sleep 5; done; \
-	for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml|signoff/anaswitch_hold.toml) continue;; esac; \
-	  run $$c || rc=1; \
-	done; wait $$main || rc=1; \
+	models=$$(grep -L '^kind = "analog"' signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	analog=$$(grep -l '^kind = "analog"' signoff/*.toml); \
+	test -n "$$models" || { echo "no models configuration in signoff/"; exit 1; }; \
+	for c in $$models; do \
+	  n=$$(basename $$c .toml); rm -rf build/signoff/$$n; \
+	  run $$c & p=$$!; pids="$$pids $$p"; \
+	  while kill -0 $$p 2>/dev/null && [ ! -d build/signoff/$$n/faults ]; do sleep 5; done; \
+	done; \
+	for c in $$analog; do run $$c || rc=1; done; \
+	for p in $$pids; do wait $$p || rc=1; done; \
 	for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; cat build/check/$$(basename $$c .toml).log; \
