@@ -755,3 +755,14 @@ the variable again.
   leaves microvolts on that slow tail, which the 1 mV crossing and the held nodes still carry
   400 ns later.
 - Fix: none; the bench keeps its 20 ps ceiling throughout.
+
+### C5. Two lead-in cycles fewer in the offset bench moved the gain row
+- Seen: offset with 2 lead-in cycles instead of 4 (the measured pair in cycles 2 and 3, the run
+  to 52 ns instead of 77 ns), no mismatch: gain 0.96503 against 0.96506 at typical (0.9650, not
+  the README's 0.9651), 0.96247 against 0.96250 at slow_cold, 0.96467 against 0.96470 at
+  fast_hot; offset_mv -0.08207 against -0.08191 at typical. It would have saved a third of the
+  bench's 43 runs (about 10 s each).
+- Cause: VBP's kicks at each power-on build up over several cycles (its recovery takes about
+  70 ns), so the third and fourth windows hold about 30 ppm less gain than the fifth and sixth.
+- Fix: none; the bench keeps its 4 lead-in cycles. The offset sigma over the 40 seeds, 0.85444 mV,
+  lies 60 nV from the README's next digit, so that figure would not bear much either.
