@@ -46,19 +46,19 @@ vinn inns 0 pwl(0 {cm-d0/2}
 set num_threads=1
 save v(OUTP) v(OUTN) v(inps) v(inns) v(VDD) v(xdut.VBP)
 * tA = 1.5 us, T = 12.5 ns, tB = tA + 8 T + 1 us = 2.6 us; the run ends after burst 2
-* Step ceiling: 10 ps (TSTEP) from 50 ns before each burst to 26 ns after burst 1's last CLK fall
-* and to the end; in the power-up wait (0 to 1.45 us) and the stop (1.62 to 2.55 us), where
+* Step ceiling: 10 ps (TSTEP) from 5 ns before each burst to 16 ns after burst 1's last CLK fall
+* and to the end; in the power-up wait (0 to 1.495 us) and the stop (1.61 to 2.595 us), where
 * nothing switches, ngspice's own step control alone (nostepsizelimit: a ceiling of TSTOP/50).
 * Each 'stop when time' is a breakpoint where the run pauses; 'resume' goes on with the ceiling
 * that nostepsizelimit gives at that moment (ngspice reads it again on each resume). The pauses
 * print "simulation interrupted", which is not an error. Compared with the 10 ps ceiling
 * throughout (extracted, each corner once): max_error_mv, gain and mcs_vsd_min_v the same to every
-* digit printed; first_after_stop_error_mv 3.0806 against 3.0807 at fast_hot. About 40 s a run
-* against about 340 s.
+* digit printed; first_after_stop_error_mv 3.0806 against 3.0807 at fast_hot. 28 s CPU a run
+* against 257 s (typical, ngspice alone).
 set nostepsizelimit
-stop when time = 1.45u
-stop when time = 1.62u
-stop when time = 2.55u
+stop when time = 1.495u
+stop when time = 1.61u
+stop when time = 2.595u
 tran 10p 2.705u
 unset nostepsizelimit
 resume
