@@ -766,3 +766,17 @@ the variable again.
   70 ns), so the third and fourth windows hold about 30 ppm less gain than the fifth and sixth.
 - Fix: none; the bench keeps its 4 lead-in cycles. The offset sigma over the 40 seeds, 0.85444 mV,
   lies 60 nV from the README's next digit, so that figure would not bear much either.
+
+### C6. The sfdr deck and the model bench's decks cannot pause
+- Seen: a pause ('stop when time', then 'resume') prints "doAnalyses: pause requested" and
+  "simulation interrupted" in the run's log; model/bench.py fails any block run whose log has
+  "simulation interrupted" or "doanalyses" in it (its NGSPICE_ERRORS), and it runs benches/sfdr.sp
+  itself as the transistors' record. signoff takes the pauses (function, power and blk_phasegen
+  pass with them).
+- Cause: that check guards against real ngspice failures, which print the same prefix.
+- Fix: none here; benches/sfdr.sp and model/decks/*.sp keep one uninterrupted transient. The
+  sfdr record has no quiet stretch anyway (a window every 12.5 ns; C1 shows what lifting the
+  ceiling between windows does to a microvolt figure). model/decks/levels.sp has one (its 400 ns
+  stop and the 20 MS/s gaps, about half its 1089.5 ns), but model/fit.py reads VBP's recovery
+  across that stop from the held instants after it, which C4 shows to move by tenths of a
+  microvolt with the ceiling lifted.
