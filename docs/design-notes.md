@@ -778,5 +778,5 @@ the variable again.
   sfdr record has no quiet stretch anyway (a window every 12.5 ns; C1 shows what lifting the
   ceiling between windows does to a microvolt figure). model/decks/levels.sp has one (its 400 ns
   stop and the 20 MS/s gaps, about half its 1089.5 ns), but model/fit.py reads VBP's recovery
-  across that stop from the held instants after it, which C4 shows to move by tenths of a
-  microvolt with the ceiling lifted.
+  across that stop from the held instants after it, and C4 saw VBP 0.8 uV elsewhere after a
+  stretch with the ceiling lifted.
