@@ -696,3 +696,87 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
   390 s and 673 s (M9's runs). Each block run, wall = CPU (one thread): tracking 256 / 246 /
   296 s, the transistors' sfdr record 204 / 200 / 254 s, levels 123 / 116 / 125 s, supply 35 /
   36 / 34 s, noise 1 s (typical / slow_cold / fast_hot), with other runs on the machine.
+
+## CI time (design review DR21: faster benches, the same figures)
+
+Tries to make a bench faster whose figures moved, or could not be made. "Before" is always the
+CI run of main at 5130ce9 (its run folders); the tries are scratch copies of that run's decks
+(ngspice alone, one thread) or `signoff sim signoff/anaswitch_hold.toml BENCH --corner C` on
+branch helper/ci-room, all on the drawn macro (extracted). The 10 ps step ceiling is lifted and
+set again inside one transient by ngspice's own features: `set nostepsizelimit` makes the
+ceiling TSTOP/50, `stop when time = T` pauses the run at a breakpoint there, and `resume` reads
+the variable again.
+
+### C1. A lifted step ceiling between the supply bench's windows moved its figure
+- Seen: supply, the ceiling lifted in every cycle from 9.5 ns after the CLK rise to 0.6 ns
+  before the next: rejection_db 61.318 against 61.374 at fast_hot sample 4 (the worst seed of
+  that corner, the README's 61.4), its held samples 12 to 38 up to 302 uV apart and back within
+  2 uV after; 62.973 against 62.967 at slow_cold sample 2; 83.637 against 83.631 at slow_cold
+  sample 1. At slow_cold sample 1 with the ceiling lifted from 5.2 ns: 82.694; from 7.5 ns:
+  83.430; from 9.5 ns and also 5.05 to 6.1 ns: 83.673; no ceiling at all: 72.222 (held samples
+  up to 200 uV apart).
+- Cause: the figure is a tone of 1 to 17 uV on the held output, and each powered-down stretch
+  hands its state to the next window (VBP, the wells, the boost capacitor, the floating Cs):
+  ngspice's step control at reltol 1e-4 leaves errors of that size there, and at fast_hot one
+  stretch set off a disturbance that lasted 26 cycles.
+- Fix: none; supply keeps the 10 ps ceiling throughout (the try would have saved about 17 % of
+  its time steps).
+
+### C2. Power at 20 MS/s moved with the ceiling lifted 3.25 ns after CLK's fall
+- Seen: power, typical, the ceiling lifted in every cycle (80 and 20 MS/s) from 9.5 ns after the
+  CLK rise to 0.6 ns before the next: p20_mw 0.2364529 against 0.2366349 (0.236, not the
+  README's 0.237), p80_mw 0.7616374 against 0.7620984.
+- Cause: 3.25 ns after CLK's fall the outputs are still being lifted to VDD through MCS and the
+  supply current still carries that tail; the average over the cycle takes it in.
+- Fix: the ceiling stays over the whole 80 MS/s part and is lifted only in the 20 MS/s cycles,
+  from 20 ns after each rise to 0.6 ns before the next, and after the last cycle.
+- After: p80_mw 0.7620984 (the same), p20_mw 0.2366345 against 0.2366349, idle_ua 50.67490
+  against 50.67488; 56 s CPU against 113 s wall (signoff sim ... power --corner typical).
+
+### C3. The phase generator's current late in the 50 ns window moved with the ceiling lifted
+- Seen: blk_phasegen with the 5 ps ceiling lifted also from 145 ns to 189 ns (CLK high, TRK held
+  low; high_ua read from 170 ns to 188 ns) and over idle_ua's span: high_ua 0.015457 against
+  0.015811 uA at typical (6.648e-3 against 7.061e-3 at slow_cold, 0.50280 against 0.50333 at
+  fast_hot); every timing figure the same. Lifted from 145 ns to 169.5 ns only, before high_ua's
+  span: still 0.015514 against 0.015811.
+- Cause: the current late in the long window is a leakage still settling from the window's start;
+  the coarser steps before 169.5 ns leave its nodes a little elsewhere, and the average follows.
+- Fix: the ceiling is lifted only with CLK low, from 50 ns to 59.5 ns and from 100 ns to 139 ns.
+- After: all 60 figures the same at the three corners but idle_ua at slow_cold, 4.12650e-4
+  against 4.12621e-4 uA (7th digit at fast_hot); 22.4 s CPU against 25.5 s at typical (a scratch
+  run of the CI run's own deck, ngspice alone, for the time only).
+
+### C4. The core's block bench: its cold start is not quiet for VBP
+- Seen: blk_th_core (signoff/th_core.toml) with the 20 ps ceiling lifted from 25 ns to 400 ns of
+  the cold start: vbp_settle_ns 475.90 against 481.27 at typical (459.63 against 465.73 at
+  slow_cold), VBP before the first window 0.8 uV lower, fwd_max_mv 91.16012 against 91.16015,
+  vg_drift_mv 0.10959 against 0.10955, drift_se_mv 0.3643 against 0.3642; about half the CPU.
+- Cause: VBP comes down on its decap for 500 ns after the cold start; ngspice's step control
+  leaves microvolts on that slow tail, which the 1 mV crossing and the held nodes still carry
+  400 ns later.
+- Fix: none; the bench keeps its 20 ps ceiling throughout.
+
+### C5. Two lead-in cycles fewer in the offset bench moved the gain row
+- Seen: offset with 2 lead-in cycles instead of 4 (the measured pair in cycles 2 and 3, the run
+  to 52 ns instead of 77 ns), no mismatch: gain 0.96503 against 0.96506 at typical (0.9650, not
+  the README's 0.9651), 0.96247 against 0.96250 at slow_cold, 0.96467 against 0.96470 at
+  fast_hot; offset_mv -0.08207 against -0.08191 at typical. It would have saved a third of the
+  bench's 43 runs (about 10 s each).
+- Cause: VBP's kicks at each power-on build up over several cycles (its recovery takes about
+  70 ns), so the third and fourth windows hold about 30 ppm less gain than the fifth and sixth.
+- Fix: none; the bench keeps its 4 lead-in cycles. The offset sigma over the 40 seeds, 0.85444 mV,
+  lies 60 nV from the README's next digit, so that figure would not bear much either.
+
+### C6. The sfdr deck and the model bench's decks cannot pause
+- Seen: a pause ('stop when time', then 'resume') prints "doAnalyses: pause requested" and
+  "simulation interrupted" in the run's log; model/bench.py fails any block run whose log has
+  "simulation interrupted" or "doanalyses" in it (its NGSPICE_ERRORS), and it runs benches/sfdr.sp
+  itself as the transistors' record. signoff takes the pauses (function, power and blk_phasegen
+  pass with them).
+- Cause: that check guards against real ngspice failures, which print the same prefix.
+- Fix: none here; benches/sfdr.sp and model/decks/*.sp keep one uninterrupted transient. The
+  sfdr record has no quiet stretch anyway (a window every 12.5 ns; C1 shows what lifting the
+  ceiling between windows does to a microvolt figure). model/decks/levels.sp has one (its 400 ns
+  stop and the 20 MS/s gaps, about half its 1089.5 ns), but model/fit.py reads VBP's recovery
+  across that stop from the held instants after it, and C4 saw VBP 0.8 uV elsewhere after a
+  stretch with the ceiling lifted.
