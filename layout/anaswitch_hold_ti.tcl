@@ -24,10 +24,10 @@
 #                     cores to both outer edges, down on Metal4 beside the outer switches to their
 #                     IN pins: mirror-image straps
 #   bias (xbias)      centred at the bottom, under MCLK's riser and the centre VSS and VDD lines
-#                     (Metal4; the bias has no Metal4 there); its VBP rises on Metal4 into the gap
-#                     between the phase generators, along Metal3 to the centre line, up on Metal4 to
-#                     the cores' VBP lanes, which run from the centre to both cores: mirror images
-#                     from the centre on
+#                     (Metal4; the bias has no Metal4 there); its VBP runs on Metal2 over the bias's
+#                     top edge to the centre line, where a Metal3 strap parts both ways to Metal4
+#                     risers in the gap between the phase generators, up to the cores' VBP lanes:
+#                     mirror images from the centre on
 #   rings             as the channel's macro: a p-tap ring (VSS) on the edge, Metal5 rings VSS and
 #                     VDD; the outer supplies strapped out to them
 #   ports             MCLK (Metal4, bottom centre), CLKA (Metal3, left edge), CLKB (Metal3, right
@@ -182,22 +182,30 @@ foreach s {-1 1} clk {CLKA CLKB} {
 lappend keep [list y [y $chA(Pg,VDD)]] [list y [y $chA(Pg,VSS)]] [list y [y $chA(Pg,CLK)]]
 
 # ---- VBP: the bias's pin to the centre line, then to both cores' lanes ----------------------------
+# Under the phase generators, just over the bias, at the height of its VDD straps: the bias's pin
+# (Metal4, left of the centre) down to Metal2, along Metal2 to the centre line, up to a Metal3 strap
+# that parts there both ways to risers at x = -+xVr (Metal4, in the gap between the phase
+# generators) up to the cores' VBP lanes, which run out to both cores: from the centre line on, A's
+# strap and B's are mirror images (MCLK's riser crosses the Metal2 feed and the node above it).
+set yBv [expr {$yBiT + 0.8}]
+set xVr 10.0
+if {$xVr > -[XA $chA(xPgR)] - 1.5} { error "VBP's risers (x -+$xVr) would run into the phase generators" }
 set xv [expr {$xBi + [x [lab bias VBP]]}]
-if {$xv < [XA $chA(xPgR)] + 1.0 || $xv > -$xVD - 1.0} {
-    error "bias's VBP pin (x $xv) is not in the gap between A's phase generator and the centre lines"
+vw m4 $xv [expr {$yBiT-0.3}] $yBv 0.4
+stack 2 4 $xv $yBv
+hw m2 $xv 0 $yBv 0.3
+via 2 0 $yBv
+hw m3 -$xVr $xVr $yBv 0.4
+foreach s {-1 1} {
+    set xr [expr {$s*$xVr}]
+    via 3 $xr $yBv
+    vw m4 $xr $yBv $chA(yVB) 0.4
+    via 3 $xr $chA(yVB)
+    hw m3 $xr [expr {-$s*[XA $chA(xVBP)]}] $chA(yVB) 0.4
 }
-set yVf [expr {$yMC + 2.0}]
-vw m4 $xv [expr {$yBiT-0.3}] $yVf 0.4
-via 3 $xv $yVf
-hw m3 $xv 0 $yVf 0.4
-via 3 0 $yVf
-vw m4 0 $yVf $chA(yVB) 0.4
-via 3 0 $chA(yVB)
-hw m3 [XA $chA(xVBP)] [expr {-[XA $chA(xVBP)]}] $chA(yVB) 0.4
-port VBP m3 [expr {[XA $chA(xVBP)]/2.0}] $chA(yVB)
+port VBP m3 [expr {([XA $chA(xVBP)]-$xVr)/2.0}] $chA(yVB)
 
 # ---- bias's supplies, IREF, VDD and VSS pins ------------------------------------------------------
-set yBv [expr {$yBiT + 0.8}]
 set xl [x [lab bias VDD]]                        ;# the left column; the right one is its mirror
 foreach s {-1 1} xb [list [expr {$xBi + $xl}] [expr {$xBi + [lindex $bbB 0] + [lindex $bbB 2] - $xl}]] {
     vw m4 $xb [expr {$yBiT-0.3}] $yBv 0.4

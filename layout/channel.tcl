@@ -25,7 +25,7 @@
 # phasegen_ti) with its bottom at y = YPG; labels of the inner nets that benches probe (VGP, VGN, WP,
 # WN, PON, GON, TRK, TRKB) and instance names carry the suffix SFX. It fills the global array ch
 # with what the caller straps on, in the channel's own frame (x before mirroring; `X` maps one):
-#   ch(yPgT) ch(yT1) ch(yT) ch(yB1) ch(yB) ch(yPG) ch(yVB) ch(yVD) ch(yVS) ch(yC)   lanes and rows
+#   ch(yPgT) ch(yT1) ch(yT) ch(yB1) ch(yB) ch(yPG) ch(yGN) ch(yVB) ch(yVD) ch(yVS) ch(yC)  lanes, rows
 #   ch(xSp) ch(xSn) ch(xPg) ch(xSpL) ch(xSpR) ch(xCL) ch(xCR) ch(xPgL) ch(xPgR)       placements, edges
 #   ch(Sp,NET) ch(Sn,NET)              pins {x y} of the + and - switches (IN VDD VSS VG TRK TRKB)
 #   ch(Pg,NET) ch(yPg)                 the phase generator's pins (PON GON TRK TRKB CLK VDD VSS), its bottom
@@ -100,17 +100,24 @@ proc channel {pg xo s yPg sfx} {
     # ---- floorplan, in the channel's frame ----
     set gap 3.0                                      ;# between th_core and each switch
     set yPgT [expr {$yPg + [lindex $bbP 3]}]         ;# the phase generator's top edge
-    # channel lanes (Metal3), from its top up: TRK's centre, TRK, TRKB's centre, TRKB, PON | GON,
-    # VBP, VDD, VSS; then th_core's bottom
-    set yT1 [expr {$yPgT + 1.0}] ; set yT [expr {$yPgT + 2.0}]
-    set yB1 [expr {$yPgT + 3.0}] ; set yB [expr {$yPgT + 4.0}]
-    set yPG [expr {$yPgT + 5.0}] ; set yVB [expr {$yPgT + 6.0}]
-    set yVD [expr {$yPgT + 7.0}] ; set yVS [expr {$yPgT + 7.8}]
-    set yC [expr {$yPgT + 8.6}]                      ;# th_core's bottom (its own y = 0), and the switches'
     # x: th_core centred on 0; the + switch's right edge at th_core's left edge - gap
     set xSp [expr {[lindex $bbC 0] - $gap - [lindex $bbS 2]}]     ;# xswp's own x = 0
     set xSn [expr {-$xSp}]                                         ;# xswn's (mirrored) x = 0
     set xPg [expr {-([lindex $bbP 0] + [lindex $bbP 2])/2.0}]      ;# the phase generator centred
+    # channel lanes (Metal3), from its top up: TRK's centre, TRK, TRKB's centre, TRKB, PON | GON,
+    # VBP, VDD, VSS; then th_core's bottom
+    set yT1 [expr {$yPgT + 1.0}] ; set yT [expr {$yPgT + 2.0}]
+    set yB1 [expr {$yPgT + 3.0}] ; set yB [expr {$yPgT + 4.0}]
+    # PON and GON share one lane where their parts of it (each from the phase generator's pin to
+    # th_core's, x -4.41 and 4.41) stay 0.8 um apart; else GON takes a lane of its own, 1 um higher,
+    # and every lane above it moves up
+    set xpP [expr {$xPg + [x $P(PON)]}] ; set xpG [expr {$xPg + [x $P(GON)]}]
+    set own [expr {max($xpP, -4.41) + 0.8 < min($xpG, 4.41) ? 0 : 1}]
+    set up [expr {$own ? 1.0 : 0.0}]
+    set yPG [expr {$yPgT + 5.0}] ; set yGN [expr {$yPG + $up}]
+    set yVB [expr {$yPgT + 6.0 + $up}]
+    set yVD [expr {$yPgT + 7.0 + $up}] ; set yVS [expr {$yPgT + 7.8 + $up}]
+    set yC [expr {$yPgT + 8.6 + $up}]                ;# th_core's bottom (its own y = 0), and the switches'
 
     place th_core xcore$sfx [X 0] $yC [flip 0]
     place bootswitch xswp$sfx [X $xSp] $yC [flip 0]
@@ -160,14 +167,14 @@ proc channel {pg xo s yPg sfx} {
     cvia 3 0 $yVD
     cvw m4 0 $yVD [expr {$yC+0.3}] 0.4
     # PON and GON: the phase generator's pins up to their lane, across, up to th_core's pins
-    foreach n {PON GON} xc {-4.41 4.41} {
+    foreach n {PON GON} xc {-4.41 4.41} yl [list $yPG $yGN] {
         set xp [x $Pg($n)]
-        cvw m4 $xp [expr {$yPgT-0.3}] $yPG 0.3
-        cvia 3 $xp $yPG
-        chw m3 $xp $xc $yPG 0.4
-        cvia 3 $xc $yPG
-        cvw m4 $xc $yPG [expr {$yC+0.3}] 0.4
-        cport $n$sfx m3 [expr {($xp+$xc)/2.0}] $yPG
+        cvw m4 $xp [expr {$yPgT-0.3}] $yl 0.3
+        cvia 3 $xp $yl
+        chw m3 $xp $xc $yl 0.4
+        cvia 3 $xc $yl
+        cvw m4 $xc $yl [expr {$yC+0.3}] 0.4
+        cport $n$sfx m3 [expr {($xp+$xc)/2.0}] $yl
     }
     # TRK and TRKB: from the driver's pin to x = 0 on a short lane, up to the main lane at x = 0,
     # which runs to both switches' pins, the same length each way
@@ -192,7 +199,7 @@ proc channel {pg xo s yPg sfx} {
     cvia 3 -8.82 $yVB
     cvw m4 -8.82 $yVB [expr {$yC+0.3}] 0.4
 
-    foreach v {yPgT yT1 yT yB1 yB yPG yVB yVD yVS yC xSp xSn xPg xSpL xSpR xCL xCR} {
+    foreach v {yPgT yT1 yT yB1 yB yPG yGN yVB yVD yVS yC xSp xSn xPg xSpL xSpR xCL xCR} {
         set ch($v) [set $v]
     }
     set ch(xPgL) [expr {$xPg + [lindex $bbP 0]}] ; set ch(xPgR) [expr {$xPg + [lindex $bbP 2]}]
