@@ -24,9 +24,11 @@
 * one period before the next burst), from the transient. scripts/pair.py function prints
 * max_error_mv (the channel's function row, scripts/measure.py's function_errors, the larger of
 * the two channels), trk_pulses_bad and stopped_current_ua (stops 1 and 2, the larger).
+* The step: ngspice's truncation-error control below a ceiling of tmaxc = 200 ps (the .csparam
+* below): the stops and the power-up are most of the run (docs/design-notes.md, Q1).
 .lib cornerMOSlv.lib mos_tt
 .include $ROOT/benches/pair.inc
-.param tA=1.5u dlf=0.1n fs=0.25 st={1/30} tstop={tA+353*tm} tmaxp=50p
+.param tA=1.5u dlf=0.1n fs=0.25 st={1/30} tstop={tA+353*tm} tmaxp=200p
 .csparam tac={tA}
 .csparam tmc={tm}
 .csparam trc={tr}

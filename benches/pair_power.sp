@@ -6,9 +6,11 @@
 * 4 MCLK periods of lead-in (two windows a channel), then 32 periods (200 ns, 16 windows a channel)
 * measured. power_mw is the mean of -V(VDD) I(vdd) over those whole periods; the IREF branch is
 * fed from VDD, so it is included.
+* The step: ngspice's truncation-error control below a ceiling of tmaxc = 200 ps (the .csparam
+* below), the same figure as a 10 ps ceiling to 0.02 % (docs/design-notes.md, Q1).
 .lib cornerMOSlv.lib mos_tt
 .include $ROOT/benches/pair.inc
-.param td=1n fin=76.25meg tstop={td+36*tm} tmaxp=50p
+.param td=1n fin=76.25meg tstop={td+36*tm} tmaxp=200p
 .csparam tdc={td}
 .csparam tmc={tm}
 .csparam tstopc={tstop}

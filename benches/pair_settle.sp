@@ -18,6 +18,8 @@
 * pair_settle.txt gets "channel direction held final" for the four windows; scripts/pair.py
 * settle prints error_mv (the largest |held - final|) and each. The deck prints vbp_kick_mv: the
 * largest |VBP - VBP 0.5 ns before the window's clock rises| inside any of the four windows.
+* The step: ngspice's truncation-error control below a ceiling of tmaxc = 50 ps (the .csparam
+* below), the same figures as a 10 ps ceiling (docs/design-notes.md, Q1).
 .lib cornerMOSlv.lib mos_tt
 .include $ROOT/benches/pair.inc
 .param td=1n pwl50={8*tm-tr} ts1={td+3*tm+5.5n} ts2={td+20*tm+1.0n} tstop=233n tmaxp=50p

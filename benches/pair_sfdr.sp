@@ -25,8 +25,8 @@
 * scripts/pair.py sfdr takes each channel's offset and gain from its calibration windows, corrects
 * its record samples and prints sfdr_db, sfdr_raw_db, skew_ps, the offsets, gains, each channel's
 * HD3, image_dbc and fs2_dbc.
-* The step: the time step is left to ngspice's truncation-error control below a ceiling of
-* tmaxc (the .csparam below), chosen against a run at a 10 ps ceiling (docs/design-notes.md, Q1).
+* The step: ngspice's truncation-error control below a ceiling of tmaxc = 50 ps (the .csparam
+* below), held against a run at a 10 ps ceiling (docs/design-notes.md, Q1).
 .lib cornerMOSlv.lib mos_tt
 .include $ROOT/benches/pair.inc
 .param td=1n fin=76.25meg ts1={td+3*tm+5.5n} ts2={td+7*tm+5.5n} tstop=863n tmaxp=50p

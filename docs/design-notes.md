@@ -696,3 +696,84 @@ row's at typical (held.txt of benches/sfdr.sp, main at 5d13fa8).
   390 s and 673 s (M9's runs). Each block run, wall = CPU (one thread): tracking 256 / 246 /
   296 s, the transistors' sfdr record 204 / 200 / 254 s, levels 123 / 116 / 125 s, supply 35 /
   36 / 34 s, noise 1 s (typical / slow_cold / fast_hot), with other runs on the machine.
+
+## The pair (benches/pair_*.sp, scripts/pair.py)
+
+Figures from `signoff sim signoff/anaswitch_hold_ti.toml BENCH --corner typical --samples 0 -j 1`
+(branch helper/pair), or from scratch copies of a deck that differ in one line, as each entry says
+(build/scratch, not in the repository): th_core, bootswitch and bias extracted (the project's own
+extraction, as in the channel's configuration), phasegen_ti from its schematic (xschem/phasegen_ti.sch of
+branch helper/phasegen_ti at 3123373, netlisted into build/ only), the pair's top hand-written with
+its wiring estimated (spice/anaswitch_hold_ti.spice). CPU seconds are signoff's whole command
+(/usr/bin/time), one ngspice thread, on the shared 8-core machine with a load of 9 to 14.
+
+### Q1. The channel's 10 ps step ceiling would have cost the pair's function bench 805 s a run (DR21)
+- Seen: the channel's decks run `tran 10p ...`, so ngspice's largest step is 10 ps, through the
+  stretches where every clock is low too. With that ceiling, at typical: pair_sfdr 329 s CPU,
+  pair_function 805 s, pair_settle 57 s, pair_power 82 s a run.
+- Cause: pair_function is 3.7 us long and 3.2 us of it is power-up and stops, where nothing moves
+  but MCLK (in one stop) and the 10 ps ceiling sets the step; in the other decks a channel is
+  nearly always in its window and the truncation-error control (gear, reltol 1e-4) sets most steps,
+  so a higher ceiling saves less there.
+- Fix: `tran 10p T 0 TMAX` with the ceiling TMAX a parameter of each deck: 50 ps in pair_sfdr and
+  pair_settle, 200 ps in pair_function and pair_power. Scratch copies of each deck with only that
+  ceiling changed, at typical:
+
+  | deck | ceiling | CPU s | figures |
+  |---|---|---|---|
+  | pair_sfdr | 10 ps | 329 | sfdr_db 73.107, skew_ps -0.902, hd3_a/b_dbc -75.23 / -75.24 |
+  | pair_sfdr | 50 ps (chosen) | 208 | 72.882, -0.923, -74.97 / -75.27 |
+  | pair_sfdr | 100 ps | 199 | 73.141, -0.910, -75.15 / -75.22 |
+  | pair_sfdr | 200 ps | 183 | 73.700, -0.838, -75.29 / -75.30 |
+  | pair_settle | 10 ps | 57 | error_mv 0.064 (A up 0.038, A down 0.058, B up 0.050, B down 0.064), vbp_kick_mv 1.7149 |
+  | pair_settle | 50 ps (chosen) | 31 | 0.064 (0.038, 0.059, 0.050, 0.064), 1.7149 |
+  | pair_settle | 200 ps | 23 | 0.058 (0.032, 0.053, 0.044, 0.058), 1.7162 |
+  | pair_function | 10 ps | 805 | max_error_mv 9.768, trk_pulses_bad 0, stopped_current_ua 52.288 |
+  | pair_function | 50 ps | 220 | 9.772, 0, 52.367 |
+  | pair_function | 200 ps (chosen) | 101 | 9.798, 0, 52.371 |
+  | pair_function | 500 ps | 97 | 9.821, 0, 52.397 |
+  | pair_power | 10 ps | 82 | power_mw 1.4632 |
+  | pair_power | 50 ps | 61 | 1.4632 |
+  | pair_power | 200 ps (chosen) | 46 | 1.4635 |
+
+  On a throw-away stand-in of phasegen_ti (the channel's phasegen, which samples on its own RC
+  timer, not on an MCLK edge), a 100 ps ceiling moved each channel's HD3 from -81.8 / -81.2 dBc
+  (10 ps) to -74.3 / -72.4 dBc; with the real phasegen_ti every sampling instant follows an MCLK
+  fall, a breakpoint of its source, and 100 ps held. pair_sfdr keeps 50 ps, the cheaper ceilings
+  saving little there. pair_settle's 200 ps moved its error by 10 %, so it keeps 50 ps.
+- After: pair_sfdr 208 s, pair_settle 31 s, pair_function 101 s, pair_power 46 s a run at typical,
+  the figures within 0.03 ps of skew, 0.3 dB of SFDR and HD3, 0.03 mV of function error and 0.1 uA
+  of stopped current of the 10 ps runs; the settle and power figures as at 10 ps (to 0.001 mV and
+  0.02 %). Against the rows: 19 dB, 3 ps, 0.94 mV, 5.2 mV, 73 uA and 3.5 mW to spare. Only
+  typical was run.
+
+### Q2. A calibration window right after the other level read the wrong offset
+- Seen: the first pair_sfdr deck had one lead-in window a channel at the start and then the
+  calibration windows at +0.2165 V, at -0.2165 V, and the record, back to back. On the stand-in of
+  Q1 (typical, 50 ps ceiling, 177 s) each channel's offset from its calibration (-118 / -92.5 uV at
+  the output) stood 480 / 440 uV below the mean of its own 64 record samples (+361 / +345 uV), and
+  A's first record sample sat 0.86 mV off a sine fitted to its other 63.
+- Cause: a channel's held value remembers its previous sample: the first window after a 0.46 V
+  rise of that channel's input read 0.86 mV beyond its new value, in the direction of the move
+  (0.19 % of it). At -0.2165 V the channel's previous sample had been at +0.2165 V, so that
+  calibration window read about 0.8 mV low and the offset half of that. In the record a channel's input moves at most about 74 mV
+  from one of its samples to its next (the tone folds to bin 3 of its 64), so the record carries
+  the memory as a small change of each channel's gain and phase, not as this error.
+- Fix: a lead-in window a channel before each part (the second level and the sine too), as the
+  deck's header lists: four windows more, 25 ns of 863.
+- After: the stand-in's calibrated offsets 346.0 / 345.5 uV against the record's 341.4 / 347.3 uV,
+  and no first-sample error (scratch numpy on the run's pair_held.txt). On the real phasegen_ti
+  (pair_sfdr, typical): 285.5 / 291.0 uV against 290.5 / 294.9 uV; fs2_dbc -107.2 after calibration
+  (-94.8 before).
+
+### Q3. The nominal skew: the window clocks' 50 ps, not the sampling path
+- Seen: pair_sfdr at typical, no mismatch: skew_ps -0.923 (B early), image_dbc -72.9, the largest
+  spur, where the two channels are the same schematic from one MCLK node.
+- Cause: B's window clock rises 0.25 ns after MCLK's rise and A's 0.30 ns (the benches' late end,
+  50 ps apart, section 12): a scratch copy of the deck with CLKB at 0.30 ns too gave skew_ps
+  -0.002, image_dbc -106.9 (sfdr_db 75.3, now HD3 in bin 55). So B's sampling instant moves
+  about 18 fs for each ps its window opens earlier: the sampling path (MCLK's fall, the retiming
+  gate, TRKB, MPD1 and MPD2, G) is not wholly independent of the window clock.
+- Fix: none here; phasegen_ti is being designed on its own branch, which times the same path.
+  Within section 12's budget (skew <= 2 ps, -66.4 dBc), beside the mismatch's 0.45 ps sigma.
+- After: unchanged; pair_skew (|skew| <= 4 ps) holds at typical with 3.1 ps to spare.
