@@ -777,3 +777,24 @@ its wiring estimated (spice/anaswitch_hold_ti.spice). CPU seconds are signoff's 
 - Fix: none here; phasegen_ti is being designed on its own branch, which times the same path.
   Within section 12's budget (skew <= 2 ps, -66.4 dBc), beside the mismatch's 0.45 ps sigma.
 - After: unchanged; pair_skew (|skew| <= 4 ps) holds at typical with 3.1 ps to spare.
+
+### Q4. pair_skew_mismatch missed at slow_cold: 4.76 ps at seed 1
+- Seen: `signoff sim signoff/anaswitch_hold_ti.toml pair_sfdr --corner slow_cold --samples 5 -j 2`
+  (the mismatch rows' five seeds; 1235 s CPU for the nominal run and five seeds): skew_ps -4.76,
+  -0.03, -4.40, -0.07, +0.21 at seeds 1 to 5 (pair_skew_mismatch misses at seeds 1 and 3, row
+  4 ps); sfdr_db 58.85, 71.46, 59.53, 71.38, 71.42 (pair_sfdr_mismatch holds, row 54 dB; at seeds
+  1 and 3 the image, -58.9 and -59.5 dBc, is the largest spur). The calibration did its part:
+  offsets up to 1.78 mV, sfdr_raw_db 45.4 to 58.3 dB (the fs/2 spur), fs2_dbc after calibration
+  -95.5 dBc or lower.
+- Runs that set the candidates apart: a scratch deck (pair_sfdr's first 140 ns, 10 ps ceiling,
+  TRK, TRKB and each switch's G saved) at seeds 1 to 3, slow_cold: TRKB's rise (50 % of VDD)
+  after MCLK's fall, windows 10 to 17, is 130.9 ps in A against 128.3 ps in B at seed 1, 129.4
+  against 129.7 at seed 2, 132.7 against 130.5 at seed 3; the mean of the two switches' G falls
+  through 0.6 V differs between the channels by -2.3, +0.7 and -3.9 ps (B - A) at the three seeds.
+- Cause: mismatch in the sampling path (MCLK's fall, the retiming gate, TRKB's driver, MPD1 and
+  MPD2, G): about 2.5 ps sigma over these five seeds, against the 0.45 ps of section 12 (design
+  review DR23). phasegen_ti at 3123373 carries first sizes; its commit says the sampling path's
+  mismatch sizing follows. Nothing in the pair's top or benches enters this path but the MCLK net,
+  which is one node in the hand-written top.
+- Fix: not in the pair's files; the sizing belongs to phasegen_ti (branch helper/phasegen_ti).
+- After: open; the row stays as section 12 sets it (|skew| <= 4 ps at the five seeds).
