@@ -744,8 +744,11 @@ its wiring estimated (spice/anaswitch_hold_ti.spice). CPU seconds are signoff's 
 - After: pair_sfdr 208 s, pair_settle 31 s, pair_function 101 s, pair_power 46 s a run at typical,
   the figures within 0.03 ps of skew, 0.3 dB of SFDR and HD3, 0.03 mV of function error and 0.1 uA
   of stopped current of the 10 ps runs; the settle and power figures as at 10 ps (to 0.001 mV and
-  0.02 %). Against the rows: 19 dB, 3 ps, 0.94 mV, 5.2 mV, 73 uA and 3.5 mW to spare. Only
-  typical was run.
+  0.02 %). Against the rows: 19 dB, 3 ps, 0.94 mV, 5.2 mV, 73 uA and 3.5 mW to spare. The
+  ceilings were compared at typical only; with them the decks ran at slow_cold and fast_hot too
+  (nominal, `--samples 0`, one run each): pair_sfdr 71.50 / 71.20 dB, skew_ps -0.64 / -1.13 (202 /
+  225 s CPU); pair_function 10.26 / 10.07 mV, trk_pulses_bad 0 / 0, stopped current 52.0 / 55.5 uA
+  (149 / 119 s); pair_settle 0.035 / 0.036 mV (32 / 31 s).
 
 ### Q2. A calibration window right after the other level read the wrong offset
 - Seen: the first pair_sfdr deck had one lead-in window a channel at the start and then the
