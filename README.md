@@ -145,6 +145,21 @@ fault_logic_enable_phase caught by logic_bench (193 failures); fault_layout_well
 (th_core.toml) caught by lvs; fault_macro_trk_crossed (TRK and TRKB crossed at the - switch in
 the macro's script; macro.toml) caught by lvs (the switch's TRK and TRKB nets unmatched).
 
+Offset sigma, drawn against before it was drawn (0.854 mV in the CI run against 0.744 mV at
+f6861e8, 40 seeds each): the same spread, as far as 200 seeds can tell. Two runs of `signoff sim
+signoff/anaswitch_hold.toml offset --corner typical --samples 200 -j 2`, seeds 1 to 200, on this
+session's machine: the drawn macro (netlists as at 5130ce9; extracted) gives 0.842 mV (standard
+error 0.042), and the netlist of f6861e8 (th_core and bias extracted, phasegen and bootswitch from
+their schematics, the hand-written top; built in a worktree of that commit) gives 0.768 mV (0.038).
+Seeds 1 to 40 of each reproduce the figures above (0.854 and 0.744). Split into five groups of 40
+seeds, the drawn macro's own sigma ranges from 0.672 to 1.025 mV and the earlier netlist's from
+0.744 to 0.807 mV, so the 0.11 mV between the two 40-seed figures is less than one netlist's own
+spread over 40 seeds. The ratio of the 200-seed variances is 1.20; its 95 % interval (F with
+199 and 199 degrees of freedom) is about 0.91 to 1.59, so the runs cannot exclude a term of up to
+0.59 mV rms added in quadrature by the drawing, nor show one. The offsets of the same seed on the
+two netlists are uncorrelated (-0.07): the kit's draws follow each netlist's devices, so no seed
+compares one device set under both.
+
 More figures (CI run, extracted, unless named): time from power-on to within 1 mV of the final
 value (settle, t_settle_1mv_ns) 2.14 / 2.92 / 1.78 ns at typical / slow_cold / fast_hot; MF's
 source-to-well forward bias in the whole IP (settle, well_fwd_mv) 88.3 / 82.5 / 84.4 mV; VBP kick
