@@ -173,7 +173,10 @@ Vgs 1.352 / 1.255 / 1.434 V against the kit's 1.65 V rating for its thin-oxide d
 ![function bench at typical](docs/function_typical.png)
 
 docs/function_typical.png is made by `make` (scripts/plot_function.py, from the record of the
-function bench at typical): held samples against the input and each sample's error.
+function bench at typical): held samples against the input and each sample's error; its title
+names the corner and the view of the run it plots, read from that run's folder
+(scripts/run_view.py). The committed plot is from the function record of `.ci/run` on a fresh
+clone of 5130ce9 (extracted, the drawn macro).
 
 ### Crossings
 
