@@ -18,7 +18,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := phasegen bootswitch th_core bias
+CELLS    := phasegen phasegen_ti bootswitch th_core bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/anaswitch_hold.toml
 PYTHON   ?= python3
