@@ -53,6 +53,8 @@ LAYOUTS  := th_core bias bootswitch phasegen
 EXTBLOCK := phasegen:1
 layout: $(LAYOUTS:%=build/layout/%.gds)
 $(foreach e,$(EXTBLOCK),build/layout/$(firstword $(subst :, ,$(e))).gds): scripts/add_extblock.py
+# the phase generators' gate columns: one drawing procedure (layout/gates.tcl) that both scripts source
+build/layout/phasegen.gds build/layout/phasegen_ti.gds: layout/gates.tcl
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
