@@ -49,7 +49,7 @@ build/xschem/%.spice: xschem/%.sch
 # own reading of the GDS need: for the cells in EXTBLOCK (CELL:number of rppd cells) the rule adds
 # it over each rppd's pSD (scripts/add_extblock.py, every other record kept byte for byte),
 # or removes the GDS.
-LAYOUTS  := th_core bias bootswitch phasegen
+LAYOUTS  := th_core bias bootswitch phasegen phasegen_ti
 EXTBLOCK := phasegen:1
 layout: $(LAYOUTS:%=build/layout/%.gds)
 $(foreach e,$(EXTBLOCK),build/layout/$(firstword $(subst :, ,$(e))).gds): scripts/add_extblock.py
@@ -225,7 +225,7 @@ check: netlist layout extract test model-test
 CROSS_CONFIG   := crossings/anaswitch_hold.crossings.toml
 # the crossings' names: the only name keys of that file are its [[corner]] entries
 CROSS_CORNERS  := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSS_CONFIG))
-CROSS_BENCHES  := blk_phasegen blk_bootswitch blk_th_core blk_th_core_devices settle sfdr
+CROSS_BENCHES  := blk_phasegen blk_phasegen_ti blk_bootswitch blk_th_core blk_th_core_devices settle sfdr
 CROSS_RUNS     := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)/$(c).rc))
 
 crossings: netlist layout extract

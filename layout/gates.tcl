@@ -153,6 +153,7 @@ proc rows_heights {} {
 # ---- the devices, gate lines, buses, Metal4 lines and tracks ------------------------------------
 proc rows_draw {} {
     global order spec cx yNt yPb lev gv gate bus strips busext xW drop track tspan yH m4lines pinx PINS
+    global DEVTAG
     # the devices: strips out to the rails, gates out to the channel
     # viagate 0: the generator's gate contact is a Metal1 bar only (its own via1 on a gate of
     # L = 0.4 or 0.45 um comes 0.2 um from the strips: M2.b); each gate leaves on a Metal1 stub to a
@@ -169,7 +170,13 @@ proc rows_draw {} {
                 set cy [expr {$yPb + $w/2.0 - 0.095}] ; set o 180
                 set gen sg13_lv_pmos ; set ye $yPb ; set s -1
             }
-            dev $inst $gen [list w $w l $l nf $nf conn_gates 1 topc 1 botc 0 viagate 0 doports 0] $c $cy $o
+            set gp [list w $w l $l nf $nf conn_gates 1 topc 1 botc 0 viagate 0 doports 0]
+            # DEVTAG (set by the calling script): each device's own generator cell, named from a
+            # parameter set that holds the device's name. Magic's generator names a cell by a hash
+            # of its parameters' values that weighs the last ones most: two devices that differ
+            # only in w and nf can get one name, and the later redraws the earlier's cell
+            if {[info exists DEVTAG]} { lappend gp tag $inst }
+            dev $inst $gen $gp $c $cy $o
             # every strip on Metal2 from inside the diffusion out past its rail
             for {set k 0} {$k <= $nf} {incr k} {
                 set xs [sx $c $nf $l $k]
@@ -180,6 +187,20 @@ proc rows_draw {} {
             rect m1 [expr {$c-0.1}] [expr {$ye+$s*0.2}] [expr {$c+0.1}] [expr {$yv+$s*0.15}]
             via 1 $c $yv
             set gv($col,$row) $yv
+        }
+    }
+    # every device's generator cell as asked for (a later device of the same cell name would have
+    # redrawn it)
+    foreach col $order {
+        foreach row {P N} {
+            if {[llength $spec($col,$row)] == 0} continue
+            lassign $spec($col,$row) inst w l nf
+            set par [cellname list property [instance list celldef $inst] parameters]
+            foreach {k v} [list w $w l $l nf $nf] {
+                if {abs([dict get $par $k] - $v) > 1e-6} {
+                    error "device $inst: its generator cell has $k [dict get $par $k], not $v"
+                }
+            }
         }
     }
     # the gate lines (Metal2) across the channel, via2 onto the gate's track

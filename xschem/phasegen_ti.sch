@@ -10,6 +10,8 @@ T {PON = SB inverted three times (I2, I3, I4); GON = NOR(SB, D2B), D2B = SB thro
 T {One TRK pulse a window, from MCLK's fall: EN = NOT ENB, ENB = NAND3(GON, QB, CLK); TB = NAND(MCLK, EN) -> I16 -> I17 = TRKB (the sampling path); TK = NAND(MCLK, EN) -> I15 = TRK, one stage ahead of TRKB} -400 -354 0 0 0.25 0.25 {}
 T {Q (done): NAND latch, set by SS = NAND(GON, MB) (GON high and MCLK low: after the sampling edge), reset while CLK is low (QB = NAND(CLK, Q) forced high); the next MCLK high phase, which starts while GON is still high, finds EN low} -400 -332 0 0 0.25 0.25 {}
 T {Power-up with CLK low comes up reset (QB = 1, Q = 0); TRK is low whenever CLK is low (CLK in ENB), whatever MCLK does} -400 -310 0 0 0.25 0.25 {}
+T {Sampling path (DR23): MCLK's fall -> MPT1 (TB rises) -> MN16 (TBB falls) -> MP17 (TRKB rises) -> the switch's MPD2, MPD1 -> G. Estimate (schematic, slow_cold, each device moved by the kit's 1-sigma L, 2 nm at any W, and delvto): MPT1 0.44, MP17 0.43, MN16 0.22 ps, every other device < 0.08 ps: 0.66 ps a channel, 0.93 ps for the channels' difference} -400 -288 0 0 0.25 0.25 {}
+T {Mismatch run (signoff sim signoff/phasegen_ti.toml blk_phasegen_ti --corner slow_cold --samples 20, extracted, seeds 1 to 20): sigma of the difference 1.71 ps; with mismatch in phasegen_ti alone 1.20 ps, in the switches alone 1.01 ps (MPD1 and MPD2 alone 0.80 ps). The 0.45 ps target is not met (design notes PT3)} -400 -266 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=CLK}
@@ -57,7 +59,7 @@ C {devices/lab_pin.sym} 700 270 0 0 {name=l21 lab=DC}
 C {devices/lab_pin.sym} 660 300 0 0 {name=l22 lab=DB}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l24 lab=VSS}
-T {MPL4 4/0.13 ng=2: CKL into MPS2 (8 um)} 960 -130 0 0 0.15 0.15 {}
+T {MPL4 4/0.13 ng=2: CKL into MPS2 (4 um)} 960 -130 0 0 0.15 0.15 {}
 T {and MNS2} 960 -116 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MPL4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l25 lab=VDD}
@@ -71,19 +73,21 @@ C {devices/lab_pin.sym} 1040 270 0 0 {name=l29 lab=CKL}
 C {devices/lab_pin.sym} 1000 300 0 0 {name=l30 lab=DC}
 C {devices/lab_pin.sym} 1040 330 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1040 300 0 0 {name=l32 lab=VSS}
-T {MPS1 8/0.13 ng=4: NOR series pull-up,} 1300 -130 0 0 0.15 0.15 {}
+T {MPS1 4/0.13 ng=2: NOR series pull-up,} 1300 -130 0 0 0.15 0.15 {}
 T {VDD side (CLK, the early input at} 1300 -116 0 0 0.15 0.15 {}
 T {SB's rise)} 1300 -102 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MPS1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MPS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l34 lab=CLK}
 C {devices/lab_pin.sym} 1380 30 0 0 {name=l35 lab=NS}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l36 lab=VDD}
-T {MPS2 8/0.13 ng=4: NOR series pull-up at} 1640 -130 0 0 0.15 0.15 {}
+T {MPS2 4/0.13 ng=2: NOR series pull-up at} 1640 -130 0 0 0.15 0.15 {}
 T {SB (CKL, the late input): SB rises once} 1640 -116 0 0 0.15 0.15 {}
-T {CKL falls, 4 um of series PMOS into} 1640 -102 0 0 0.15 0.15 {}
-T {SB's 27 um of gates: adds to the line} 1640 -88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPS2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CKL falls; 2 um of series PMOS into SB's} 1640 -102 0 0 0.15 0.15 {}
+T {27 um of gates add to the line: GON falls} 1640 -88 0 0 0.15 0.15 {}
+T {0.43 ns after CLK at ff_cold with 8 um, 0.47} 1640 -74 0 0 0.15 0.15 {}
+T {with 4 um (blk_phasegen_ti, extracted)} 1640 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPS2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l37 lab=NS}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l38 lab=CKL}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l39 lab=SB}
@@ -110,8 +114,10 @@ C {devices/lab_pin.sym} 2060 -30 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l50 lab=SB}
 C {devices/lab_pin.sym} 2060 30 0 0 {name=l51 lab=P1}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l52 lab=VDD}
-T {MN2 0.5/0.18: half of MP2} 1980 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 300 0 0 {name=MN2 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN2 0.5/0.25: P1's fall from SB's rise, L 0.25:} 1980 170 0 0 0.15 0.15 {}
+T {PON falls later after GON (thr_gap_fall 15 ps} 1980 184 0 0 0.15 0.15 {}
+T {at ff_cold with L 0.18, extracted)} 1980 198 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 300 0 0 {name=MN2 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 270 0 0 {name=l53 lab=P1}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l54 lab=SB}
 C {devices/lab_pin.sym} 2060 330 0 0 {name=l55 lab=VSS}
@@ -322,52 +328,55 @@ C {devices/lab_pin.sym} 3080 1670 0 0 {name=l181 lab=NE2}
 C {devices/lab_pin.sym} 3040 1700 0 0 {name=l182 lab=CLK}
 C {devices/lab_pin.sym} 3080 1730 0 0 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 3080 1700 0 0 {name=l184 lab=VSS}
-T {MPEN 4/0.13 ng=2: EN into both NANDs'} 3340 1270 0 0 0.15 0.15 {}
-T {EN inputs (MNT2, MNK2 6-8 um)} 3340 1284 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1400 0 0 {name=MPEN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPEN 7.5/0.13 ng=3: EN into MNT2, MNK2} 3340 1270 0 0 0.15 0.15 {}
+T {(27.5 um) and MPT2, MPK2: TRK's start} 3340 1284 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1400 0 0 {name=MPEN l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3420 1370 0 0 {name=l185 lab=VDD}
 C {devices/lab_pin.sym} 3380 1400 0 0 {name=l186 lab=ENB}
 C {devices/lab_pin.sym} 3420 1430 0 0 {name=l187 lab=EN}
 C {devices/lab_pin.sym} 3420 1400 0 0 {name=l188 lab=VDD}
-T {MNEN 2/0.13: half of MPEN} 3340 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1700 0 0 {name=MNEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNEN 5/0.13 ng=2: EN's fall once Q is set} 3340 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1700 0 0 {name=MNEN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3420 1670 0 0 {name=l189 lab=EN}
 C {devices/lab_pin.sym} 3380 1700 0 0 {name=l190 lab=ENB}
 C {devices/lab_pin.sym} 3420 1730 0 0 {name=l191 lab=VSS}
 C {devices/lab_pin.sym} 3420 1700 0 0 {name=l192 lab=VSS}
-T {MPT1 20/0.18 ng=10: the retiming gate,} 3680 1270 0 0 0.15 0.15 {}
-T {TB's rise from MCLK's fall: first} 3680 1284 0 0 0.15 0.15 {}
-T {stage of the sampling path (see text)} 3680 1298 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3740 1400 0 0 {name=MPT1 l=0.18u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPT1 32.5/0.18 ng=13: the retiming gate: TB} 3680 1270 0 0 0.15 0.15 {}
+T {rises on MCLK's fall, first stage of the sampling} 3680 1284 0 0 0.15 0.15 {}
+T {path (a PMOS edge). The kit's L mismatch (2 nm a} 3680 1298 0 0 0.15 0.15 {}
+T {device at any W) moves it 0.41 ps at slow_cold:} 3680 1312 0 0 0.15 0.15 {}
+T {at L 0.13 (24 um) 0.50, at 0.25 (40 um) 0.38;} 3680 1326 0 0 0.15 0.15 {}
+T {0.18 for 2.5 um fingers into I16 (sensitivity runs)} 3680 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 1400 0 0 {name=MPT1 l=0.18u w=32.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3760 1370 0 0 {name=l193 lab=VDD}
 C {devices/lab_pin.sym} 3720 1400 0 0 {name=l194 lab=MCLK}
 C {devices/lab_pin.sym} 3760 1430 0 0 {name=l195 lab=TB}
 C {devices/lab_pin.sym} 3760 1400 0 0 {name=l196 lab=VDD}
 T {MPT2 2/0.13: TB high while EN is low} 4020 1270 0 0 0.15 0.15 {}
-T {(not on the sampling edge)} 4020 1284 0 0 0.15 0.15 {}
+T {(off the sampling edge)} 4020 1284 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4080 1400 0 0 {name=MPT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4100 1370 0 0 {name=l197 lab=VDD}
 C {devices/lab_pin.sym} 4060 1400 0 0 {name=l198 lab=EN}
 C {devices/lab_pin.sym} 4100 1430 0 0 {name=l199 lab=TB}
 C {devices/lab_pin.sym} 4100 1400 0 0 {name=l200 lab=VDD}
-T {MNT1 8/0.13 ng=4: series, MCLK at TB,} 3680 1570 0 0 0.15 0.15 {}
-T {so TB's rise does not charge NT} 3680 1584 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 1700 0 0 {name=MNT1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNT1 15/0.13 ng=6: series, MCLK at TB, so} 3680 1570 0 0 0.15 0.15 {}
+T {TB's rise does not charge NT; with MNT2 pulls} 3680 1584 0 0 0.15 0.15 {}
+T {TB down as EN rises (track start)} 3680 1598 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 1700 0 0 {name=MNT1 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3760 1670 0 0 {name=l201 lab=TB}
 C {devices/lab_pin.sym} 3720 1700 0 0 {name=l202 lab=MCLK}
 C {devices/lab_pin.sym} 3760 1730 0 0 {name=l203 lab=NT}
 C {devices/lab_pin.sym} 3760 1700 0 0 {name=l204 lab=VSS}
-T {MNT2 8/0.13 ng=4: series, EN at VSS:} 4020 1570 0 0 0.15 0.15 {}
-T {TB falls as EN rises (track start)} 4020 1584 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4080 1700 0 0 {name=MNT2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNT2 15/0.13 ng=6: series, EN at VSS} 4020 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 1700 0 0 {name=MNT2 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4100 1670 0 0 {name=l205 lab=NT}
 C {devices/lab_pin.sym} 4060 1700 0 0 {name=l206 lab=EN}
 C {devices/lab_pin.sym} 4100 1730 0 0 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 4100 1700 0 0 {name=l208 lab=VSS}
-T {MPK1 8/0.13 ng=4: TRK's own retiming} 4360 1270 0 0 0.15 0.15 {}
-T {gate, TK = NAND(MCLK, EN): keeps I15} 4360 1284 0 0 0.15 0.15 {}
-T {off TB} 4360 1298 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4420 1400 0 0 {name=MPK1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPK1 25/0.13 ng=10: TRK's own retiming gate,} 4360 1270 0 0 0.15 0.15 {}
+T {TK = NAND(MCLK, EN): TK rises on MCLK's fall} 4360 1284 0 0 0.15 0.15 {}
+T {and keeps I15 off TB} 4360 1298 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4420 1400 0 0 {name=MPK1 l=0.13u w=25u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4440 1370 0 0 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 4400 1400 0 0 {name=l210 lab=MCLK}
 C {devices/lab_pin.sym} 4440 1430 0 0 {name=l211 lab=TK}
@@ -378,58 +387,65 @@ C {devices/lab_pin.sym} 4780 1370 0 0 {name=l213 lab=VDD}
 C {devices/lab_pin.sym} 4740 1400 0 0 {name=l214 lab=EN}
 C {devices/lab_pin.sym} 4780 1430 0 0 {name=l215 lab=TK}
 C {devices/lab_pin.sym} 4780 1400 0 0 {name=l216 lab=VDD}
-T {MNK1 6/0.13 ng=3: series, MCLK at TK} 4360 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4420 1700 0 0 {name=MNK1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNK1 12.5/0.13 ng=5: series, MCLK at TK} 4360 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4420 1700 0 0 {name=MNK1 l=0.13u w=12.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4440 1670 0 0 {name=l217 lab=TK}
 C {devices/lab_pin.sym} 4400 1700 0 0 {name=l218 lab=MCLK}
 C {devices/lab_pin.sym} 4440 1730 0 0 {name=l219 lab=NK}
 C {devices/lab_pin.sym} 4440 1700 0 0 {name=l220 lab=VSS}
-T {MNK2 6/0.13 ng=3: series, EN at VSS} 4700 1570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4760 1700 0 0 {name=MNK2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNK2 12.5/0.13 ng=5: series, EN at VSS} 4700 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 1700 0 0 {name=MNK2 l=0.13u w=12.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4780 1670 0 0 {name=l221 lab=NK}
 C {devices/lab_pin.sym} 4740 1700 0 0 {name=l222 lab=EN}
 C {devices/lab_pin.sym} 4780 1730 0 0 {name=l223 lab=VSS}
 C {devices/lab_pin.sym} 4780 1700 0 0 {name=l224 lab=VSS}
-T {MP15 12/0.13 ng=6: TRK's rise into both} 5040 1270 0 0 0.15 0.15 {}
-T {switches' MPC, MPU, MPS and 20 fF} 5040 1284 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 1400 0 0 {name=MP15 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP15 12.5/0.13 ng=5: TRK's rise into both} 5040 1270 0 0 0.15 0.15 {}
+T {switches' MPC, MPU, MPS and the 20 fF strap:} 5040 1284 0 0 0.15 0.15 {}
+T {71 ps 10-90 (typical, extracted)} 5040 1298 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 1400 0 0 {name=MP15 l=0.13u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 1370 0 0 {name=l225 lab=VDD}
 C {devices/lab_pin.sym} 5080 1400 0 0 {name=l226 lab=TK}
 C {devices/lab_pin.sym} 5120 1430 0 0 {name=l227 lab=TRK}
 C {devices/lab_pin.sym} 5120 1400 0 0 {name=l228 lab=VDD}
-T {MN15 12/0.13 ng=6: TRK's fall, two stages} 5040 1570 0 0 0.15 0.15 {}
-T {from MCLK: ahead of TRKB's rise (MG off} 5040 1584 0 0 0.15 0.15 {}
-T {before G is pulled down)} 5040 1598 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1700 0 0 {name=MN15 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN15 32.5/0.13 ng=13: TRK's fall, 20 ps, two} 5040 1570 0 0 0.15 0.15 {}
+T {stages from MCLK: TRKB rises 36 ps later} 5040 1584 0 0 0.15 0.15 {}
+T {(typical, extracted), so MPU turns MG off} 5040 1598 0 0 0.15 0.15 {}
+T {before MPD2 pulls G down} 5040 1612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1700 0 0 {name=MN15 l=0.13u w=32.5u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 1670 0 0 {name=l229 lab=TRK}
 C {devices/lab_pin.sym} 5080 1700 0 0 {name=l230 lab=TK}
 C {devices/lab_pin.sym} 5120 1730 0 0 {name=l231 lab=VSS}
 C {devices/lab_pin.sym} 5120 1700 0 0 {name=l232 lab=VSS}
-T {MP16 6/0.13 ng=3: TBB's rise (track start)} 5380 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5440 1400 0 0 {name=MP16 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP16 15/0.13 ng=6: TBB's rise at the track} 5380 1270 0 0 0.15 0.15 {}
+T {start, into MP17 (TRKB falls 57 ps after TRK} 5380 1284 0 0 0.15 0.15 {}
+T {rises, typical; phasegen's gap)} 5380 1298 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 1400 0 0 {name=MP16 l=0.13u w=15u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5460 1370 0 0 {name=l233 lab=VDD}
 C {devices/lab_pin.sym} 5420 1400 0 0 {name=l234 lab=TB}
 C {devices/lab_pin.sym} 5460 1430 0 0 {name=l235 lab=TBB}
 C {devices/lab_pin.sym} 5460 1400 0 0 {name=l236 lab=VDD}
-T {MN16 12/0.13 ng=6: TBB's fall, second} 5380 1570 0 0 0.15 0.15 {}
-T {stage of the sampling path (NMOS: its} 5380 1584 0 0 0.15 0.15 {}
-T {delay hardly moves with L)} 5380 1598 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5440 1700 0 0 {name=MN16 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN16 32.5/0.13 ng=13: TBB's fall, second stage} 5380 1570 0 0 0.15 0.15 {}
+T {of the sampling path: an NMOS edge, which the} 5380 1584 0 0 0.15 0.15 {}
+T {kit's L mismatch hardly moves; its delvto} 5380 1598 0 0 0.15 0.15 {}
+T {moves it 0.21 ps at slow_cold} 5380 1612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 1700 0 0 {name=MN16 l=0.13u w=32.5u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5460 1670 0 0 {name=l237 lab=TBB}
 C {devices/lab_pin.sym} 5420 1700 0 0 {name=l238 lab=TB}
 C {devices/lab_pin.sym} 5460 1730 0 0 {name=l239 lab=VSS}
 C {devices/lab_pin.sym} 5460 1700 0 0 {name=l240 lab=VSS}
-T {MP17 24/0.18 ng=12: TRKB's rise into both} 5720 1270 0 0 0.15 0.15 {}
-T {switches' MPD2, MCB, MPK1, MNK1 and the} 5720 1284 0 0 0.15 0.15 {}
-T {20 fF strap: third stage} 5720 1298 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5780 1400 0 0 {name=MP17 l=0.18u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP17 65/0.18 ng=26: TRKB's rise, third stage,} 5720 1270 0 0 0.15 0.15 {}
+T {into both switches' MPD2, MCB, MPK1, MNK1 and} 5720 1284 0 0 0.15 0.15 {}
+T {the 20 fF strap: 26 ps 10-90 (typical). Self-} 5720 1298 0 0 0.15 0.15 {}
+T {loaded (at 64/0.15, 5 % more W moved it 0.04} 5720 1312 0 0 0.15 0.15 {}
+T {ps), so its L mismatch (0.42 ps, slow_cold) stays} 5720 1326 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 1400 0 0 {name=MP17 l=0.18u w=65u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5800 1370 0 0 {name=l241 lab=VDD}
 C {devices/lab_pin.sym} 5760 1400 0 0 {name=l242 lab=TBB}
 C {devices/lab_pin.sym} 5800 1430 0 0 {name=l243 lab=TRKB}
 C {devices/lab_pin.sym} 5800 1400 0 0 {name=l244 lab=VDD}
-T {MN17 8/0.13 ng=4: TRKB's fall (track} 5720 1570 0 0 0.15 0.15 {}
-T {start)} 5720 1584 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5780 1700 0 0 {name=MN17 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN17 15/0.13 ng=6: TRKB's fall at the} 5720 1570 0 0 0.15 0.15 {}
+T {track start} 5720 1584 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 1700 0 0 {name=MN17 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5800 1670 0 0 {name=l245 lab=TRKB}
 C {devices/lab_pin.sym} 5760 1700 0 0 {name=l246 lab=TBB}
 C {devices/lab_pin.sym} 5800 1730 0 0 {name=l247 lab=VSS}

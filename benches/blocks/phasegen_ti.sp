@@ -53,11 +53,12 @@ blk_phasegen_ti: block bench of the pair's phase generators: the two channels' s
 *   thr_gap_rise_ps  GON above 0.3 VDD minus PON above 0.7 VDD; thr_gap_fall_ps: PON below 0.7 VDD
 *                    minus GON below 0.3 VDD; the least over all windows (positive: SPD1, a PMOS
 *                    with gate PON, and SPD2, an NMOS with gate GON, never conduct together)
-*   trk_pulses_bad   windows (CLK high) without exactly one TRK rise through VDD/2, plus TRK rises
-*                    while CLK is low (the power-up, the stops with MCLK running, the GON tails),
-*                    both channels
+*   trk_pulses_bad   windows (CLK high, from the clock sources' times) without exactly one TRK rise
+*                    through VDD/2, plus TRK rises while CLK is low (the power-up, the stops with
+*                    MCLK running, the GON tails), both channels; counted and printed before the
+*                    timing measures, which a window without its pulse leaves without events
 *   trk_low_max_v    TRK's largest value before each channel's first window and from 1 ns after
-*                    each sampling instant to that channel's next window (or the end): a glitch
+*                    each window's MCLK fall to that channel's next window (or the end): a glitch
 *                    under VDD/2, which trk_pulses_bad does not count
 *   trk_in_gon       1 if in every window TRK rises after GON rises and falls before GON falls
 *   trk_after_gon_ps TRK's rise after GON's rise, the least
@@ -66,8 +67,12 @@ blk_phasegen_ti: block bench of the pair's phase generators: the two channels' s
 *   trkb_lag_ps      TRKB's fall minus TRK's rise at the track's start, the least
 *   trk_width_ns     TRK's high time, the least
 *   idle_ua          one phasegen_ti's mean supply current with its CLK low and MCLK running, over
-*                    one MCLK period before the first window (4 to 10.25 ns) and one after the last
-*                    (54 to 60.25 ns), the largest of the two instances and two periods
+*                    one MCLK period after the last window (54 to 60.25 ns), the larger of the two
+*                    instances
+*   top_dip_mv       how far a + switch's TOP (the boost capacitor's top plate) falls below VDD in
+*                    the 0.5 ns after MCLK's fall, the larger of windows A2 and B2 (negative: it
+*                    stays above; the switch expects MG off before TRKB pulls G down, TOP dipping
+*                    less than 0.1 V)
 *   trk_tr_ps, trk_tf_ps, trkb_tr_ps, trkb_tf_ps  10-90 % edges of TRK and TRKB in window A2
 * Probes nets only: the ports, and each switch's G, BOT and X (labelled in bootswitch's layout).
 .lib cornerMOSlv.lib mos_tt
@@ -134,17 +139,17 @@ xwvgnb VGNB VSS cparasitic c=5f
 * MCS's bias: a kit PMOS diode fed by the reference
 xmd VBP VBP VDDF VDDF sg13_lv_pmos w=16u l=0.4u ng=4 m=1
 iref VBP 0 50u
+rref VBP 0 1meg
 * the switches as after a long stop: boost capacitor charged, its bottom plate and G at VSS
 .ic v(xswap.bot)=0 v(xswan.bot)=0 v(xswbp.bot)=0 v(xswbn.bot)=0
 .ic v(xswap.g)=0 v(xswan.g)=0 v(xswbp.g)=0 v(xswbn.g)=0
 .ic v(xswap.x)=0 v(xswan.x)=0 v(xswbp.x)=0 v(xswbn.x)=0
-rref VBP 0 1meg
 
 .control
 set num_threads=1
 let tper = 6.25n
 save v(mclk) v(clka) v(clkb) v(pona) v(gona) v(trka) v(trkba) v(ponb) v(gonb) v(trkb) v(trkbb)
-+ v(xswap.g) v(xswan.g) v(xswbp.g) v(xswbn.g) v(vdd) i(vdda) i(vddb)
++ v(xswap.g) v(xswan.g) v(xswbp.g) v(xswbn.g) v(toppa) v(toppb) v(vdd) i(vdda) i(vddb)
 tran 5p 60.25n 0 10p
 
 meas tran vsup find v(vdd) at=3n
@@ -153,6 +158,68 @@ let v1 = 0.1*vsup
 let v3 = 0.3*vsup
 let v7 = 0.7*vsup
 let v9 = 0.9*vsup
+
+* TRK pulses first, from the clocks' nominal times (a window without its pulse leaves the timing
+* measures below without their events; this count and its print come before them).
+* Window j (A0 B0 A1 B1 A2 B2): MCLK rises at tm(1+j) = 4 + 6.25 (1+j) ns, CLK high from tm(1+j)
+* + 0.30 ns (A) or 0.25 ns (B) for 6.25 ns; TRK rises through VDD/2, counted inside each window
+* and while CLK is low.
+let wr = vector(6)
+let wf = vector(6)
+let j = 0
+while j < 6
+  let wr[j] = 4n + (1 + j)*tper + 0.3n - 0.05n*(j % 2)
+  let wf[j] = wr[j] + tper
+  let j = j + 1
+end
+let n = length(time)
+let tt = time[1,n-1]
+let ha = v(trka) gt vh
+let hb = v(trkb) gt vh
+let ra = ha[1,n-1] & (ha[0,n-2] eq 0)
+let rb = hb[1,n-1] & (hb[0,n-2] eq 0)
+let ca = v(clka)
+let cb = v(clkb)
+let la = ca[1,n-1] lt vh
+let lb = cb[1,n-1] lt vh
+let low_pulses = (mean(ra & la) + mean(rb & lb))*(n-1)
+let bad_windows = 0
+let j = 0
+while j < 6
+  let inw = (tt ge wr[j]) & (tt lt wf[j])
+  if (j % 2) eq 0
+    let cnt = mean(ra & inw)*(n-1)
+  else
+    let cnt = mean(rb & inw)*(n-1)
+  end
+  let bad_windows = bad_windows + (abs(cnt - 1) gt 0.5)
+  let j = j + 1
+end
+let trk_pulses_bad = bad_windows + low_pulses
+* TRK glitches under VDD/2 while CLK is low: the power-up and first stop, and from 1 ns after each
+* window's MCLK fall to that channel's next window (or the end)
+let gl = vector(8)
+meas tran gla1 max v(trka) from=2.5n to=10.55n
+meas tran glb1 max v(trkb) from=2.5n to=16.75n
+let gl[6] = gla1
+let gl[7] = glb1
+let j = 0
+while j < 6
+  let t1 = 4n + (1 + j)*tper + 2.8125n + 1n
+  let t2 = wr[j] + 2*tper
+  if t2 gt 60.25n
+    let t2 = 60.25n
+  end
+  if (j % 2) eq 0
+    meas tran glx max v(trka) from=$&t1 to=$&t2
+  else
+    meas tran glx max v(trkb) from=$&t1 to=$&t2
+  end
+  let gl[j] = glx
+  let j = j + 1
+end
+let trk_low_max_v = vecmax(gl)
+print trk_pulses_bad trk_low_max_v
 
 * per window (j = 0, 1, 2 for A and B): clock edges at the pins, phases, sampling instants
 let tsa = vector(3)
@@ -249,67 +316,19 @@ let dab[2] = tsb[2] - tsa[2] - tper
 let g_skew_ps = vecmax(abs(dab))*1e12
 let g_skew_ab_ps = (dab[0] + dab[2])/2*1e12
 
-* TRK pulses: rises through VDD/2, counted inside each window and while CLK is low
-let n = length(time)
-let tt = time[1,n-1]
-let ha = v(trka) gt vh
-let hb = v(trkb) gt vh
-let ra = ha[1,n-1] & (ha[0,n-2] eq 0)
-let rb = hb[1,n-1] & (hb[0,n-2] eq 0)
-let ca = v(clka)
-let cb = v(clkb)
-let la = ca[1,n-1] lt vh
-let lb = cb[1,n-1] lt vh
-let low_pulses = (mean(ra & la) + mean(rb & lb))*(n-1)
-let bad_windows = 0
-let j = 0
-while j < 6
-  let inw = (tt ge clkr[j]) & (tt lt clkf[j])
-  if (j % 2) eq 0
-    let cnt = mean(ra & inw)*(n-1)
-  else
-    let cnt = mean(rb & inw)*(n-1)
-  end
-  let bad_windows = bad_windows + (abs(cnt - 1) gt 0.5)
-  let j = j + 1
-end
-let trk_pulses_bad = bad_windows + low_pulses
-* TRK glitches under VDD/2 while CLK is low: the power-up and first stop, and from 1 ns after each
-* window's TRK fall to that channel's next window (or the end)
-let gl = vector(8)
-meas tran gla1 max v(trka) from=2.5n to=10.55n
-meas tran glb1 max v(trkb) from=2.5n to=16.75n
-let gl[6] = gla1
-let gl[7] = glb1
-let j = 0
-while j < 6
-  let t2 = clkr[j] + 2*tper
-  if t2 gt 60.25n
-    let t2 = 60.25n
-  end
-  if (j % 2) eq 0
-    let t1 = tsa[j/2] + 1n
-    meas tran glx max v(trka) from=$&t1 to=$&t2
-  else
-    let t1 = tsb[(j-1)/2] + 1n
-    meas tran glx max v(trkb) from=$&t1 to=$&t2
-  end
-  let gl[j] = glx
-  let j = j + 1
-end
-let trk_low_max_v = vecmax(gl)
-
 * the supplies with CLK low and MCLK running
-let idl = vector(4)
-meas tran ia1 avg i(vdda) from=4n to=10.25n
-meas tran ia2 avg i(vdda) from=54n to=60.25n
-meas tran ib1 avg i(vddb) from=4n to=10.25n
-meas tran ib2 avg i(vddb) from=54n to=60.25n
-let idl[0] = -ia1
-let idl[1] = -ia2
-let idl[2] = -ib1
-let idl[3] = -ib2
-let idle_ua = vecmax(idl)*1e6
+meas tran ia avg i(vdda) from=54n to=60.25n
+meas tran ib avg i(vddb) from=54n to=60.25n
+let idle_ua = -((ia lt ib)*ia + (ia ge ib)*ib)*1e6
+
+* the boost capacitor's top plate at the sampling edge (windows A2 and B2): how far it falls below
+* VDD within 0.5 ns after MCLK's fall (MCT brings it from IN + VDD to VDD; MG still on as TRKB pulls
+* G down would pull it lower)
+meas tran tpamin min v(toppa) from=38.0625n to=38.5625n
+meas tran tpbmin min v(toppb) from=44.3125n to=44.8125n
+let dipa = vsup - tpamin
+let dipb = vsup - tpbmin
+let top_dip_mv = ((dipa gt dipb)*dipa + (dipa le dipb)*dipb)*1e3
 
 * edges in window A2
 meas tran trk_tr trig v(trka) val=$&v1 rise=1 td=35.3n targ v(trka) val=$&v9 rise=1 td=35.3n
@@ -337,7 +356,7 @@ let trkb_tr_ps = trkb_tr*1e12
 let trkb_tf_ps = trkb_tf*1e12
 print g_skew_ps g_skew_ab_ps gpm_ps t_d_ns
 print d_on_ns pon_lead_ns t_gon_fall_ns gon_after_pon_ps gon_before_pon_ps thr_gap_rise_ps thr_gap_fall_ps
-print trk_pulses_bad trk_low_max_v trk_in_gon trk_after_gon_ps trkb_skew_ps trkb_lag_ps trk_width_ns
-print idle_ua trk_tr_ps trk_tf_ps trkb_tr_ps trkb_tf_ps
+print trk_in_gon trk_after_gon_ps trkb_skew_ps trkb_lag_ps trk_width_ns
+print idle_ua top_dip_mv trk_tr_ps trk_tf_ps trkb_tr_ps trkb_tf_ps
 .endc
 .end
