@@ -11,7 +11,7 @@ T {One TRK pulse a window, from MCLK's fall: EN = NOT ENB, ENB = NAND3(GON, QB, 
 T {Q (done): NAND latch, set by SS = NAND(GON, MB) (GON high and MCLK low: after the sampling edge), reset while CLK is low (QB = NAND(CLK, Q) forced high); the next MCLK high phase, which starts while GON is still high, finds EN low} -400 -332 0 0 0.25 0.25 {}
 T {Power-up with CLK low comes up reset (QB = 1, Q = 0); TRK is low whenever CLK is low (CLK in ENB), whatever MCLK does} -400 -310 0 0 0.25 0.25 {}
 T {Sampling path (DR23): MCLK's fall -> MPT1 (TB rises) -> MN16 (TBB falls) -> MP17 (TRKB rises) -> the switch's MPD2, MPD1 -> G. Estimate (schematic, slow_cold, each device moved by the kit's 1-sigma L, 2 nm at any W, and delvto): MPT1 0.44, MP17 0.43, MN16 0.22 ps, every other device < 0.08 ps: 0.66 ps a channel, 0.93 ps for the channels' difference} -400 -288 0 0 0.25 0.25 {}
-T {Mismatch run (signoff sim signoff/phasegen_ti.toml blk_phasegen_ti --corner slow_cold --samples 20, extracted, seeds 1 to 20): sigma of the difference 1.71 ps; with mismatch in phasegen_ti alone 1.20 ps, in the switches alone 1.01 ps (MPD1 and MPD2 alone 0.80 ps). The 0.45 ps target is not met (design notes PT3)} -400 -266 0 0 0.25 0.25 {}
+T {Mismatch run (signoff sim signoff/phasegen_ti.toml blk_phasegen_ti --corner slow_cold --samples 20, extracted, seeds 1 to 20): sigma of the difference (B - A) 1.43 ps, g_skew 0.10 to 3.00 ps. On the same sampling path before the last two sizes (other draws): 1.71 ps; with mismatch in phasegen_ti alone 1.20 ps, in the switches alone 1.01 ps (MPD1 and MPD2 alone 0.80 ps). The 0.45 ps target is not met (design notes PT3)} -400 -266 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=CLK}

@@ -91,6 +91,94 @@ C`), as each entry says.
   loads). On the drawn macro, `make crossings` at commit 5efc71c gives gon_after_clk 0.456 ns at
   ff_cold (blk_phasegen, extracted).
 
+## phasegen_ti (the pair's phase generator)
+
+Figures from blk_phasegen_ti (two phase generators from one MCLK, each driving a drawn switch pair
+with th_core's input side): on the schematic through a scratch configuration naming the xschem
+netlist, or on the extracted cell (`signoff sim signoff/phasegen_ti.toml blk_phasegen_ti --corner
+C`), as each entry says; "sensitivity runs" are scratch runs of that bench at slow_cold with no
+mismatch, one device of channel A moved by the kit's 1-sigma L (2 nm) or delvto; "Monte Carlo"
+runs are scratch runs of the same deck with the kit's mismatch switched off (mm_ok=0) outside the
+devices named, seeds 1 to N. Scratch runs are not in the repository.
+
+### PT1. The first windows after the bench's power-up sampled early
+- Seen: with every supply ramped in 2 ns, channel A's first sampling instant came 0.46 ps before
+  the later ones (4.5 ps with the first window 8.5 ns after the ramp): g_skew_ps 0.465 with no
+  mismatch, typical, schematic.
+- Cause: the switches' BOT rises with TOP through the boost capacitor as VDD ramps, and MCB (0.5/0.5
+  um, weak on purpose) lets it down with about 3 ns; for tens of ns the capacitor holds less than
+  VDD and G starts lower (TOP 1.1967 V 14 ns after the ramp, 1.1992 V in steady state).
+- Fix: only the two phase generators' supplies ramp (their power-up is what the bench tests); the
+  switches and the th_core fixtures start from the operating point with BOT, G and X at VSS, as
+  after a long stop (.ic); A0 and B0 are warm-up windows, out of the skew.
+- After: g_skew_ps 0.005 with no mismatch (typical, schematic and extracted); windows A1 to B2
+  within 0.01 ps of each other.
+
+### PT2. TRK fell only 14 ps before TRKB rose
+- Seen: trkb_skew_ps 14.3, typical, schematic, the first sizes (phasegen: 49 ps); the switch
+  expects MPU to turn MG off before MPD2 pulls G down.
+- Cause: TRK's driver I15 hung on TB, the sampling path's own node, with a 6 um NMOS: one stage
+  fewer than TRKB, but a slow one.
+- Fix: TRK from its own retiming NAND (TK = NAND(MCLK, EN)) and I15's NMOS at 32.5 um; TB drives
+  I16 alone.
+- After: 35.9 ps at typical, 46.2 at slow_cold, 32.2 at fast_hot, 28.6 to 50.2 ps at the
+  crossings (extracted); TOP stays within 36 mV of VDD at the sampling edge.
+
+### PT3. The sampling path's mismatch: the 0.45 ps difference is out of reach
+- Seen: sigma of channel B's sampling instant minus A's at slow_cold, first sizes, schematic
+  (Monte Carlo, 16 seeds): 1.24 ps with mismatch in phasegen_ti alone, 1.01 ps in the switches alone,
+  0.89 ps in the switches' MPD1 and MPD2 alone. The budget of the architecture, section 12, is
+  0.45 ps for the whole path (design review DR23).
+- Cause: the kit's mismatch model moves every device's L by a 2 nm sigma whatever its area
+  (sg13g2_moslv_mismatch.lib, dl_mm), and one device with m fingers has one draw. In an NMOS at L
+  0.13 um the reverse short-channel Vt cancels it (MN16: 0.05 ps); in a PMOS at L 0.13 to 0.18 it
+  is about 1 % of the stage's drive whatever its width. The path has two PMOS edges, MCLK's fall
+  at the retiming gate (MPT1) and TRKB's rise (MP17), each 0.40 to 0.50 ps for 1 sigma of L at
+  every size tried (sensitivity runs): MP17 is self-loaded (at 64/0.15 um, 5 % more W moved it 0.04
+  ps), and from L 0.13 to 0.25 with twice the area the three path devices went from 1.09 to 0.81
+  ps of difference. A one-stage path (TRKB straight from a NAND) would put TRK's fall after TRKB's
+  rise (PT2), and a pass gate from MCLK to TRK is not static CMOS.
+- Fix (as far as it goes): PMOS stages at L 0.18 and 2.5 um fingers, the NMOS stage wide, TB
+  relieved of I15 (PT2). Estimate (sensitivity runs, schematic): MPT1 0.44, MP17 0.43, MN16 0.22 ps,
+  every other device under 0.08 ps: 0.66 ps a channel, 0.93 ps for the difference.
+- After: extracted, slow_cold, 20 seeds (`signoff sim signoff/phasegen_ti.toml blk_phasegen_ti
+  --corner slow_cold --samples 20 -j 2`): sigma of the difference 1.43 ps, g_skew_ps 0.10 to 3.00
+  (5 of 20 over 1.5). The same sampling path before PT6's two sizes (other devices numbered
+  otherwise, so other draws): 1.71 ps; Monte Carlo on that extraction, 20 seeds: phasegen_ti alone
+  1.20 ps, the switches alone 1.01 ps (MPD1 and MPD2 alone 0.80 ps), th_core's fixtures and the
+  capacitors under 0.01 ps. `signoff run signoff/phasegen_ti.toml`: the row phasegen_ti_skew fails
+  (7 of 15 seeds over 1.5 ps, worst 2.995 ps at slow_cold). Open: the switch's MPD1 and MPD2 alone
+  exceed the budget (bootswitch is not changed here), and each PMOS stage of this path keeps about
+  0.4 ps a channel under the kit's L mismatch.
+
+### PT4. TRKB fell 324 ps after TRK rose, with the large TRKB driver
+- Seen: trkb_lag_ps 324 at slow_cold (schematic) with MP17 96/0.25 um, MP16 8 um and an 8 um
+  NMOS stack in TB's NAND: MPD2 holds G low for that long while MPC and MG lift it.
+- Cause: MP17's 24 um2 of gate on TBB, lifted by an 8 um MP16 after a slow TB fall.
+- Fix: MP17 65/0.18 um, MP16 and MN17 15 um, the NAND's stack 15 um a device, EN's driver 7.5/5 um.
+- After: 57 ps at typical, 89 ps at slow_cold, 39 to 89 ps at the crossings (extracted; phasegen
+  83 ps at slow_cold).
+
+### PT5. Magic's generator drew one device's cell over another's
+- Seen: layout/phasegen_ti.tcl, Magic DRC 343 (bent gates, poly and diffusion spacing) around the
+  PON path: MN4 (2 fingers of 1.5 um) drawn as MN17's 6 fingers of 2.5 um, MP5 as MP16, MN5 as MNK1.
+- Cause: Magic's toolkit names a generated cell by a 30-bit hash of its parameters' values in which
+  the first values (w, nf) fold away; two different devices got one name, and the later one
+  redrew the cell that both placed.
+- Fix: layout/gates.tcl's rows_draw: with DEVTAG set (phasegen_ti), each device's name joins its
+  parameters (a cell of its own); after drawing, every device's cell is checked against its w, l
+  and nf (an error otherwise). phasegen sets no DEVTAG: its GDS is unchanged.
+- After: Magic DRC 0; the kit's deck, lvs and pex pass (signoff/phasegen_ti.toml).
+
+### PT6. GON fell only 0.43 ns after CLK at the fast, cold crossing
+- Seen: t_gon_fall_ns 0.4305 at ff_cold (make crossings' blk_phasegen_ti, extracted), 31 ps over
+  design review DR15's 0.4 ns.
+- Cause: the stretch NOR's series pull-up (8 um) lifted SB soon after the delay line's CKL fell.
+- Fix: that pull-up at 4 um (MPS1, MPS2); MN2 at L 0.25 um, since the slower SB cut thr_gap_fall
+  to 15 ps at ff_cold and PON's fall must stay after GON's.
+- After: 0.470 ns at ff_cold, 0.537 at fast_hot, 0.653 at typical, 0.920 at slow_cold; thr_gap_fall
+  18.9 ps at ff_cold, 37.7 at typical (extracted).
+
 ## bootswitch
 
 ### B1. Bottom plate of the boost capacitor pulled below VSS
