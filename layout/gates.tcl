@@ -24,6 +24,7 @@
 #               COL (default: the strip of that net on its P device nearest the centre, on the
 #               right)
 #   GAP         diffusion to diffusion between columns; PAD(COL) more room after COL
+#   DEVTAG      (optional) each device its own generator cell (see rows_draw)
 # and calls, in this order:
 #   rows_place                      the columns' centres and strips; sets xLast (the right edge of
 #                                   the last diffusion); the script then sets xW (the cell's width)

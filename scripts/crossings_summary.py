@@ -35,6 +35,18 @@ FIGURES = {
         ("thr_gap_fall_ps", "> 0 (SPD1, SPD2 apart)", lambda v: v > 0),
         ("t_gon_fall_ns", ">= 0.4 (DR15)", lambda v: v >= 0.4),
     ],
+    "blk_phasegen_ti": [
+        ("g_skew_ps", "<= 1.5 (row phasegen_ti_skew; no mismatch here)", lambda v: v <= 1.5),
+        ("d_on_ns", "-", None),
+        ("pon_lead_ns", ">= 1.6 (DR22)", lambda v: v >= 1.6),
+        ("t_gon_fall_ns", ">= 0.4 (DR15)", lambda v: v >= 0.4),
+        ("thr_gap_rise_ps", "> 0 (SPD1, SPD2 apart)", lambda v: v > 0),
+        ("thr_gap_fall_ps", "> 0 (SPD1, SPD2 apart)", lambda v: v > 0),
+        ("trk_pulses_bad", "= 0 (one TRK pulse a window, DR25)", lambda v: v == 0),
+        ("trk_in_gon", "= 1 (TRK inside GON)", lambda v: v == 1),
+        ("trkb_skew_ps", "> 0 (TRK falls before TRKB rises)", lambda v: v > 0),
+        ("top_dip_mv", "< 100 (the switch's TOP dip)", lambda v: v < 100),
+    ],
     "blk_bootswitch": [
         ("sfdr_db", "-", None),
         ("hd3_dbc", "-", None),
