@@ -152,6 +152,7 @@ build/lvs/$(1).spice: spice/$(1).spice $(2:%=build/xschem/%.spice)
 	@! grep -v '^\*' $$@ | grep -q -i -E 'cparasitic|ddnwpsub' || (echo "$$@ still holds an estimate or a diode"; rm -f $$@; exit 1)
 endef
 $(eval $(call MACRO,anaswitch_hold,$(MACRO_LEAVES)))
+$(eval $(call MACRO,anaswitch_hold_ti,$(PAIR_LEAVES)))
 
 extract: build/extracted_own/wells.spice
 build/extracted_own/wells.spice: build/layout/th_core.gds build/layout/bootswitch.gds scripts/well_area.py
@@ -164,7 +165,7 @@ build/extracted_own/wells.spice: build/layout/th_core.gds build/layout/bootswitc
 	mv $@.tmp $@
 
 # The layout plots of the datasheet (committed; scripts/plot_layout.py made them).
-layout-png: $(LAYOUTS:%=docs/%_layout.png) docs/anaswitch_hold_layout.png
+layout-png: $(LAYOUTS:%=docs/%_layout.png) docs/anaswitch_hold_layout.png docs/anaswitch_hold_ti_layout.png
 
 docs/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1000
@@ -188,6 +189,8 @@ sim: netlist layout extract
 # (spice/anaswitch_hold.spice) in place of the drawn macro's extracted top: the bench runs in a copy
 # of the project, build/schematic_view/, whose benches/dut.inc names the hand-written top.
 #   make schematic-view BENCH=settle CORNER=typical
+# (the pair's benches: make schematic-view SV_CONFIG=signoff/anaswitch_hold_ti.toml BENCH=pair_settle ...)
+SV_CONFIG ?= $(CONFIG)
 schematic-view: netlist layout extract
 	rm -rf build/schematic_view
 	mkdir -p build/schematic_view/build
@@ -196,22 +199,25 @@ schematic-view: netlist layout extract
 	sed -i 's|^\.include \$$ROOT/build/extracted_own/anaswitch_hold_top\.spice$$|.include $$ROOT/spice/anaswitch_hold.spice|' \
 	  build/schematic_view/benches/dut.inc
 	grep -q '^\.include \$$ROOT/spice/anaswitch_hold\.spice$$' build/schematic_view/benches/dut.inc
-	cd build/schematic_view && signoff sim signoff/anaswitch_hold.toml $(BENCH) --corner $(CORNER) --schematic
+	sed -i 's|^\.include \$$ROOT/build/extracted_own/anaswitch_hold_ti_top\.spice$$|.include $$ROOT/spice/anaswitch_hold_ti.spice|' \
+	  build/schematic_view/benches/pair.inc
+	grep -q '^\.include \$$ROOT/spice/anaswitch_hold_ti\.spice$$' build/schematic_view/benches/pair.inc
+	cd build/schematic_view && signoff sim $(SV_CONFIG) $(BENCH) --corner $(CORNER) --schematic
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # What .ci/run calls (signoff builds nothing: the GDS and the own extraction are made first).
 # Two kinds of configuration, told apart by a `kind = "analog"` line of their own: the drawn
-# blocks' own ones (bias, bootswitch, macro, phasegen, th_core: a few block runs each) and the
-# others, of kind models (signoff/anaswitch_hold.toml, whose locked limits file sets its kind).
-# signoff runs a configuration's rows first, all cores busy, then its faults, which leave most
-# cores idle. So the models configurations run in the background one after another's rows: each
-# starts once the one before has made its faults folder (build/signoff/NAME/faults) or has ended,
-# and the analog ones, one after another, once the last models configuration has got that far.
-# With one models configuration this is the order of the CI runs in the README. Each
-# configuration writes its own build/signoff/NAME/ and its output to build/check/NAME.log, printed
-# in turn at the end with its wall time. Any configuration that fails fails the check.
+# blocks' own ones (bias, bootswitch, macro, macro_ti, phasegen, phasegen_ti, th_core: a few block
+# runs each) and the others, of kind models (signoff/anaswitch_hold.toml, whose locked limits file
+# sets its kind, and the pair's signoff/anaswitch_hold_ti.toml). signoff runs a configuration's
+# rows first, all cores busy, then its faults, which leave most cores idle. So the first models
+# configuration (by name: the channel's) runs alone until it has made its faults folder
+# (build/signoff/NAME/faults) or has ended; then the other models configurations start, and beside
+# them the analog ones, one after another. Each configuration writes its own build/signoff/NAME/
+# and its output to build/check/NAME.log, printed in turn at the end with its wall time. Any
+# configuration that fails fails the check.
 check: netlist layout extract test model-test
 	@mkdir -p build/check; rm -f build/check/*.log; rc=0; pids=; \
 	run() { n=$$(basename $$1 .toml); t0=$$(date +%s); r=0; \
@@ -220,11 +226,11 @@ check: netlist layout extract test model-test
 	models=$$(grep -L '^kind = "analog"' signoff/*.toml | grep -v '\.limits\.toml$$'); \
 	analog=$$(grep -l '^kind = "analog"' signoff/*.toml); \
 	test -n "$$models" || { echo "no models configuration in signoff/"; exit 1; }; \
-	for c in $$models; do \
-	  n=$$(basename $$c .toml); rm -rf build/signoff/$$n; \
-	  run $$c & p=$$!; pids="$$pids $$p"; \
-	  while kill -0 $$p 2>/dev/null && [ ! -d build/signoff/$$n/faults ]; do sleep 5; done; \
-	done; \
+	first=$$(echo $$models | cut -d' ' -f1); rest=$$(echo $$models | cut -s -d' ' -f2-); \
+	for c in $$models; do rm -rf build/signoff/$$(basename $$c .toml); done; \
+	run $$first & p=$$!; pids="$$p"; \
+	while kill -0 $$p 2>/dev/null && [ ! -d build/signoff/$$(basename $$first .toml)/faults ]; do sleep 5; done; \
+	for c in $$rest; do run $$c & pids="$$pids $$!"; done; \
 	for c in $$analog; do run $$c || rc=1; done; \
 	for p in $$pids; do wait $$p || rc=1; done; \
 	for c in signoff/*.toml; do \

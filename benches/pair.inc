@@ -12,9 +12,12 @@
 *   bias    the deck's IREF sink (50 uA) with 1 Mohm beside it
 *   held    each channel's held differential output, V(OUTPX)-V(OUTNX), read 5.0 ns after its
 *           window clock's rising 50 % point
-* The level above the leaves is the hand-written pair (spice/anaswitch_hold_ti.spice, its wiring
-* estimated) until the pair is drawn; the leaves are the cells that signoff supplies.
-.include $ROOT/spice/anaswitch_hold_ti.spice
+* The level above the leaves is the drawn pair's top cell, extracted with the leaves as instances
+* (`make extract`: layout/extract_top.tcl, scripts/top_netlist.py): its straps' capacitance and
+* coupling, and the kit's n-well diode on each channel's WP, WN and both switches' TOP sized from
+* the drawn wells; the leaves are the cells that signoff supplies. (The hand-written pair,
+* spice/anaswitch_hold_ti.spice with its wiring estimated, is the schematic view's top.)
+.include $ROOT/build/extracted_own/anaswitch_hold_ti_top.spice
 .param tm=6.25n tr=125p pwm={tm/2-tr} pww={tm-tr} dla=0.30n dlb=0.25n
 + cm=0.15 amp=0.125 cal=0.2165 tread=5n
 rmclk mclks MCLK 50

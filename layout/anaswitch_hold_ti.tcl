@@ -20,7 +20,7 @@
 #                     down the centre line on Metal4 to the inner switches' IN height, then both ways
 #                     on Metal3; the inner switches', phasegen_ti's and the lanes' inner supplies
 #                     onto the VSS and VDD lines there
-#   INP               from its pin at the top edge (Metal3, x = 0) along a Metal3 strap over the
+#   INP               from its pin at the top edge (Metal3) along a Metal3 strap over the
 #                     cores to both outer edges, down on Metal4 beside the outer switches to their
 #                     IN pins: mirror-image straps
 #   bias (xbias)      centred at the bottom, under MCLK's riser and the centre VSS and VDD lines
@@ -31,7 +31,7 @@
 #   rings             as the channel's macro: a p-tap ring (VSS) on the edge, Metal5 rings VSS and
 #                     VDD; the outer supplies strapped out to them
 #   ports             MCLK (Metal4, bottom centre), CLKA (Metal3, left edge), CLKB (Metal3, right
-#                     edge), INP (Metal3) and INN (Metal4) at the top centre, IREF (Metal4, bottom),
+#                     edge), INN (Metal4, x = 0) and INP (Metal3, x = 0.75) at the top centre, IREF (Metal4, bottom),
 #                     OUTPA, OUTNA over A and OUTPB, OUTNB over B (Metal4, top edge), VSS (the Metal5
 #                     ring), VDD (a Metal4 tab at the bottom); the inner nets that benches probe are
 #                     labelled: VBP and, for each channel X, VGP_X VGN_X WP_X WN_X PON_X GON_X
@@ -128,8 +128,12 @@ foreach s {-1 1} {
 # ---- INP: the top centre to both outer switches --------------------------------------------------
 set yIP [expr {$chA(yCT) + 0.7}]
 hw m3 -$xIP $xIP $yIP 0.4
-vw m3 0 $yIP $yE 0.3
-port INP m3 0 [expr {$yE-0.1}]
+# the pin's stub parts the strap at x = 0 (under INN's Metal4) and steps 0.75 um aside, so that
+# the two pins do not lie one over the other at the edge
+vw m3 0 $yIP [expr {$yIP+1.0}] 0.3
+hw m3 0 0.75 [expr {$yIP+1.0}] 0.3
+vw m3 0.75 [expr {$yIP+1.0}] $yE 0.3
+port INP m3 0.75 [expr {$yE-0.1}]
 foreach s {-1 1} {
     set xo [expr {$s*$xIP}]
     via 3 $xo $yIP
