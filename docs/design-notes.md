@@ -500,6 +500,44 @@ signoff/macro.toml`, as each entry says.
   own extractions, which benches/dut.inc includes) at every corner and stands in for the row.
 - After: signoff/macro.toml ends SIGNOFF OPEN, with those two items open.
 
+## The interleaved pair's layout (layout/anaswitch_hold_ti.tcl, layout/channel.tcl)
+
+Runs of this session on scratch copies of the project (Magic, then `signoff run
+signoff/macro_ti.toml --only lvs,drc` or whole), with phasegen_ti as drawn on its helper branch.
+
+### A4. PON and GON shorted in both channels of the pair
+- Seen: lvs of the first drawn pair: "unmatched nets of the layout: pon_a ..., pon_b ..." with
+  GON's devices on PON's net, in both channels; drc clean.
+- Cause: the channel's placement (then still the macro's own code) draws PON and GON on one
+  Metal3 lane, PON's part from the phase generator's pin to th_core's pin at x -4.41 and GON's to
+  x 4.41. phasegen's PON pin lies left of -4.41 and its GON pin right of 4.41, so the parts never
+  meet; phasegen_ti (108.8 um wide against 66.4) has both pins left of -4.41 (x -34.9 and -21.9
+  in the channel's frame), so the two parts overlapped.
+- Fix: layout/channel.tcl gives GON a lane of its own, 1 um higher, wherever the two parts would
+  come closer than 0.8 um, and moves every lane above it up; the channel's macro keeps one lane
+  (its GDS compares equal to 5130ce9's in KLayout's LayoutDiff).
+- After: lvs of the pair passes; the pair is 1 um taller (338.16 x 137.14 um).
+
+### A5. The pair's INP and INN had no LEF pin
+- Seen: `signoff run signoff/macro_ti.toml`: lef "the port INP has no PIN; the port INN has no
+  PIN"; lvs and drc passed.
+- Cause: both pins' labels sat on the same point of the top edge (INN on Metal4 at x = 0 over
+  INP's Metal3 stub), and Magic's port numbering (findlabel, then port make) did not take them as
+  two ports.
+- Fix: INP's stub leaves the strap's middle (x = 0, where the strap parts to both outer switches)
+  and steps 0.75 um aside on Metal3 before it reaches the edge; its label sits there.
+- After: lef passes (3 of 3 items).
+
+### A6. The bias's VBP pin lies under phasegen_ti
+- Seen: the first pair script stopped with its own check: the bias's VBP pin (x -42) is not in
+  the gap between channel A's phase generator and the centre line.
+- Cause: the script took VBP up on Metal4 from the bias's pin beside the phase generators, as the
+  channel's macro does; phasegen_ti reaches to x -30.
+- Fix: VBP runs on Metal2 along the bias's top edge to the centre line (under MCLK's riser), up to
+  a Metal3 strap that parts there to two Metal4 risers at x -+10 in the gap between the phase
+  generators, and on to both cores' VBP lanes: mirror images from the centre on.
+- After: drc and lvs pass.
+
 ## The row benches
 
 ### R1. Differential node in a measure
