@@ -113,35 +113,8 @@ foreach s {-1 1} {
 hw m3 [expr {$xPgL+0.3}] -$xE [y $Pg(CLK)] 0.3
 port CLK m3 [expr {-$xE+0.1}] [y $Pg(CLK)]
 lappend keep [list y [y $Pg(CLK)]]
-# bias's VDD pins (Metal4 at its top edge over both tap columns) onto a Metal3 strap to the ring
-set yBv [expr {$yBiT + 0.8}]
-set xl [x [lab bias VDD]]                        ;# the left column; the right one is its mirror
-load anaswitch_hold
-foreach s {-1 1} xb [list [expr {$xBi + $xl}] [expr {$xBi + [lindex $bbB 0] + [lindex $bbB 2] - $xl}]] {
-    vw m4 $xb [expr {$yBiT-0.3}] $yBv 0.4
-    via 3 $xb $yBv
-    toring $xb $yBv [expr {$s*($xE-$rD)}]
-}
-lappend keep [list y $yBv]
-# bias's VSS: its ring onto the macro's p-tap ring by Metal1 straps down its bottom
-foreach xl {20 50 80} {
-    set xb [expr {$xBi + $xl}]
-    vw m1 $xb 0.2 [expr {$yBias+0.2}] 0.4
-}
-# IREF: bias's pin down to the bottom edge
-set xi [expr {$xBi + [x [lab bias IREF]]}]
-load anaswitch_hold
-vw m4 $xi [expr {$yBias+0.3}] 0 0.4
-port IREF m4 $xi 0.1
-lappend keep [list x $xi]
-# VDD: a Metal4 tab from the VDD ring's bottom side to the bottom edge
-set xvd [expr {$xE - 12.0}]
-via 4 $xvd $rD
-vw m4 $xvd 0 $rD 0.4
-port VDD m4 $xvd 0.1
-lappend keep [list x $xvd]
-port VSS m5 [expr {-$xE+12.0}] 0.2
-vssties
+# bias's supplies, IREF, and the VDD and VSS pins (layout/channel.tcl)
+bias_and_pins $xBi $yBias
 
 puts "anaswitch_hold: [format %.2f [expr {2*$xE}]] x [format %.2f $yE] um, th_core at y [format %.2f $yC]"
 macro_finish anaswitch_hold {VDD VSS CLK INP INN IREF OUTP OUTN}

@@ -209,29 +209,8 @@ foreach s {-1 1} {
 }
 port VBP m3 [expr {([XA $chA(xVBP)]-$xVr)/2.0}] $chA(yVB)
 
-# ---- bias's supplies, IREF, VDD and VSS pins ------------------------------------------------------
-set xl [x [lab bias VDD]]                        ;# the left column; the right one is its mirror
-foreach s {-1 1} xb [list [expr {$xBi + $xl}] [expr {$xBi + [lindex $bbB 0] + [lindex $bbB 2] - $xl}]] {
-    vw m4 $xb [expr {$yBiT-0.3}] $yBv 0.4
-    via 3 $xb $yBv
-    toring $xb $yBv [expr {$s*($xE-$rD)}]
-}
-lappend keep [list y $yBv]
-foreach xl {20 50 80} {
-    set xb [expr {$xBi + $xl}]
-    vw m1 $xb 0.2 [expr {$yBias+0.2}] 0.4
-}
-set xi [expr {$xBi + [x [lab bias IREF]]}]
-vw m4 $xi [expr {$yBias+0.3}] 0 0.4
-port IREF m4 $xi 0.1
-lappend keep [list x $xi]
-set xvd [expr {$xE - 12.0}]
-via 4 $xvd $rD
-vw m4 $xvd 0 $rD 0.4
-port VDD m4 $xvd 0.1
-lappend keep [list x $xvd]
-port VSS m5 [expr {-$xE+12.0}] 0.2
-vssties
+# ---- bias's supplies, IREF, VDD and VSS pins (layout/channel.tcl) --------------------------------
+bias_and_pins $xBi $yBias
 
 puts "anaswitch_hold_ti: [format %.2f [expr {2*$xE}]] x [format %.2f $yE] um, cores at x -+[format %.2f $D], y [format %.2f $yC]"
 macro_finish anaswitch_hold_ti {VDD VSS MCLK CLKA CLKB INP INN IREF OUTPA OUTNA OUTPB OUTNB}

@@ -254,6 +254,40 @@ proc toring {x1 y x2 {w 0.4}} {
     hw m3 $x1 $x2 $y $w
     stack 3 5 $x2 $y
 }
+# the bias (placed with its own x = 0 at xBi, its bottom at yBias) strapped into the macro, and the
+# macro's bottom pins: the bias's VDD pins (Metal4 at its top edge over both tap columns) onto a
+# Metal3 strap to the VDD ring at y = its top + 0.8, its VSS ring onto the macro's p-tap ring by
+# Metal1 straps down its bottom, IREF from its pin down to the bottom edge (Metal4), VDD a Metal4
+# tab from the VDD ring's bottom side to the bottom edge, VSS labelled on the Metal5 ring; then the
+# VSS ring's ties (vssties), clear of every strap in keep
+proc bias_and_pins {xBi yBias} {
+    global bbcache xE rD keep
+    set bbB $bbcache(bias)
+    set yBiT [expr {$yBias + [lindex $bbB 3]}]
+    set yBv [expr {$yBiT + 0.8}]
+    set xl [x [lab bias VDD]]                    ;# the left column; the right one is its mirror
+    foreach s {-1 1} xb [list [expr {$xBi + $xl}] [expr {$xBi + [lindex $bbB 0] + [lindex $bbB 2] - $xl}]] {
+        vw m4 $xb [expr {$yBiT-0.3}] $yBv 0.4
+        via 3 $xb $yBv
+        toring $xb $yBv [expr {$s*($xE-$rD)}]
+    }
+    lappend keep [list y $yBv]
+    foreach xl {20 50 80} {
+        set xb [expr {$xBi + $xl}]
+        vw m1 $xb 0.2 [expr {$yBias+0.2}] 0.4
+    }
+    set xi [expr {$xBi + [x [lab bias IREF]]}]
+    vw m4 $xi [expr {$yBias+0.3}] 0 0.4
+    port IREF m4 $xi 0.1
+    lappend keep [list x $xi]
+    set xvd [expr {$xE - 12.0}]
+    via 4 $xvd $rD
+    vw m4 $xvd 0 $rD 0.4
+    port VDD m4 $xvd 0.1
+    lappend keep [list x $xvd]
+    port VSS m5 [expr {-$xE+12.0}] 0.2
+    vssties
+}
 # the end of a macro script: its ports numbered in the hand-written top's order (VDD power, VSS
 # ground), Magic's DRC of the top cell's own shapes in the log (the kit's device cells, checked
 # alone, report implant findings that their parents' layers close; the leaves' scripts count theirs

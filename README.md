@@ -16,6 +16,11 @@ gates CLK for the ADC's bursts. The datasheet is [docs/datasheet.md](docs/datash
 the macro's LEF, timing and the ADC's aperture budget, every row by view, the model at each
 corner and the error budget.
 
+Two channels also come as a time-interleaved pair, anaswitch_hold_ti (338.2 x 137.1 um, GDS and
+LEF from `make layout`): 160 MS/s from one input, each channel sampling on the falling edge of one
+shared master clock MCLK through mirror-image paths, each powered only in its own window clock's
+high time. Its section below gives its block diagram, floorplan, timing and results.
+
 ## Block diagram
 
 ```
@@ -339,27 +344,35 @@ TRK and TRKB drivers on the top edge. All images are made by `make layout-png`
 
 ## Layout of the repository
 
-    xschem/      leaf cells (schematics, the reason for each size beside each device)
-    layout/      th_core.tcl, bias.tcl, bootswitch.tcl, phasegen.tcl (Magic, the kit's generators; draw.tcl
-                 their shared procedures), anaswitch_hold.tcl (the macro), extract.tcl (the leaves' own
-                 extraction), extract_top.tcl (the macro's top cell, leaves as instances)
-    spice/       the hand-written top level (the macro's lvs schematic; the schematic view's top)
+    xschem/      leaf cells (schematics, the reason for each size beside each device): th_core, bias,
+                 bootswitch, phasegen, phasegen_ti
+    layout/      th_core.tcl, bias.tcl, bootswitch.tcl, phasegen.tcl, phasegen_ti.tcl (Magic, the kit's
+                 generators; draw.tcl their shared procedures, gates.tcl the rows and columns of gates
+                 that both phase generators draw with), channel.tcl (one channel's placement and straps,
+                 and the rings and ending that both macros share), anaswitch_hold.tcl (the channel's
+                 macro), anaswitch_hold_ti.tcl (the interleaved pair), extract.tcl (the leaves' own
+                 extraction), extract_top.tcl (a macro's top cell, leaves as instances)
+    spice/       the hand-written tops (anaswitch_hold.spice, anaswitch_hold_ti.spice: the macros' lvs
+                 schematics and the schematic view's tops)
     model/       anaswitch_hold.sv (the real-number model), bench.py and fit.py (the model bench: block
                  runs, fit, the model beside the transistors), decks/ (the block runs), params/typical.txt
                  (generated: make model-params)
     rtl/         thctl.sv, the burst sequencer
     flow/        run.sh (OpenROAD-flow-scripts on thctl), its config, SDC and per-corner STA script
-    benches/     the six row benches (dut.inc holds the common conditions), blocks/ (block benches),
+    benches/     the channel's six row benches (dut.inc holds the common conditions), the pair's four
+                 (pair_sfdr, pair_settle, pair_function, pair_power; pair.inc), blocks/ (block benches),
                  logic/ (thctl's self-checking Icarus bench and reset test)
-    scripts/     measure.py (the row benches' figures: spectra, settling, offset, function), spectrum.py
-                 (the coherent spectrum that measure.py and the model bench share), merge_fingers.py,
-                 crossings_summary.py, plot_function.py, plot_layout.py, plot_logic.py, plotting.py (their
-                 shared ending), flow_figures.py (the flow's figures from its reports), top_netlist.py (the
-                 macro's extracted top as a netlist over the leaves), well_area.py (a floating well's area,
+    scripts/     measure.py (the row benches' figures: spectra, settling, offset, function), pair.py (the
+                 pair's: calibration, spurs, skew from each channel's phase, function, settling),
+                 spectrum.py (the coherent spectrum that measure.py, pair.py and the model bench share),
+                 merge_fingers.py, crossings_summary.py, plot_function.py, plot_layout.py, plot_logic.py,
+                 plotting.py (their shared ending), run_view.py (the corner and view of a run folder),
+                 flow_figures.py (the flow's figures from its reports), top_netlist.py (a macro's
+                 extracted top as a netlist over the leaves), well_area.py (a floating well's area,
                  perimeter and diode sides from the GDS), add_extblock.py (the rppd's EXTBlock in the GDS)
     tests/       unit tests of the scripts; tests/cases/ holds the test inputs written here;
                  tests/faults/ the planted faults (patches applied to a copy by signoff)
     crossings/   the crossings' own corners (outside signoff/ and CI)
-    signoff/     the six configurations, analog.inc (what the analog ones share), the locked limits copy,
+    signoff/     the nine configurations, analog.inc (what the analog ones share), the locked limits copy,
                  pending
     docs/        datasheet.md, review.md (the review table), design-notes.md (failures, causes, fixes), plots

@@ -64,6 +64,45 @@ in the CI run; its pex and its row are open (a tool row in signoff/pending: sign
 n-well diode, which the macro's extraction carries). Area 23107 um2, of which bias 5780, th_core
 2952, the two switches 2 x 1332 and phasegen 1077 um2 (signoff's area figures).
 
+## The time-interleaved pair anaswitch_hold_ti: pins and timing
+
+Two channels at 160 MS/s in all from one input (README, "The time-interleaved pair"); its full
+pages (the model of the pair, its error budget) come with its model. Top:
+`anaswitch_hold_ti VDD VSS MCLK CLKA CLKB INP INN IREF OUTPA OUTNA OUTPB OUTNB`.
+
+| pin | direction | what | condition |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V, ground | 1.08 to 1.32 V |
+| MCLK | input | the sampling clock: each channel samples on its falling edge | 160 MHz (6.25 ns), duty 45 to 55 %, 0 to VDD; may run or stop while the pair is stopped |
+| CLKA, CLKB | input | the window clocks: high = that channel's power-on window | each high for one MCLK period, A on even periods and B on odd, rising 0.1 to 0.3 ns after an MCLK rise and within 50 ps of each other; both low = the pair powered down; bursts start on A |
+| INP, INN | input | differential input, shared | as the channel's: 0.5 Vpp differential around 0.15 V, through 50 ohm a side |
+| IREF | input | bias current, sunk | 50 uA (one bias for both channels) |
+| OUTPA, OUTNA | output | channel A's held output | into 1 pF each; valid from CLKA's rise + 5.0 ns until GON_A falls (at least 0.4 ns after CLKA falls) |
+| OUTPB, OUTNB | output | channel B's held output | likewise from CLKB |
+
+Sampling instants: A's is MCLK's fall inside A's window plus the path's delay (the retiming gate,
+TRKB's driver and strap, the switch's MPD1 and MPD2, G); B's the same path, mirrored, one MCLK
+period later. The back end takes each channel's offset and gain from windows at +0.2165 V and
+-0.2165 V differential and corrects that channel's samples; the skew between the channels is not
+calibrated (its rows: pair_skew, pair_skew_mismatch, and phasegen_ti_skew on the phase generators
+and switches alone).
+
+`make layout` writes build/layout/anaswitch_hold_ti.gds and .lef (CLASS BLOCK, SIZE 338.160 BY
+137.140, ORIGIN 169.080 0.000). Pins from the lower left corner (x plus 169.08), in um:
+
+| pin | layer | edge | rectangle | use |
+|---|---|---|---|---|
+| VDD | Metal4 | bottom | x 325.96 to 326.36, y 0 to 3.90 | POWER |
+| VSS | Metal5 | bottom | x 10.10 to 17.90, y 0 to 2.00 (the outer ring) | GROUND |
+| MCLK | Metal4 | bottom | x 168.88 to 169.28, y 0 to 71.93 (up the centre line) | signal |
+| CLKA | Metal3 | left | x 0 to 33.07, y 71.28 to 71.58 | signal |
+| CLKB | Metal3 | right | x 305.09 to 338.16, y 71.28 to 71.58 | signal |
+| INP | Metal3 | top | x 169.68 to 169.98, y 132.54 to 137.14 | signal |
+| INN | Metal4 | top | x 168.88 to 169.28, y 98.21 to 137.14 (down the centre line) | signal |
+| IREF | Metal4 | bottom | x 122.30 to 122.70, y 0 to 9.10 | signal |
+| OUTPA, OUTNA | Metal4 | top | x 69.79 to 70.19 and 99.19 to 99.59, from y 96.11 and 97.01 | signal |
+| OUTPB, OUTNB | Metal4 | top | x 267.97 to 268.37 and 238.57 to 238.97, from y 96.11 and 97.01 | signal |
+
 ## Timing: the valid window and the capture edge
 
 ```

@@ -1,6 +1,6 @@
 # Review table
 
-The project's answer to each finding of the design review of the plan (DR1 to DR20), and to each
+The project's answer to each finding of the design review of the plan (DR1 to DR25), and to each
 case of the second review of the plan (R2-n), of the third (R3-n) and of the fourth (R4-n). For each: what the design does about it, and the
 test or run that shows it, or "open" with the part that will close it. The rows DR1 to DR10 and
 R2-1 give figures from the schematic of an earlier landing unless they say otherwise; the third
@@ -66,3 +66,16 @@ at commit 5efc71c on the same cells.
 | R4-4 | two routines computed SFDR | scripts/spectrum.py is the one coherent spectrum: scripts/measure.py's figures and the model bench's both call it; model/spectrum.py removed | tests/test_spectrum.py (known answers, unequal spurs in both orders, a stored fast_hot record, missing and garbled records that must fail) in `make test` | done |
 | R4-5 | CI time on the drawn macro | as DR18 | as DR18 | met: 1639 s |
 
+
+## Fourth round: the time-interleaved pair (DR21 to DR25)
+
+Figures from the CI run named in the README (`.ci/run` on a fresh clone; the pair's rows on the
+drawn pair: its top cell extracted over the leaves' own extractions) unless a row names another run.
+
+| ID | finding | what the design does | shown by | status |
+|---|---|---|---|---|
+| DR21 | CI has no room for the pair | one pair_sfdr run timed on the drawn pair first (201 s CPU at typical, `signoff sim ... pair_sfdr --corner typical --samples 0`); one transient per corner and seed carries the calibration part and the record, the skew from each channel's phase in it; the pair's decks take 10 ps output steps with a 50 ps (pair_sfdr, pair_settle) or 200 ps (pair_function, pair_power) step ceiling, each checked once against a 10 ps ceiling at typical (design notes Q1); the channel's function, power and phasegen block benches lift the 10 ps ceiling only in stretches where nothing switches, their figures the same to the printed digits (design notes C1 to C6); make check starts the pair's configuration and the drawn blocks' ones when the channel's configuration reaches its faults | CI wall and CPU time in the README | see the README's CI times |
+| DR22 | a short track brings back design note R2 | phasegen_ti's PON rises one gate after CLK (d_on 0.18 to 0.35 ns), its falling edge after a four-inverter line | blk_phasegen_ti: PON leads the sampling instant by 2.39 to 2.47 ns at the corners with MCLK at 45 % and CLKA at 0.3 ns (at least 2.38 ns at the crossings), GON falls 0.54 to 0.92 ns after CLK (0.47 ns at ff_cold); each channel's HD3 printed by pair_sfdr | met in the block bench; pair_sfdr in CI |
+| DR23 | the skew plan timed the wrong edge | the sampling path (MCLK's fall, TB = NAND(MCLK, EN), MN16, MP17, TRKB's strap, MPD1, MPD2, G) sized with its reasons beside the devices (xschem/phasegen_ti.sch); phasegen_ti's row times G's fall in drawn switch pairs loaded as in the pair | phasegen_ti_skew over 5 seeds at every corner; sigma of the difference 1.43 ps at slow_cold over 20 seeds (budget 0.45 ps), about 0.8 ps of it from the switch's MPD1 and MPD2 (design notes PT) | open: phasegen_ti_skew misses (attempt 1 in signoff/pending); pair_skew_mismatch on the pair's record holds |
+| DR24 | unequal window delays and a small calibration step leave a gain image | calibration at +-0.2165 V differential from windows of the same transient, a lead-in window a channel before each part (design notes Q2); the benches at the late end, CLKA 0.30 ns and CLKB 0.25 ns | pair_sfdr prints image_dbc and each channel's gain and HD3; pair_sfdr_mismatch at slow_cold | rows in CI |
+| DR25 | stops, restarts and the stopped state had no row | pair_function: cold power-up, 16 levels a channel, 1 us stops with MCLK running and stopped, the early end (0.1 ns); rows pair_function_typical, pair_function, pair_trk_pulses, pair_stopped_current; the planted fault fault_phasegen_ti_no_reset (the latch without its reset) | the rows and the fault in CI | rows in CI |
