@@ -5,9 +5,9 @@
 #   make sim BENCH=settle CORNER=typical    one bench at one corner, while designing
 #   make schematic-view BENCH=.. CORNER=..  the same with every leaf and the top from their schematics
 #   make crossings    block benches, settle and sfdr at the crossings (outside CI); make -j2 runs two at once
-#   make layout       the four leaves' GDS from layout/CELL.tcl (Magic), then the macro's GDS and LEF, under build/layout/
-#   make layout-png   docs/CELL_layout.png and docs/anaswitch_hold_layout.png from those GDS (KLayout's Python module)
-#   make extract      the leaves' own extraction (fingers merged), the macro's top cell over them, the wells' diode sizes, under build/extracted_own/
+#   make layout       the five leaves' GDS from layout/CELL.tcl (Magic), then both macros' GDS and LEF (the channel's, the pair's), under build/layout/
+#   make layout-png   docs/CELL_layout.png and both macros' docs/MACRO_layout.png from those GDS (KLayout's Python module)
+#   make extract      the leaves' own extraction (fingers merged), each macro's top cell over them, the wells' diode sizes, under build/extracted_own/
 #   make model-test   the real-number model in Icarus and in Verilator on one short record, compared
 #   make model-params model/params/typical.txt refitted from the model bench's block runs at typical
 #   make logic        the burst sequencer's Icarus bench and reset test (benches/logic/run.sh), under build/logic/

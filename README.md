@@ -81,13 +81,18 @@ until GON falls after CLK's fall, each into 1 pF.
 ## Results
 
 Two runs make the table, on this machine (8 cores; the kit's models at each corner):
-- "CI run": `.ci/run` on a fresh clone of commit 6776182 with an empty HOME, green, 1639 s. Its
-  `signoff run signoff/anaswitch_hold.toml` simulates the drawn macro: the four leaves from their
-  own extractions (`make extract`) and the level above them, the macro's top cell extracted by
-  Magic with the leaves as instances (build/extracted_own/anaswitch_hold_top.spice, which
-  benches/dut.inc includes): the **extracted** columns. Since 6776182 no netlist has changed: a
-  procedure that th_core's and bootswitch's scripts shared moved into layout/draw.tcl (their GDS
-  compare equal in KLayout's LayoutDiff), and comments and documents.
+- "CI run": `.ci/run` on a fresh clone of commit 678d132 with an empty HOME (this session's run,
+  1753 s for `make check`; the whole .ci/run 29 min 13 s wall and 190 CPU-minutes, see "CI time"
+  below). Its `signoff run signoff/anaswitch_hold.toml` simulates the drawn macro: the four leaves
+  from their own extractions (`make extract`) and the level above them, the macro's top cell
+  extracted by Magic with the leaves as instances (build/extracted_own/anaswitch_hold_top.spice,
+  which benches/dut.inc includes): the **extracted** columns. Every row figure of the channel's
+  configurations is the same as in the CI run of 6776182 that this table showed before and in a
+  run of 5130ce9 this session, compared in each configuration's values.csv (power_20msps 0.2366345
+  against 0.2366349 mW, the one change, from the power bench's lifted step ceiling in its
+  powered-down stretches, design notes C2). Commits after 678d132 change documents and move the
+  bias's straps into a procedure of layout/channel.tcl (both macros' GDS compare equal in
+  KLayout's LayoutDiff).
 - "schematic run", at f6861e8: `signoff sim signoff/anaswitch_hold.toml BENCH --schematic` for each
   row bench, every corner and sample of its rows, all four cells from xschem under the
   hand-written top with its wiring estimates: the **schematic** columns. These are the cells of
@@ -238,6 +243,146 @@ Each is listed in signoff/pending where it is a row, cell or fault:
 - The transistor SFDR at typical moved 0.51 dB with every tolerance ten times tighter, over the
   0.5 dB aim (datasheet, "What is not characterised").
 
+## The time-interleaved pair (anaswitch_hold_ti)
+
+Two channels, each the drawn channel (th_core and two bootstrapped switches), sample one input at
+160 MS/s in all: channel A in even MCLK periods, B in odd ones. Interleaving turns channel
+differences into spurs: an offset difference at fs/2, a gain difference and a sampling-time skew
+at fs/2 - fin (1 ps of skew is -72.4 dBc at 76.25 MHz). So both channels end their track on the
+falling edge of one master clock MCLK, through mirror-image paths (MCLK's fall, the retiming gate,
+TRKB's driver and strap, the switch's MPD1 and MPD2, G), and the ADC's back end takes each
+channel's offset and gain from two DC levels (+-0.2165 V, sqrt(3)/2 of the peak) and corrects
+them; skew is not calibrated. Each channel is powered only in its own window clock's high time
+(CLKA, CLKB, one MCLK period each), so a stopped pair (both window clocks low) is powered down
+whatever MCLK does.
+
+```
+          +------------------------------- anaswitch_hold_ti -------------------------------+
+ INP -50R-+-> bootswitch+ A --VGP_A--+                          +--VGP_B-- bootswitch+ B <-+- INP
+ INN -50R-+-> bootswitch- A --VGN_A--+-- th_core A (OUTPA,OUTNA) | th_core B --VGN_B-- bootswitch- B
+ CLKA ----+-> phasegen_ti A: PON_A, GON_A from CLKA; TRK_A, TRKB_A from MCLK's fall, once a window
+ CLKB ----+-> phasegen_ti B: the same from CLKB
+ MCLK ----+-> both phasegen_ti (160 MHz; both channels sample on its falling edge)
+ IREF ----+-> bias --> VBP to both cores
+          +----------------------------------------------------------------------------------+
+```
+
+| leaf | count | source | ports | what it does |
+|---|---|---|---|---|
+| `th_core`, `bootswitch`, `bias` | 2, 4, 1 | as the channel's | as the channel's | the drawn cells; one bias, VBP to both cores |
+| `phasegen_ti` | 2 | xschem/phasegen_ti.sch, layout/phasegen_ti.tcl (108.8 x 14.4 um) | VDD VSS CLK MCLK PON GON TRK TRKB | PON and GON from CLK: rising one gate after it, falling after a four-inverter line (so GON falls at least 0.4 ns after CLK); TRK and TRKB from MCLK: one pulse a window, ending on MCLK's fall, none while CLK is low, a NAND latch reset by CLK low; no timer |
+
+Top, hand-written: `anaswitch_hold_ti VDD VSS MCLK CLKA CLKB INP INN IREF OUTPA OUTNA OUTPB OUTNB`
+(spice/anaswitch_hold_ti.spice, the pair's lvs schematic and the schematic view's top); drawn by
+layout/anaswitch_hold_ti.tcl, which places each channel with the same procedure as the channel's
+macro (layout/channel.tcl).
+
+Floorplan (docs/anaswitch_hold_ti_layout.png; x = 0 is the centre line):
+
+```
+ +------------------------------ anaswitch_hold_ti 338.2 x 137.1 um -----------------------------+
+ |  INP strap (Metal3) over both channels to both outer edges        INN ^ ^ INP (top centre)     |
+ | +-------+ +-------------+ +-------+  centre   +-------+ +-------------+ +-------+               |
+ | | sw+ A | | th_core A   | | sw- A |  gap:     | sw- B | | th_core B   | | sw+ B |   OUTPA, OUTNA|
+ | +-------+ +-------------+ +-------+  VSS, VDD +-------+ +-------------+ +-------+   OUTPB, OUTNB|
+ |   A's lanes (TRK, TRKB, PON, GON, VBP, VDD, VSS)  lines,  B's lanes (A's mirror image)  up top  |
+CLKA- [ phasegen_ti A, MCLK pin on its right ]  MCLK  [ phasegen_ti B, MCLK pin on its left ] -CLKB
+ |                         +-------- bias (VBP on Metal2 to the centre) --------+                 |
+ +---------------- IREF v ------------------ MCLK ^ (bottom centre) ------------- VDD v ----------+
+```
+
+Channel B is A mirrored about the centre line (every leaf's orientation flipped), so the two
+sampling paths are mirror images. MCLK rises on Metal4 up the centre line between two VSS lines
+and parts in two mirror-image Metal3 branches to the phase generators' MCLK pins; INN comes down
+the centre line from the top edge to both inner switches; INP runs from the top centre over the
+cores to both outer edges and down to the outer switches; VBP leaves the bias on Metal2 to the
+centre line and parts there to both cores' lanes. Rings as the channel's macro. Magic's DRC finds
+nothing in the top cell; the kit's deck passes the whole GDS and lvs matches the hand-written top
+(macro_ti.toml in the CI run).
+
+Timing, one window of channel A (t from the MCLK rise that opens it; B the same one MCLK period
+later; figures from phasegen_ti's block bench, blk_phasegen_ti, extracted, no mismatch: `signoff
+sim signoff/phasegen_ti.toml blk_phasegen_ti --corner C --samples 0` on its helper branch at
+0650feb, typical / slow_cold / fast_hot):
+
+| t | event |
+|---|---|
+| 0.1 to 0.3 ns | CLKA rises (the benches: 0.30 ns; CLKB 0.25 ns after its MCLK rise) |
+| CLKA + d_on (0.237 / 0.352 / 0.175 ns) | PON_A rises, then GON_A; TRK_A rises after GON_A (TRKB_A falls 57 / 89 / 41 ps after TRK_A rises) |
+| MCLK's fall (3.125 ns at 50 % duty; 2.81 ns at 45 %) + the path's delay | TRK_A falls, TRKB_A rises 35.9 / 46.2 / 32.2 ps later, G falls: A's sampling instant; PON leads it by at least 2.44 / 2.39 / 2.47 ns with MCLK at 45 % and CLKA at 0.3 ns (the plan asks 1.6 ns, design review DR22) |
+| CLKA + 5.0 ns | A's held output read |
+| 6.25 ns | MCLK rises (B's window): no second TRK pulse in A's window (the latch) |
+| CLKA's fall + 0.653 / 0.920 / 0.537 ns | GON_A falls (at least 0.4 ns after CLKA's fall, DR15), then PON_A |
+
+### The pair's results
+
+From the CI run (clone of 678d132), on the drawn pair: its top cell extracted with the leaves as
+instances (build/extracted_own/anaswitch_hold_ti_top.spice, which benches/pair.inc includes), with
+the kit's n-well diode on each channel's wells, over the leaves' own extractions: the
+**extracted** columns. Rows of the project's own (signoff/anaswitch_hold_ti.toml). Mismatch: the
+5 fixed seeds of pair_sfdr at slow_cold.
+
+| row | limit | extracted typical | extracted slow_cold | extracted fast_hot | extracted mismatch (slow_cold, 5 seeds) |
+|---|---|---|---|---|---|
+| pair_sfdr (dB, after calibration) | >= 54 | 73.26 | 71.98 | 71.35 | - |
+| pair_sfdr_mismatch (dB) | >= 54 | - | - | - | 67.91 (67.91 to 71.78) |
+| pair_skew (ps, \|B - A - 6.25 ns\|) | <= 4 | 0.88 | 0.45 | 1.12 | 1.68 (0.27 to 1.68) |
+| pair_settling (mV) | <= 1 | 0.059 | 0.018 | 0.021 | - |
+| pair_function_typical, pair_function (mV) | <= 15 | 9.99 | 10.45 | 10.15 | - |
+| pair_trk_pulses | 0 | 0 | 0 | 0 | - |
+| pair_stopped_current (uA) | <= 125 | 54.5 | - | - | - |
+| pair_power (mW, 160 MS/s) | <= 5 | 1.576 | - | - | - |
+| phasegen_ti_skew (ps, phasegen_ti.toml, 5 seeds each) | <= 1.5 | 0.60 to 2.12 | 0.51 to 3.00 | 0.40 to 1.89 | misses: 7 of 15 over 1.5 |
+| macro_ti_settling (mV, macro_ti.toml) | <= 1 | open: signoff cannot read the pair's extraction (tool row in signoff/pending); pair_settling above is the same bench on the same netlist | | | |
+
+Printed beside them (CI run, extracted, typical / slow_cold / fast_hot): SFDR before calibration
+73.15 / 71.98 / 71.29 dB (46.7 to 53.2 dB at the 5 seeds: the offset difference's fs/2 spur,
+-46.7 to -53.2 dBc, which calibration takes to -93.8 dBc or below); the largest spur after
+calibration the image at fs/2 - fin (-73.3 / -76.8 / -71.3 dBc) or HD3 (bin 55 at slow_cold);
+each channel's HD3 -75.6 / -72.0 / -73.3 dBc (A; B within 0.3 dB); each channel's gain 0.960 /
+0.958 / 0.960 (A and B within 3e-5 nominal); signed skew -0.88 / -0.45 / -1.12 ps (B early: the
+window clocks' 50 ps difference, design notes Q3); offsets after calibration at the seeds -1.03
+to +0.68 mV (A) and -0.82 to +0.05 mV (B), input-referred; the VBP kick 1.70 / 1.37 / 2.11 mV
+(pair_settle); the stopped pair's current 54.5 uA with MCLK running and 50.7 uA with it stopped
+(typical); the first samples after each stop within the function figure (9.98 mV at typical).
+The planted faults of the pair in the same run: fault_phasegen_ti_no_reset caught by
+pair_function_typical (253 mV against 15), fault_macro_ti_mclk_half by the pair's lvs.
+
+The schematic view of the pair's top (the hand-written spice/anaswitch_hold_ti.spice with its
+wiring estimates; `make schematic-view SV_CONFIG=signoff/anaswitch_hold_ti.toml BENCH=...`) was
+run only while the pair was not yet drawn, with phasegen_ti from its first schematic (3123373),
+at typical: pair_sfdr 72.88 dB, skew -0.92 ps, pair_settle 0.064 mV, pair_function 9.80 mV,
+pair_power 1.4635 mW (design notes Q1; not repeated on the present cells).
+
+phasegen_ti alone (blk_phasegen_ti, CI run, extracted): its skew row misses. Two instances on one
+MCLK, each driving a drawn switch pair, put their G falls 0.40 to 3.00 ps apart over 5 seeds a
+corner, 7 of the 15 over the 1.5 ps row; 20 seeds at slow_cold give a sigma of the difference of
+1.43 ps against the plan's 0.45 ps (`signoff sim signoff/phasegen_ti.toml blk_phasegen_ti --corner
+slow_cold --samples 20`, on its helper branch). About 0.8 ps of it comes from the drawn switch's
+MPD1 and MPD2, which this change keeps, and about 0.4 ps a PMOS stage of the path from the kit's
+length mismatch, which does not shrink with area on the finger-merged devices of the project's
+extraction (design notes PT). The pair's own skew over 5 seeds stays at 1.68 ps or less, under
+its 4 ps row. No nominal skew: 0.005 ps at typical.
+
+![anaswitch_hold_ti layout](docs/anaswitch_hold_ti_layout.png)
+
+### The pair's open items
+
+- phasegen_ti_skew misses (attempt 1 of 3 in signoff/pending).
+- CI takes 29 min 13 s and 190 CPU-minutes with the pair, over the 28 minutes and 180
+  CPU-minutes it was to fit in; room must come from faster benches with the same figures (the
+  channel's sfdr and supply benches and the model bench hold most of the rest: design notes C1 to
+  C6).
+- The pair's skew fault (its MCLK branches left unequal, with a short row pair_skew at typical)
+  is not built: an unequal Metal3 branch adds well under 1 ps, not twice the row's 3 ps margin;
+  listed in signoff/pending.
+- `make crossings` does not yet run pair_settle and pair_sfdr at the crossings (only
+  blk_phasegen_ti: PON leads the sampling instant by 2.38 ns or more, GON falls 0.47 ns or more
+  after CLK, at ff_cold the least; its helper's runs).
+- The drawn pair's pex and its row are open on signoff's reader (tool rows), as the channel's
+  macro's.
+- The pair's model and the burst sequencer's pair mode are not built (signoff/pending).
+
 ## Two commands
 
 On a fresh machine with the tools of this kit's workplace (xschem, Magic, ngspice 45, the IHP
@@ -274,35 +419,52 @@ prints signoff/pending:
   the fault fault_layout_well_merged);
 - signoff/macro.toml (kind analog): drc, lvs (against the hand-written top's connectivity over
   the leaves' schematics), pex and lef of the macro, the row macro_settling, and the fault
-  fault_macro_trk_crossed.
+  fault_macro_trk_crossed;
+- signoff/anaswitch_hold_ti.toml (kind models, the project's own rows): the interleaved pair's ten
+  rows on the drawn pair and the fault fault_phasegen_ti_no_reset;
+- signoff/phasegen_ti.toml (kind analog): drc, lvs and pex of phasegen_ti and its row
+  phasegen_ti_skew at every corner over 5 seeds;
+- signoff/macro_ti.toml (kind analog): drc, lvs, pex and lef of the drawn pair, the row
+  macro_ti_settling, and the fault fault_macro_ti_mclk_half.
 signoff/analog.inc holds the kit, corners and simulator settings that the analog configurations
-include; it is not a configuration. The models configuration runs in the background, and the
-five small ones run one after another beside its fault phase (they start when signoff makes
-that phase's folder).
+and the pair's configuration include; it is not a configuration. `make check` runs the channel's
+configuration alone until it makes its faults folder, then the pair's configuration and, beside
+it, the analog ones one after another.
 
-The same `.ci/run` on fresh clones of 028a167 (the documents' commit; no netlist changed since
-6776182) and of bebbdbf (blk_bias's fixture written once, benches/blocks/core_side.inc) took 1626 s
-and 1566 s and gave the same verdicts and, compared in report.json, the same figures of every
-configuration. Last lines of the CI run (clone of 6776182): `SIGNOFF PASS anaswitch_hold: 2 passed; not
-applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` (spec 22 of 22, faults 3 of 3;
-lock is not applicable in a clone with no ../shared beside it), `SIGNOFF PASS bias: 4 passed`,
-`SIGNOFF PASS bootswitch: 4 passed`, `SIGNOFF OPEN macro (not signed off): 4 passed; open: pex,
-spec`, `SIGNOFF PASS phasegen: 4 passed`, `SIGNOFF PASS th_core: 5 passed`. The macro is not
-signed off: its two open items are the tool rows above.
+Last lines of the CI run (clone of 678d132): `SIGNOFF PASS anaswitch_hold: 3 passed; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 22 of 22, faults 3 of 3, lock
+passes with ../shared beside the clone), `SIGNOFF PASS anaswitch_hold_ti: 3 passed` (spec 10 of
+10, faults 1 of 1), `SIGNOFF PASS bias: 5 passed`, `SIGNOFF PASS bootswitch: 5 passed`, `SIGNOFF
+OPEN macro (not signed off): 5 passed; open: pex, spec`, `SIGNOFF OPEN macro_ti (not signed off):
+5 passed; open: pex, spec`, `SIGNOFF PASS phasegen: 5 passed`, `SIGNOFF OPEN phasegen_ti (not
+signed off): 4 passed; open: spec`, `SIGNOFF PASS th_core: 6 passed`. Not signed off: the two
+macros (the tool rows of signoff/pending: signoff reads no kit n-well diode) and phasegen_ti (its
+skew row misses, the first of three attempts, in signoff/pending).
 
-Wall time in the CI run (8 cores; `make check` 1639 s against the 28 minute limit): building and
-the tests before signoff about 66 s; signoff/anaswitch_hold.toml 1573 s, of which the spec check
-1196 s and the faults 375 s after it (fault_switch_too_wide reruns the model bench at typical);
-the small configurations beside the faults: bias 12 s, bootswitch 158 s, macro 17 s, phasegen
-34 s, th_core 68 s. Each bench's runs (signoff runs the corners and seeds side by side; from each
-run folder's deck and log times, the model bench from its own record): function 3 runs of 338 to
-347 s; sfdr 8 runs (3 corners and the 5 sfdr_mismatch seeds) of 216 to 313 s; settle 3 of 27 to
-28 s; supply 20 of 103 to 131 s; offset 43 (40 seeds and the gain row's 3 corners) of 9 to 13 s;
-power 1 of 114 s; blk_phasegen 3 of 41 to 45 s; model 3 of 448 / 388 / 388 s wall and 803 / 759 /
-772 s CPU (typical / slow_cold / fast_hot; its block runs three at a time); logic 7 s; flow
-131 s; blk_bootswitch 3 of about 157 s; blk_th_core 3 of about 60 s; blk_bias 3 of about 11 s.
-An sfdr run on the drawn macro was timed first, before the benches moved to it (`signoff sim
-... sfdr --corner typical`, six runs side by side: 258 s wall).
+### CI time
+
+The CI run (8 cores, this session's machine with nothing else running): `make check` 1753 s, the
+whole .ci/run 29 min 13 s wall and 11393 s CPU (190 CPU-minutes; /usr/bin/time over .ci/run) --
+over the 28 minutes and 180 CPU-minutes that the pair was to fit in (design review DR21): a miss,
+by 1.2 minutes and 10 CPU-minutes. The same measure on a fresh clone of 5130ce9 (the channel
+alone, before this session's faster benches) gave 153.5 CPU-minutes (and 1904 s of make check
+wall, with other runs on the machine). Building and the tests before signoff about 70 s;
+signoff/anaswitch_hold.toml 1578 s (its rows about 960 s, then its faults, 625 s beside the
+others); signoff/anaswitch_hold_ti.toml 724 s beside that fault phase (rows 573 s, its fault 150
+s), which ends the run; the analog configurations one after another beside both: bias 14 s,
+bootswitch 239 s, macro 29 s, macro_ti 43 s, phasegen 45 s, phasegen_ti 116 s, th_core 74 s.
+Each bench's runs in the CI run, wall seconds from each run folder's deck and log times (signoff
+runs the corners and seeds side by side, more runs than cores during the pair's part, so these
+are longer than a run alone): function 3 of 29 to 33 s (340 s before the lifted step ceiling,
+design notes C1); sfdr 8 of 202 to 323 s; supply 20 of 96 to 118 s; offset 43 of 9 to 12 s;
+settle 3 of 20 to 21 s; power 1 of 54 s; blk_phasegen 3 of 24 to 37 s; pair_sfdr 8 of 365 to
+441 s (201 s CPU alone at typical, timed first on the drawn pair: `signoff sim
+signoff/anaswitch_hold_ti.toml pair_sfdr --corner typical --samples 0 -j 1`); pair_function 3 of
+166 to 184 s (about 105 s alone); pair_settle 3 of 79 to 82 s (about 30 s alone); pair_power 1 of
+103 s (about 50 s alone); blk_phasegen_ti 15 of 46 to 76 s (about 25 s alone); blk_bootswitch 3
+of 222 to 237 s; blk_th_core 3 of 54 to 58 s; blk_bias 3 of 11 to 12 s. The pair added about 43
+CPU-minutes; the faster channel benches (function, power, blk_phasegen: the same figures, design
+notes C1 to C6) took back about 12.5.
 
 The extraction that the rows simulate is the project's own (`make extract`, set as `extracted`
 in each configuration): Magic with the commands and thresholds of signoff's own, then
