@@ -446,7 +446,13 @@ skew row misses, the first of three attempts, in signoff/pending).
 The CI run (8 cores, this session's machine with nothing else running): `make check` 1753 s, the
 whole .ci/run 29 min 13 s wall and 11393 s CPU (190 CPU-minutes; /usr/bin/time over .ci/run) --
 over the 28 minutes and 180 CPU-minutes that the pair was to fit in (design review DR21): a miss,
-by 1.2 minutes and 10 CPU-minutes. The same measure on a fresh clone of 5130ce9 (the channel
+by 1.2 minutes and 10 CPU-minutes. A second run of the same .ci/run on a fresh clone of 0231f48
+(this README's first version with the pair; the layout scripts' change since 678d132 leaves both
+GDS equal) gave the same verdicts and, compared in each configuration's values.csv, the same
+figures, in 32 min 27 s wall (make check 1946 s) and 12709 s CPU (212 CPU-minutes), with every
+bench about 10 % slower (offset's 43 runs 528 s against 414 s in all, sfdr's 8 2447 s against
+2195 s) and nothing else running: the machine's speed varies between runs by that much, so the
+pair needs more room than the first run shows. The same measure on a fresh clone of 5130ce9 (the channel
 alone, before this session's faster benches) gave 153.5 CPU-minutes (and 1904 s of make check
 wall, with other runs on the machine). Building and the tests before signoff about 70 s;
 signoff/anaswitch_hold.toml 1578 s (its rows about 960 s, then its faults, 625 s beside the
