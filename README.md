@@ -369,8 +369,8 @@ its 4 ps row. No nominal skew: 0.005 ps at typical.
 ### The pair's open items
 
 - phasegen_ti_skew misses (attempt 1 of 3 in signoff/pending).
-- CI takes 29 min 13 s and 190 CPU-minutes with the pair, over the 28 minutes and 180
-  CPU-minutes it was to fit in; room must come from faster benches with the same figures (the
+- CI takes 29 min 13 s and 190 CPU-minutes with the pair (32 min 27 s and 212 in a second run
+  of the same project), over the 28 minutes and 180 CPU-minutes it was to fit in; room must come from faster benches with the same figures (the
   channel's sfdr and supply benches and the model bench hold most of the rest: design notes C1 to
   C6).
 - The pair's skew fault (its MCLK branches left unequal, with a short row pair_skew at typical)
