@@ -29,19 +29,10 @@ crashbackups stop
 drc off
 
 # ---- the leaves ---------------------------------------------------------------------------------
-gds readonly true
-gds noduplicates true
-foreach c {th_core bootswitch phasegen bias} {
-    if {![file exists build/layout/$c.gds]} { error "no build/layout/$c.gds: make the leaves first" }
-    gds read [file normalize build/layout/$c.gds]
-    if {[cellname list exists $c] eq 0} { error "build/layout/$c.gds holds no cell $c" }
-}
-snap internal
-units internal
 set um 0.005                                     ;# one internal unit
 source layout/channel.tcl
+read_leaves [list th_core bootswitch phasegen bias]
 set bbC [bbox th_core] ; set bbS [bbox bootswitch] ; set bbP [bbox phasegen] ; set bbB [bbox bias]
-puts "leaves: th_core $bbC bootswitch $bbS phasegen $bbP bias $bbB"
 
 cellname create anaswitch_hold
 load anaswitch_hold

@@ -46,19 +46,10 @@ drc off
 
 # ---- the leaves ---------------------------------------------------------------------------------
 set PG phasegen_ti
-gds readonly true
-gds noduplicates true
-foreach c [list th_core bootswitch $PG bias] {
-    if {![file exists build/layout/$c.gds]} { error "no build/layout/$c.gds: make the leaves first" }
-    gds read [file normalize build/layout/$c.gds]
-    if {[cellname list exists $c] eq 0} { error "build/layout/$c.gds holds no cell $c" }
-}
-snap internal
-units internal
 set um 0.005                                     ;# one internal unit
 source layout/channel.tcl
+read_leaves [list th_core bootswitch $PG bias]
 set bbC [bbox th_core] ; set bbS [bbox bootswitch] ; set bbP [bbox $PG] ; set bbB [bbox bias]
-puts "leaves: th_core $bbC bootswitch $bbS $PG $bbP bias $bbB"
 
 cellname create anaswitch_hold_ti
 load anaswitch_hold_ti

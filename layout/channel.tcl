@@ -33,6 +33,23 @@
 # With XO = 0 and S = 1 every coordinate is the one the channel's macro drew before this procedure
 # existed (its GDS compared equal in KLayout's LayoutDiff).
 
+# the macro's leaves read from their GDS (build/layout/CELL.gds, read-only, so that each is written
+# back unchanged), each one's bounding box kept (bbox) before the macro's own cell is created;
+# a missing GDS or cell stops the script
+proc read_leaves {cells} {
+    gds readonly true
+    gds noduplicates true
+    foreach c $cells {
+        if {![file exists build/layout/$c.gds]} { error "no build/layout/$c.gds: make the leaves first" }
+        gds read [file normalize build/layout/$c.gds]
+        if {[cellname list exists $c] eq 0} { error "build/layout/$c.gds holds no cell $c" }
+    }
+    snap internal
+    units internal
+    set boxes {}
+    foreach c $cells { lappend boxes $c [bbox $c] }
+    puts "leaves: $boxes"
+}
 # a leaf's bounding box {x1 y1 x2 y2} in um of its own coordinates. It loads the leaf, which makes
 # that the cell being edited: a macro script takes every leaf's box (kept in bbcache) before it
 # creates its own cell, and `channel` uses only the kept ones.
