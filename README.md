@@ -452,7 +452,9 @@ GDS equal) gave the same verdicts and, compared in each configuration's values.c
 figures, in 32 min 27 s wall (make check 1946 s) and 12709 s CPU (212 CPU-minutes), with every
 bench about 10 % slower (offset's 43 runs 528 s against 414 s in all, sfdr's 8 2447 s against
 2195 s) and nothing else running: the machine's speed varies between runs by that much, so the
-pair needs more room than the first run shows. The same measure on a fresh clone of 5130ce9 (the channel
+pair needs more room than the first run shows. A third, on a fresh clone of 832e3ae (the macros'
+leaf reading moved into layout/channel.tcl, both GDS equal), gave the same verdicts and figures
+again in 32 min 11 s (make check 1930 s) and 12527 s CPU (209 CPU-minutes). The same measure on a fresh clone of 5130ce9 (the channel
 alone, before this session's faster benches) gave 153.5 CPU-minutes (and 1904 s of make check
 wall, with other runs on the machine). Building and the tests before signoff about 70 s;
 signoff/anaswitch_hold.toml 1578 s (its rows about 960 s, then its faults, 625 s beside the
