@@ -304,7 +304,8 @@ def fit_params(d, vdd, corner):
         "anaswitch_hold model parameters, one `name value` a line",
         "generator: model/fit.py through model/bench.py (make model-params)",
         f"corner: {corner}",
-        f"run: signoff command bench in {os.path.relpath(d, ROOT)} (th_core and bias extracted), "
+        f"run: signoff command bench in {os.path.relpath(d, ROOT)} (the drawn macro: its "
+        f"extracted top over the four leaves' extractions), "
         f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}",
         "block runs: model/decks/levels.sp, tracking.sp, supply.sp, noise.sp",
         "noise: ktc and fol are estimates from .noise, not a transient noise simulation"])
@@ -389,7 +390,7 @@ def bench_model():
               params, wave=True)
 
     print("# model: the real-number model (model/anaswitch_hold.sv, Icarus) with parameters fitted at this corner")
-    print("# transistor: benches/sfdr.sp on the extracted th_core and bias, in this bench")
+    print("# transistor: benches/sfdr.sp on the drawn macro (extracted), in this bench")
     print(f"sfdr_db = {s_m:.3f}")
     print(f"transistor_sfdr_db = {s_t:.3f}")
     print(f"sfdr_delta_db = {abs(s_m - s_t):.3f}")

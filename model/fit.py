@@ -714,7 +714,7 @@ def main(argv):
         "generator: model/fit.py (make model-params)",
         f"corner: {a.corner}",
         f"run: {a.run}",
-        "block runs: model/decks/levels.sp, tracking.sp, supply.sp, noise.sp (th_core and bias extracted)",
+        "block runs: model/decks/levels.sp, tracking.sp, supply.sp, noise.sp",
         "noise: ktc and fol are estimates from .noise, not a transient noise simulation"])
     for k, v in diag.items():
         print(f"# fit {k} {v:.6g}")

@@ -119,6 +119,15 @@ after CLK's fall; then the sampling capacitor's bottom plate floats and PON lift
 gate and the output to VDD. The ADC captures on CLK's falling edge: thctl's adc_strobe is its
 gated clock th_clk sent on with no flop, so the strobe's fall is CLK's fall at the track-and-hold.
 
+After power-up: after VDD and IREF come up, the held output is valid only once VBP has settled
+behind its decoupling capacitor. The bias's 3200 um2 MOS decap ties VBP to VDD, so VBP comes up
+with VDD and only IREF pulls it down to its operating point. After a fast VDD ramp (10 ns), the
+first windows read far too low. The function benches (the channel's and the pair's) are the ones
+that bring VDD up: they ramp VDD and the IREF sink together from zero over 200 ns, open the first
+window 1.5 us after the ramp starts, and their rows count that first window with the others. The
+other benches start from the DC operating point, VBP settled. No bench here opens a first window
+sooner than 1.5 us after the ramp starts.
+
 Aperture budget (the ADC's capture against the end of the valid window):
 
 | item | figure | run |
@@ -239,7 +248,9 @@ a - s < V(0) < a + s; a distortion polynomial a side; VBP's kick at each power-o
 between windows (so 80 MS/s, 20 MS/s and the first window after a stop differ); the supply's
 coupling to each side; kT/C and follower noise (estimates from .noise). Plusargs: +params=FILE
 (required: the parameter file that the model bench writes at its corner, model_params.txt in its run folder;
-model/params/typical.txt is the one at typical, committed with its generator `make model-params`),
+model/params/typical.txt is the one at typical, fitted on the drawn macro by its generator `make
+model-params`; in the run that wrote it the model gave 94.47 dB on the sfdr row's record against
+the transistors' 95.89 dB, both largest spurs in bin 55, the CI run's figures at typical),
 +noise=0|1, +seed=N, +dt_ps=N. The model has no mismatch: its offset is that of the drawn macro's
 asymmetry, and its supply spur is far below the supply row's, which comes from mismatch.
 
@@ -267,6 +278,8 @@ Icarus, thctl with the model at its typical parameters (model/params/typical.txt
 
 ## What is not characterised
 
+- A first window sooner than 1.5 us after VDD and IREF start to come up (Timing, "After
+  power-up").
 - The macro's own pex check and its row macro_settling: signoff reads no kit n-well diode (tool
   rows in signoff/pending); the locked settling row runs the same bench on the same netlist.
 - The model: no mismatch; power not modelled; its HD3 at typical carried from a 38.75 MHz run
