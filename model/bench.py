@@ -305,7 +305,7 @@ def fit_params(d, vdd, corner):
         "generator: model/fit.py through model/bench.py (make model-params)",
         f"corner: {corner}",
         f"run: signoff command bench in {os.path.relpath(d, ROOT)} (the drawn macro: its "
-        f"extracted top over the four leaves' extractions), "
+        "extracted top over the four leaves' extractions), "
         f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}",
         "block runs: model/decks/levels.sp, tracking.sp, supply.sp, noise.sp",
         "noise: ktc and fol are estimates from .noise, not a transient noise simulation"])

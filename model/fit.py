@@ -711,7 +711,7 @@ def main(argv):
         return 2
     write_params(a.params, p, [
         "anaswitch_hold model parameters, one `name value` a line",
-        "generator: model/fit.py (make model-params)",
+        "generator: model/fit.py",
         f"corner: {a.corner}",
         f"run: {a.run}",
         "block runs: model/decks/levels.sp, tracking.sp, supply.sp, noise.sp",

@@ -119,7 +119,7 @@ after CLK's fall; then the sampling capacitor's bottom plate floats and PON lift
 gate and the output to VDD. The ADC captures on CLK's falling edge: thctl's adc_strobe is its
 gated clock th_clk sent on with no flop, so the strobe's fall is CLK's fall at the track-and-hold.
 
-After power-up: after VDD and IREF come up, the held output is valid only once VBP has settled
+Power-up: after VDD and IREF come up, the held output is valid only once VBP has settled
 behind its decoupling capacitor. The bias's 3200 um2 MOS decap ties VBP to VDD, so VBP comes up
 with VDD and only IREF pulls it down to its operating point. After a fast VDD ramp (10 ns), the
 first windows read far too low. The function benches (the channel's and the pair's) are the ones
@@ -278,8 +278,7 @@ Icarus, thctl with the model at its typical parameters (model/params/typical.txt
 
 ## What is not characterised
 
-- A first window sooner than 1.5 us after VDD and IREF start to come up (Timing, "After
-  power-up").
+- A first window sooner than 1.5 us after VDD and IREF start to come up (Timing, "Power-up").
 - The macro's own pex check and its row macro_settling: signoff reads no kit n-well diode (tool
   rows in signoff/pending); the locked settling row runs the same bench on the same netlist.
 - The model: no mismatch; power not modelled; its HD3 at typical carried from a 38.75 MHz run
